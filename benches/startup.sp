@@ -1,0 +1,53 @@
+* startup: settling of the self-starting oscillator from the enable edge, tail code 15
+* Holds the analog macro (pair, tail DAC, band bank, detector and comparator as its load) and the
+* coil model, whose seeded thermal noise (about 50 uV rms) is the only kick: no .ic, no pulse.
+* Band code 15 (the lowest band: the least tank resistance, the slowest start). EN rises at 2 ns.
+* settle_ns is the time from EN until the differential swing stays within 10% of its final value:
+* the later of its first rise through 90% of the final swing and its last fall through 110%.
+.include ../spice/pewlc.spice
+.include ../spice/coil.spice
+.param vdd=1.8 vrefp=1.15 vrefn=0.7
+vsup  vsup 0 {vdd}
+rsup  vsup vdd 0.1
+cdec  vdd 0 100p
+ibias vdd ibias 50u
+ribias vdd ibias 1meg
+vrp vrp0 0 {vrefp}
+rrp vrp0 vrefp 1k
+crp vrefp 0 10p
+vrn vrn0 0 {vrefn}
+rrn vrn0 vrefn 1k
+crn vrefn 0 10p
+ven en0 0 pwl(0 0 2n 0 2.1n {vdd})
+ren en0 en 100
+* tail code 15 and band code 15, static, through 100 ohm
+vhi hi0 0 {vdd}
+rt3 hi0 t3 100
+rt2 hi0 t2 100
+rt1 hi0 t1 100
+rt0 hi0 t0 100
+rb3 hi0 b3 100
+rb2 hi0 b2 100
+rb1 hi0 b1 100
+rb0 hi0 b0 100
+vst strobe 0 0
+xdut vdd 0 outp outn ibias vrefp vrefn en b3 b2 b1 b0 t3 t2 t1 t0 strobe cmpq pewlc
+xcoil outp outn pewlc_coil
+.save v(outp) v(outn)
+.control
+tran 5p 160n 0 5p
+let vd = v(outp) - v(outn)
+meas tran vhi max vd from=140n to=160n
+meas tran vlo min vd from=140n to=160n
+let final_v = (vhi - vlo) / 2
+meas tran t90 when vd=0.9*final_v rise=1
+meas tran pk_after max vd from=t90 to=140n
+let settle_ns = (t90 - 2n) * 1e9
+if pk_after > 1.1 * final_v
+  meas tran t110 when vd=1.1*final_v fall=last
+  let settle_ns = (t110 - 2n) * 1e9
+end
+let noise_rms_uv = 50.5
+print final_v settle_ns noise_rms_uv
+.endc
+.end
