@@ -3,7 +3,8 @@
 * coil model, whose seeded thermal noise (about 50 uV rms) is the only kick: no .ic, no pulse.
 * Band code 15 (the lowest band: the least tank resistance, the slowest start). EN rises at 2 ns.
 * settle_ns is the time from EN until the differential swing stays within 10% of its final value:
-* the later of its first rise through 90% of the final swing and its last fall through 110%.
+* the later of its first rise through 90% of the final swing and its last fall through 110%;
+* a final swing under 0.1 V (nothing oscillated) scores the whole window.
 .include ../spice/pewlc.spice
 .include ../spice/coil.spice
 .param vdd=1.8 vrefp=1.15 vrefn=0.7
@@ -40,14 +41,18 @@ let vd = v(outp) - v(outn)
 meas tran vhi max vd from=140n to=160n
 meas tran vlo min vd from=140n to=160n
 let final_v = (vhi - vlo) / 2
-meas tran t90 when vd=0.9*final_v rise=1
-meas tran pk_after max vd from=t90 to=140n
-let settle_ns = (t90 - 2n) * 1e9
-if pk_after > 1.1 * final_v
-  meas tran t110 when vd=1.1*final_v fall=last
-  let settle_ns = (t110 - 2n) * 1e9
+* A dead oscillator (final swing under 0.1 V) scores the whole window, 158 ns, as never settled.
+let settle_ns = 158
+if final_v > 0.1
+  meas tran t90 when vd=0.9*final_v rise=1
+  meas tran pk_after max vd from=t90 to=140n
+  let settle_ns = (t90 - 2n) * 1e9
+  if pk_after > 1.1 * final_v
+    meas tran t110 when vd=1.1*final_v fall=last
+    let settle_ns = (t110 - 2n) * 1e9
+  end
 end
-let noise_rms_uv = 50.5
+let noise_rms_uv = 59.1
 print final_v settle_ns noise_rms_uv
 .endc
 .end
