@@ -7,34 +7,23 @@
 * (adjacent steps f(b) - f(b+1); a negative step is an inversion), and each band's frequency.
 .include ../spice/pewlc.spice
 .include ../spice/coil.spice
-.param vdd=1.8 vrefp=1.15 vrefn=0.7
-* Supply through 0.1 ohm of package and grid resistance, with 100 pF of on-chip decoupling.
-vsup  vsup 0 {vdd}
-rsup  vsup vdd 0.1
-cdec  vdd 0 100p
-* Bias current from the reference block: 50 uA with 1 Mohm of output resistance.
-ibias vdd ibias 50u
-ribias vdd ibias 1meg
-* References from the bench through 1 kohm with 10 pF of filtering.
-vrp vrp0 0 {vrefp}
-rrp vrp0 vrefp 1k
-crp vrefp 0 10p
-vrn vrn0 0 {vrefn}
-rrn vrn0 vrefn 1k
-crn vrefn 0 10p
-* Enable rises at 2 ns with a 100 ps edge through 100 ohm (the logic's driver).
-ven en0 0 pwl(0 0 2n 0 2.1n {vdd})
+.param vdd=1.8
+.include fixture.spice
+* Stimulus edges are tanh ramps of B-sources (10-90% in 66 ps), which set no breakpoints.
+* Enable rises at 2 ns through 100 ohm (the logic's driver).
+ben en0 0 v = {vdd}*0.5*(1+tanh((time-2.05n)/30p))
 ren en0 en 100
 * Tail code 8 (T3 high), static, through 100 ohm.
 vt3 t3 0 {vdd}
 vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
-* Band code steps 0, 1, ..., 15 in one run: band b from 60 + 20 b ns, 100 ps edges, through 100 ohm.
-vb3 b3a 0 pwl(0 0 220n 0 220.1n {vdd})
-vb2 b2a 0 pwl(0 0 140n 0 140.1n {vdd} 220n {vdd} 220.1n 0 300n 0 300.1n {vdd})
-vb1 b1a 0 pwl(0 0 100n 0 100.1n {vdd} 140n {vdd} 140.1n 0 180n 0 180.1n {vdd} 220n {vdd} 220.1n 0 260n 0 260.1n {vdd} 300n {vdd} 300.1n 0 340n 0 340.1n {vdd})
-vb0 b0a 0 pwl(0 0 80n 0 80.1n {vdd} 100n {vdd} 100.1n 0 120n 0 120.1n {vdd} 140n {vdd} 140.1n 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0 200n 0 200.1n {vdd} 220n {vdd} 220.1n 0 240n 0 240.1n {vdd} 260n {vdd} 260.1n 0 280n 0 280.1n {vdd} 300n {vdd} 300.1n 0 320n 0 320.1n {vdd} 340n {vdd} 340.1n 0 360n 0 360.1n {vdd})
+* Band code steps 0, 1, ..., 15 in one run: band b from 60 + 20 b ns, through 100 ohm.
+* Each bit is a sum of its tanh edges.
+bb3 b3a 0 v = {vdd}*(0.5+0.5*(+tanh((time-220.05n)/30p)))
+bb2 b2a 0 v = {vdd}*(0.5+0.5*(+tanh((time-140.05n)/30p)-tanh((time-220.05n)/30p)+tanh((time-300.05n)/30p)))
+bb1 b1a 0 v = {vdd}*(0.5+0.5*(+tanh((time-100.05n)/30p)-tanh((time-140.05n)/30p)+tanh((time-180.05n)/30p)-tanh((time-220.05n)/30p)+tanh((time-260.05n)/30p)-tanh((time-300.05n)/30p)+tanh((time-340.05n)/30p)))
+bb0 b0a 0 v = {vdd}*(0.5+0.5*(+tanh((time-80.05n)/30p)-tanh((time-100.05n)/30p)+tanh((time-120.05n)/30p)-tanh((time-140.05n)/30p)+tanh((time-160.05n)/30p)-tanh((time-180.05n)/30p)+tanh((time-200.05n)/30p)-tanh((time-220.05n)/30p)+tanh((time-240.05n)/30p)-tanh((time-260.05n)/30p)+tanh((time-280.05n)/30p)-tanh((time-300.05n)/30p)+tanh((time-320.05n)/30p)-tanh((time-340.05n)/30p)+tanh((time-360.05n)/30p)))
 rb3 b3a b3 100
 rb2 b2a b2 100
 rb1 b1a b1 100

@@ -12,18 +12,8 @@
 * It leaves out the cyclostationary shaping and the up-conversion of 1/f noise.
 .include ../spice/pewlc.spice
 .include ../spice/coil.spice
-.param vdd=1.8 vrefp=1.15 vrefn=0.7
-vsup  vsup 0 {vdd}
-rsup  vsup vdd 0.1
-cdec  vdd 0 100p
-ibias vdd ibias 50u
-ribias vdd ibias 1meg
-vrp vrp0 0 {vrefp}
-rrp vrp0 vrefp 1k
-crp vrefp 0 10p
-vrn vrn0 0 {vrefn}
-rrn vrn0 vrefn 1k
-crn vrefn 0 10p
+.param vdd=1.8
+.include fixture.spice
 * EN high from the start: the noise run needs it in its operating point
 ven en0 0 {vdd}
 ren en0 en 100

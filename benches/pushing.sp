@@ -4,19 +4,11 @@
 * pushing.mhz_per_v = |f(vdd + 50 mV) - f(vdd)| / 50 mV.
 .include ../spice/pewlc.spice
 .include ../spice/coil.spice
-.param vdd=1.8 vrefp=1.15 vrefn=0.7
-vsup  vsup 0 {vdd}
-rsup  vsup vdd 0.1
-cdec  vdd 0 100p
-ibias vdd ibias 50u
-ribias vdd ibias 1meg
-vrp vrp0 0 {vrefp}
-rrp vrp0 vrefp 1k
-crp vrefp 0 10p
-vrn vrn0 0 {vrefn}
-rrn vrn0 vrefn 1k
-crn vrefn 0 10p
-ven en0 0 pwl(0 0 2n 0 2.1n {vdd})
+.param vdd=1.8
+.include fixture.spice
+* Stimulus edges are tanh ramps of B-sources (10-90% in 66 ps), which set no breakpoints.
+* Enable rises at 2 ns through 100 ohm (the logic's driver).
+ben en0 0 v = {vdd}*0.5*(1+tanh((time-2.05n)/30p))
 ren en0 en 100
 * tail code 8 (T3) and band code 8 (B3), static, through 100 ohm
 vhi hi0 0 {vdd}

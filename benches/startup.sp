@@ -1,25 +1,18 @@
 * startup: settling of the self-starting oscillator from the enable edge, tail code 15
 * Holds the analog macro (pair, tail DAC, band bank, detector and comparator as its load) and the
-* coil model, whose seeded thermal noise (about 50 uV rms) is the only kick: no .ic, no pulse.
+* coil model, whose seeded thermal noise (0.226 nV/sqrt(Hz), spice/coil.spice) is the only kick:
+* no .ic, no pulse.
 * Band code 15 (the lowest band: the least tank resistance, the slowest start). EN rises at 2 ns.
 * settle_ns is the time from EN until the differential swing stays within 10% of its final value:
 * the later of its first rise through 90% of the final swing and its last fall through 110%;
 * a final swing under 0.1 V (nothing oscillated) scores the whole window.
 .include ../spice/pewlc.spice
 .include ../spice/coil.spice
-.param vdd=1.8 vrefp=1.15 vrefn=0.7
-vsup  vsup 0 {vdd}
-rsup  vsup vdd 0.1
-cdec  vdd 0 100p
-ibias vdd ibias 50u
-ribias vdd ibias 1meg
-vrp vrp0 0 {vrefp}
-rrp vrp0 vrefp 1k
-crp vrefp 0 10p
-vrn vrn0 0 {vrefn}
-rrn vrn0 vrefn 1k
-crn vrefn 0 10p
-ven en0 0 pwl(0 0 2n 0 2.1n {vdd})
+.param vdd=1.8
+.include fixture.spice
+* Stimulus edges are tanh ramps of B-sources (10-90% in 66 ps), which set no breakpoints.
+* Enable rises at 2 ns through 100 ohm (the logic's driver).
+ben en0 0 v = {vdd}*0.5*(1+tanh((time-2.05n)/30p))
 ren en0 en 100
 * tail code 15 and band code 15, static, through 100 ohm
 vhi hi0 0 {vdd}
@@ -52,7 +45,8 @@ if final_v > 0.1
     let settle_ns = (t110 - 2n) * 1e9
   end
 end
-let noise_rms_uv = 59.1
-print final_v settle_ns noise_rms_uv
+let noise_rms_uv = 10.1
+let noise_nv_rthz = 0.226
+print final_v settle_ns noise_rms_uv noise_nv_rthz
 .endc
 .end

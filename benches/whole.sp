@@ -11,26 +11,18 @@
 .include ../spice/pewlc.spice
 .include ../spice/coil.spice
 .include ../spice/pewlc_cal_cosim.spice
-.param vdd=1.8 vrefp=1.15 vrefn=0.7
-vsup  vsup 0 {vdd}
-rsup  vsup vdd 0.1
-cdec  vdd 0 100p
-ibias vdd ibias 50u
-ribias vdd ibias 1meg
-vrp vrp0 0 {vrefp}
-rrp vrp0 vrefp 1k
-crp vrefp 0 10p
-vrn vrn0 0 {vrefn}
-rrn vrn0 vrefn 1k
-crn vrefn 0 10p
-* 50 MHz clock, 100 ps edges, 50 ohm driver, 10 fF of clock-pin load
-vclk clk0 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+.param vdd=1.8
+.include fixture.spice
+* Stimulus edges are tanh ramps of B-sources (10-90% in 66 ps), which set no breakpoints.
+* 50 MHz clock, first rise at 5 ns, 10-90% edges of 100 ps (tanh of 70 sin), 50 ohm driver,
+* 10 fF of clock-pin load
+bclk clk0 0 v = {vdd}*0.5*(1+tanh(70*sin(2*pi*50meg*(time-5n))))
 rclk clk0 clk 50
 cclk clk 0 10f
-* enable at 10 ns and reset release at 30 ns, 100 ps edges through 100 ohm
-ven en0 0 pwl(0 0 10n 0 10.1n {vdd})
+* enable at 10 ns and reset release at 30 ns, through 100 ohm
+ben en0 0 v = {vdd}*0.5*(1+tanh((time-10.05n)/30p))
 ren en0 en 100
-vrst rst0 0 pwl(0 0 30n 0 30.1n {vdd})
+brst rst0 0 v = {vdd}*0.5*(1+tanh((time-30.05n)/30p))
 rrst rst0 rst_n 100
 * band code 8 (B3), static, through 100 ohm
 vhi hi0 0 {vdd}
@@ -41,11 +33,13 @@ rb0 0 b0 100
 xdut vdd 0 outp outn ibias vrefp vrefn en b3 b2 b1 b0 t3 t2 t1 t0 strobe cmpq pewlc
 xcoil outp outn pewlc_coil
 xcal clk rst_n en cmpq t3 t2 t1 t0 strobe done pewlc_cal_ng
-.save v(outp) v(outn) v(t3) v(t2) v(t1) v(t0) v(done) v(strobe) v(cmpq) i(vsup) v(xdut.det) v(xdut.rep)
+.save v(vsup) v(outp) v(outn) v(t3) v(t2) v(t1) v(t0) v(done) v(strobe) v(cmpq) i(vsup) v(xdut.det) v(xdut.rep)
 .control
 tran 10p 1000n 0 5p
 let vd = v(outp) - v(outn)
-meas tran t_done when v(done)=0.5*vdd rise=1
+meas tran vsupply find v(vsup) at=990n
+let half = 0.5 * vsupply
+meas tran t_done when v(done)=$&half rise=1
 meas tran vhi max vd from=940n to=1000n
 meas tran vlo min vd from=940n to=1000n
 meas tran ta when vd=0 rise=1 from=940n
@@ -55,8 +49,7 @@ meas tran c3 find v(t3) at=990n
 meas tran c2 find v(t2) at=990n
 meas tran c1 find v(t1) at=990n
 meas tran c0 find v(t0) at=990n
-meas tran vsupply find v(vsup) at=990n
-let code = 8 * (c3 > 0.5 * vsupply) + 4 * (c2 > 0.5 * vsupply) + 2 * (c1 > 0.5 * vsupply) + (c0 > 0.5 * vsupply)
+let code = 8 * (c3 gt half) + 4 * (c2 gt half) + 2 * (c1 gt half) + (c0 gt half)
 let swing_v = (vhi - vlo) / 2
 let freq_ghz = 100 / (tb - ta) / 1e9
 let power_mw = -isup * vsupply * 1e3

@@ -26,7 +26,7 @@ from . import SizerError
 from . import spec as specmod
 from .cuckoo import cuckoo_search
 from .fitness import fitness
-from .netlist import corner_models, parametrize, resample_noise
+from .netlist import corner_models, parametrize
 from .ngspice import SPICEINIT, Worker
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -86,13 +86,8 @@ def prepare(spec, work, workers, seed, batch):
     with open(os.path.join(common, "cells.spice"), "w") as fh:
         fh.write(cells)
     coil = open(spec.coil).read()
-    step = spec.run["noise_step"]
-    if step:
-        coil = resample_noise(coil, step)
     with open(os.path.join(common, "coil.spice"), "w") as fh:
-        fh.write(f"* the sizer's copy of {spec.coil}" +
-                 (f", noise resampled every {step:g} s at the same density\n" if step else "\n")
-                 + coil)
+        fh.write(f"* the sizer's copy of {spec.coil}\n" + coil)
     deck_t = Template(open(os.path.join(HERE, "candidate.spice")).read())
     control = open(os.path.join(HERE, "candidate.control")).read()
     start = instance_values([v.start for v in spec.variables], setters)

@@ -111,20 +111,6 @@ def corner_models(lib_path, section, passives):
     return f"* {section} from {lib_path}, passives {passives}\n" + "\n".join(out) + "\n"
 
 
-def resample_noise(coil_text, step):
-    """The coil model with its trrandom source resampled every `step` seconds at the same
-    spectral density (sigma^2 * step kept): fewer breakpoints make the transient about twice
-    as fast, and the density is kept in band (sinc^2 at 2.4 GHz and 50 ps: 0.95)."""
-    pat = re.compile(r"trrandom\(\s*2\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*\)", re.I)
-    m = pat.search(coil_text)
-    if m is None:
-        raise SizerError("the coil model has no trrandom(2 ...) noise source to resample")
-    ts, sigma = spice_number(m.group(1)), spice_number(m.group(3))
-    new_sigma = sigma * (ts / step) ** 0.5
-    new = f"trrandom(2 {step:.6g} {m.group(2)} {new_sigma:.6g} {m.group(4)})"
-    return coil_text[:m.start()] + new + coil_text[m.end():]
-
-
 _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15}
 

@@ -149,7 +149,7 @@ def check(spec):
     if not (0 < s["pa"] < 1 and 0 < s["beta"] <= 2 and s["nests"] >= 4 and s["generations"] >= 0):
         raise SizerError("[search]: need 0 < pa < 1, 0 < beta <= 2, nests >= 4, generations >= 0")
     for key in ("window", "edge", "tran_step", "ac_points", "ac_start", "ac_stop", "settle_tol",
-                "swing_floor", "noise_step", "timeout"):
+                "swing_floor", "timeout"):
         if key not in spec.run:
             raise SizerError(f"[run] lacks {key}")
     for p in list(spec.cells.values()) + [spec.coil, spec.models]:

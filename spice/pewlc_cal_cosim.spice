@@ -11,7 +11,9 @@
 *
 * Delays, given explicitly because XSPICE bridges default to 1 ns:
 *   input bridges 10 ps    a threshold crossing, not a circuit: kept small
-*   d_cosim       400 ps   stands for the sky130hd flop's clock-to-output at typical, an estimate
+*   d_cosim       413.7 ps stands for the sky130hd flop's clock-to-output at typical, an estimate;
+*                          not a round 400 ps: an output ramp that began exactly 410 ps after the
+*                          clock's crossing stopped ngspice ('timestep too small', design notes)
 *   output edges  100 ps   the logic's output rise and fall into an inverter's gate
 .subckt pewlc_cal_ng CLK RST_N EN CMPQ T3 T2 T1 T0 STROBE DONE
 
@@ -22,7 +24,7 @@ ain [%v(CMPQ) %v(EN) %v(RST_N) %v(CLK)] [d_cmp d_en d_rst_n d_clk] cal_in
 * the FSM: the wrapper's din = {cmp, en, rst_n, clk}, dout = {done, strobe, tail[3:0]}, MSB first
 acal [d_cmp d_en d_rst_n d_clk] [d_done d_strobe d_t3 d_t2 d_t1 d_t0] cal_fsm
 .model cal_fsm d_cosim (simulation="ivlng" sim_args=["$ROOT/build/rtl/pewlc_cal_cosim.vvp"]
-+ delay=400p)
++ delay=413.7p)
 
 * digital -> analog
 aout [d_done d_strobe d_t3 d_t2 d_t1 d_t0] [%v(DONE) %v(STROBE) %v(T3) %v(T2) %v(T1) %v(T0)] cal_out

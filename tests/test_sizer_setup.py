@@ -8,7 +8,7 @@ import pytest
 from sizer import SizerError
 from sizer import spec as specmod
 from sizer.cli import build_cells, instance_values, main
-from sizer.netlist import corner_models, parametrize, resample_noise, spice_number
+from sizer.netlist import corner_models, parametrize, spice_number
 
 CASES = pathlib.Path(__file__).parent / "cases" / "sizer"
 LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -64,10 +64,7 @@ def test_corner_models_pick_the_passive_corner():
         corner_models(LIB, "nokit", "nom")
 
 
-def test_noise_resampled_at_the_same_density():
-    coil = "VN1 n2 OUTN dc 0 trrandom(2 10p 3.7p 50.5u 0)\n"
-    out = resample_noise(coil, 50e-12)
-    assert "trrandom(2 5e-11 3.7p 22.5843e-06 0)" in out.replace("2.25843e-05", "22.5843e-06")
+def test_spice_numbers():
     assert spice_number("50.5u") == pytest.approx(50.5e-6) and spice_number("1meg") == 1e6
 
 

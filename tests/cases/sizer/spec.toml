@@ -24,7 +24,6 @@ ac_start = 1.5e9
 ac_stop = 3.5e9
 settle_tol = 0.10
 swing_floor = 0.01
-noise_step = 50e-12
 timeout = 300
 
 [[corner]]

@@ -1,0 +1,69 @@
+# pewlc design notes
+
+Each design failure met so far, with its cause and its fix, in the order met. Figures name the run
+that made them and whether they come from the schematic, the extracted layout or the model; no
+block is drawn yet, so every figure here is from the schematic (xschem netlists of build/xschem with
+the kit's models from libs.tech/combined), unless it says otherwise.
+
+## 1. The complementary stack does not fit 1.62 V at -40 C (design review R7)
+
+- Seen: operating point of diode-connected devices at 2 mA each (half of the 4 mA tail), ss, -40 C,
+  1.62 V, one ngspice run a size: |Vgs,p| = 1.03 V (pfet_01v8 W 400 L 0.15) and Vgs,n = 0.83 V
+  (nfet_01v8 W 160 L 0.15); with 0.15 V of DAC compliance the stack needs 2.0 V. At tt, 1.8 V and
+  27 C it is 0.84 + 0.76 + 0.15 = 1.75 V. Wider devices gain little: the pfet's threshold dominates.
+- Cause: the kit's pfet_01v8 threshold at the slow, cold corner.
+- Fix: the plan's fallback. The NMOS pair's gates are AC-coupled from the opposite outputs (MIM,
+  about 0.3 pF, five times the gate capacitance) and biased from a replica on NBIAS through 20 kohm
+  of res_high_po. The DC path is |Vgs,p| + Vds,n + V_tail only; the output common mode is
+  VDD - |Vgs,p| (0.59 V at ss_cold, 0.88 V at tt, 1.33 V at ff_hot by the same operating points),
+  and the replica sets the tail node near 0.3 V at full code (0.37 V at code 8, tt, operating point
+  of the band deck).
+
+## 2. Fixed tank capacitance: an inversion capacitor does not hold over the corners
+
+- Seen: transient ramp of a 5 um x 1 um device's gate, tt: an nfet with source, drain and body on
+  VSS holds 95% of Cox only above 0.9 V of gate; the output common mode is 0.59 V at ss_cold.
+- Fix: pfet_01v8 gates on the outputs with source, drain and well on VSS: accumulation, 87% of Cox
+  or more from 0.5 V of gate, 65% at 0.24 V. Nothing forward-biases (p+ and well both at VSS).
+
+## 3. Many-finger accumulation capacitors lose their capacitance at 2.4 GHz in the model
+
+- Seen: AC of a pfet W 390 L 1 nf 39 at 0.877 V of gate, tt: 3.11 pF at 1 MHz, 1.37 pF at 2.4 GHz;
+  the same area as 39 instances of W 10 (m = 39) keeps 3.11 pF; a single W 10 L 1 finger has Q 34.
+  The first band run oscillated near 4.6 GHz (AC impedance peak) because of it.
+- Cause: the kit model's gate and channel resistance grow with finger width and with nf in one
+  instance; the loss is the model's, and a drawn array of short fingers is what it should describe.
+- Fix: fingers of W 5 L 0.5 as copies (Q 149 at 0.6 V, 131 at 1.4 V), 153 a side.
+
+## 4. The coil's trrandom noise stopped ngspice ("timestep too small")
+
+- Seen: with the coil's noise as trrandom (a Gaussian value every 10 ps, then every 7.3 ps), ngspice
+  stopped with "Timestep too small ... trouble with node v.xcoil.vn1#branch": in the band deck at
+  the enable's PWL corner (2 ns), in the whole deck where the FSM's bridges switched the tail code
+  (85.46 ns) and where the strobe made the comparator regenerate (465 ns). Moving the grid (1.1 or
+  3.7 ps off, 7.3 ps steps) moved the failure but did not remove it; the same deck with the noise
+  source at 0 ran.
+- Cause: trrandom puts a breakpoint at each sample; a second breakpoint (a PWL corner, an event of
+  the XSPICE bridges) close to one, with a fast regenerative edge, drove the step below its minimum.
+- Fix: (a) the benches' stimuli are tanh ramps of B-sources (10 to 90% in 66 ps), which set no
+  breakpoints; (b) the coil's noise is a sum of 40 cosines, one in each 50 MHz slot from 1.6 to
+  3.6 GHz, each with the resistor's density (2.26 uV at 300 K) at a seeded random phase and place
+  in its slot. It has no breakpoint, keeps the density where the tank selects it, and follows the
+  run's seed. Start-up at tt, band 15, tail 15 (startup deck): 28.7 ns with trrandom, 28.6 ns with
+  the tones.
+
+## 5. The XSPICE input bridges counted each clock edge twice (logic)
+
+- Seen: hand co-simulation test (tests/cases/cosim/run.sh): with in_low = 0.3 vdd and
+  in_high = 0.7 vdd the FSM ran each trial in five real cycles.
+- Cause: adc_bridge gives UNKNOWN between its two thresholds, and Icarus takes 0 to x and x to 1 as
+  two rising edges.
+- Fix: one threshold, vdd/2, for every input bridge (spice/pewlc_cal_cosim.spice).
+
+## 6. A dead oscillator passed the start-up measure
+
+- Seen while planning the first planted fault: with no oscillation, the "final swing" of the
+  start-up deck is the noise's own peak, and its first rise through 90% of it comes early, so a dead
+  core would have printed a short settling time.
+- Fix: a final swing under 0.1 V scores the whole window (158 ns), as never settled
+  (benches/startup.sp), as the sizer scores a dead candidate.
