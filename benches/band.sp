@@ -47,10 +47,11 @@ while b < 16
   meas tran vlo min vd from=$&t1 to=$&t2
   let f[b] = 20 / (tb - ta)
   let amp[b] = (vhi - vlo) / 2
+  let fb = 20 / (tb - ta) / 1e9
+  let ab = (vhi - vlo) / 2
+  echo "sweep: band $&b tail 8 f_ghz $&fb swing_v $&ab"
   let b = b + 1
 end
-let f_ghz = f / 1e9
-print f_ghz amp
 let steps = f[0,14] - f[1,15]
 let f_top_ghz = f[0] / 1e9
 let f_bottom_ghz = f[15] / 1e9

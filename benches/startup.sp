@@ -38,7 +38,7 @@ let final_v = (vhi - vlo) / 2
 let settle_ns = 158
 if final_v > 0.1
   meas tran t90 when vd=0.9*final_v rise=1
-  meas tran pk_after max vd from=t90 to=140n
+  meas tran pk_after max vd from=t90 to=160n
   let settle_ns = (t90 - 2n) * 1e9
   if pk_after > 1.1 * final_v
     meas tran t110 when vd=1.1*final_v fall=last

@@ -14,6 +14,9 @@
 * breakpoint at every sample, and ngspice 45 stopped with 'timestep too small' where those met a
 * PWL corner, a bridge's event or the comparator's regeneration (docs/design-notes.md). A sum of
 * cosines has no breakpoint.
+* coil_noise scales the noise: 1 always, but for the recorded run without it (design review R1),
+* made with --at coil_noise=0.
+.param coil_noise=1
 .subckt pewlc_coil OUTP OUTN
 .param cn_df=50meg
 .param ph0={aunif(0, 3.14159265)} fj0={aunif(0.5, 0.5)}
@@ -58,7 +61,7 @@
 .param ph39={aunif(0, 3.14159265)} fj39={aunif(0.5, 0.5)}
 L1   OUTP  n1    2n
 R1   n1    n2    3.08
-BN1  n2    OUTN  v = sqrt(8*1.380649e-23*(temper+273.15)*3.08*cn_df) * (
+BN1  n2    OUTN  v = coil_noise * sqrt(8*1.380649e-23*(temper+273.15)*3.08*cn_df) * (
 + cos(2*pi*(1.6g+0*cn_df+cn_df*fj0)*time+ph0) + cos(2*pi*(1.6g+1*cn_df+cn_df*fj1)*time+ph1) + cos(2*pi*(1.6g+2*cn_df+cn_df*fj2)*time+ph2) + cos(2*pi*(1.6g+3*cn_df+cn_df*fj3)*time+ph3) +
 + cos(2*pi*(1.6g+4*cn_df+cn_df*fj4)*time+ph4) + cos(2*pi*(1.6g+5*cn_df+cn_df*fj5)*time+ph5) + cos(2*pi*(1.6g+6*cn_df+cn_df*fj6)*time+ph6) + cos(2*pi*(1.6g+7*cn_df+cn_df*fj7)*time+ph7) +
 + cos(2*pi*(1.6g+8*cn_df+cn_df*fj8)*time+ph8) + cos(2*pi*(1.6g+9*cn_df+cn_df*fj9)*time+ph9) + cos(2*pi*(1.6g+10*cn_df+cn_df*fj10)*time+ph10) + cos(2*pi*(1.6g+11*cn_df+cn_df*fj11)*time+ph11) +
