@@ -7,8 +7,8 @@
 * Prints: swing_b0_v (calibrated at band 0), stale_swing_v (band 15 on band 0's code, before the
 * recalibration: no row, the reason for the rule), done_after_en_low (DONE at 1120 ns: 0 when EN
 * low has reset the FSM), and after the recalibration: code, swing_v, freq_ghz.
+.param band=0 band2=15 tsw=1000n ton=10.05n toff=1100.05n ton2=1150.05n
 .include whole_circuit.spice
-.param band=0 band2=15 tsw=1000n toff=1100.05n ton2=1150.05n
 .control
 tran 10p 2150n 0 5p
 let vd = v(outp) - v(outn)

@@ -4,7 +4,9 @@
 * the calibration FSM (rtl/pewlc_cal.sv) in the loop by d_cosim on Icarus. The FSM's outputs meet
 * only the cells' own input inverters (T3..T0 at the DAC, STROBE at the comparator's buffer).
 * Clock, reset, enable and references come from the bench through source impedances with real
-* edges.
+* edges. The including deck defines, once each and before this file, the parameters band, band2,
+* tsw (the band code and its change), ton, toff and ton2 (the enable's edges): a parameter that
+* an expression uses must not be given twice, or the expression may keep the first value.
 .include ../spice/pewlc.spice
 .include ../spice/coil.spice
 .include ../spice/pewlc_cal_cosim.spice
@@ -16,20 +18,23 @@
 bclk clk0 0 v = {vdd}*0.5*(1+tanh(70*sin(2*pi*50meg*(time-5n))))
 rclk clk0 clk 50
 cclk clk 0 10f
-* enable: rises at ton (10 ns); for a recalibration it falls at toff and rises again at ton2
-* (both beyond any run unless a bench sets them); reset release at 30 ns; through 100 ohm
-.param ton=10.05n toff=1 ton2=1
-ben en0 0 v = {vdd}*0.5*(1+tanh((time-ton)/30p)-tanh((time-toff)/30p)+tanh((time-ton2)/30p))
+* enable: rises at ton; for a recalibration it falls at toff and rises again at ton2 (a bench that
+* does not recalibrate puts them at 1 s, beyond its run); reset release at 30 ns; through 100 ohm
+ben en0 0 v = {vdd}*0.5*(1+tanh((time-{ton})/30p)-tanh((time-{toff})/30p)+tanh((time-{ton2})/30p))
 ren en0 en 100
 brst rst0 0 v = {vdd}*0.5*(1+tanh((time-30.05n)/30p))
 rrst rst0 rst_n 100
-* band code: band (8 unless a bench sets it), changing to band2 at tsw (by default never), through
-* 100 ohm; bit k of a code c is floor(c/2^k) - 2 floor(c/2^(k+1))
-.param band=8 band2=band tsw=1
-bb3 b3a 0 v = {vdd}*({floor(band/8)-2*floor(band/16)}+{floor(band2/8)-2*floor(band2/16)-floor(band/8)+2*floor(band/16)}*0.5*(1+tanh((time-tsw)/30p)))
-bb2 b2a 0 v = {vdd}*({floor(band/4)-2*floor(band/8)}+{floor(band2/4)-2*floor(band2/8)-floor(band/4)+2*floor(band/8)}*0.5*(1+tanh((time-tsw)/30p)))
-bb1 b1a 0 v = {vdd}*({floor(band/2)-2*floor(band/4)}+{floor(band2/2)-2*floor(band2/4)-floor(band/2)+2*floor(band/4)}*0.5*(1+tanh((time-tsw)/30p)))
-bb0 b0a 0 v = {vdd}*({band-2*floor(band/2)}+{band2-2*floor(band2/2)-band+2*floor(band/2)}*0.5*(1+tanh((time-tsw)/30p)))
+* band code: band, changing to band2 at tsw (1 s, beyond the run, for a bench that keeps its band),
+* through 100 ohm; bit k of a code c is floor(c/2^k) - 2 floor(c/2^(k+1)), bi before tsw, bf after
+* (one brace expression holding both codes' bits read wrong in ngspice 45: design notes)
+.param bi3={floor(band/8)-2*floor(band/16)} bf3={floor(band2/8)-2*floor(band2/16)}
+.param bi2={floor(band/4)-2*floor(band/8)} bf2={floor(band2/4)-2*floor(band2/8)}
+.param bi1={floor(band/2)-2*floor(band/4)} bf1={floor(band2/2)-2*floor(band2/4)}
+.param bi0={floor(band/1)-2*floor(band/2)} bf0={floor(band2/1)-2*floor(band2/2)}
+bb3 b3a 0 v = {vdd}*({bi3}+({bf3}-{bi3})*0.5*(1+tanh((time-{tsw})/30p)))
+bb2 b2a 0 v = {vdd}*({bi2}+({bf2}-{bi2})*0.5*(1+tanh((time-{tsw})/30p)))
+bb1 b1a 0 v = {vdd}*({bi1}+({bf1}-{bi1})*0.5*(1+tanh((time-{tsw})/30p)))
+bb0 b0a 0 v = {vdd}*({bi0}+({bf0}-{bi0})*0.5*(1+tanh((time-{tsw})/30p)))
 rb3 b3a b3 100
 rb2 b2a b2 100
 rb1 b1a b1 100

@@ -41,7 +41,7 @@ for corner in slow fast; do
     STA_SDC=$root/flow/constraint.sdc STA_CORNER=$corner \
         openroad -exit -no_init -threads 1 "$root/flow/sta.tcl" >"$work/sta_$corner.log" 2>&1 \
         || fail "openroad STA failed at $corner (see $work/sta_$corner.log)"
-    line=$(grep -E "^corner $corner " "$work/sta_$corner.log") || fail "no slack at $corner"
+    line=$(grep -E "^corner $corner setup_ns " "$work/sta_$corner.log") || fail "no slack at $corner"
     set -- $line
     [ $# -eq 14 ] || fail "unreadable STA line: $line"
     s=$4 h=$6
@@ -50,6 +50,16 @@ for corner in slow fast; do
     hold=$(awk -v a="$h" -v b="$hold" 'BEGIN { print (b == "" || a + 0 < b + 0) ? a : b }')
     echo "$line"
 done
+
+# the logic's power at typical, an estimate stated apart from the analog power (flow/sta.tcl)
+STA_ODB=$results/6_final.odb STA_SPEF=$results/6_final.spef STA_LIB=$lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+STA_SDC=$root/flow/constraint.sdc STA_CORNER=typical \
+    openroad -exit -no_init -threads 1 "$root/flow/sta.tcl" >"$work/sta_typical.log" 2>&1 \
+    || fail "openroad STA failed at typical (see $work/sta_typical.log)"
+pline=$(grep -E "^corner typical power_mw " "$work/sta_typical.log") || fail "no power estimate at typical"
+set -- $pline
+[[ "$4" =~ ^[0-9.eE+-]+$ ]] || fail "unreadable power line: $pline"
+echo "logic_power_mw = $4"
 
 echo "flow_minutes = $(awk -v s="$(( $(date +%s) - start ))" 'BEGIN { printf "%.1f", s / 60 }')"
 echo "violations = $((drc + other))"

@@ -18,3 +18,9 @@ set fanout [sta::max_fanout_violation_count]
 set antenna [check_antennas]
 puts [format "corner %s setup_ns %.4f hold_ns %.4f slew %d cap %d fanout %d antenna %d" \
   $::env(STA_CORNER) $setup $hold $slew $cap $fanout $antenna]
+# An estimate of the logic's power at this corner: the clock at 50 MHz and every input toggling
+# in one cycle of ten (the FSM's trial length), from the cells' Liberty and the extracted wires.
+set_power_activity -input -activity 0.1
+report_power
+set total [lindex [sta::design_power [sta::cmd_scene]] 3]
+puts [format "corner %s power_mw %.5f" $::env(STA_CORNER) [expr {$total * 1e3}]]

@@ -67,3 +67,60 @@ the kit's models from libs.tech/combined), unless it says otherwise.
   core would have printed a short settling time.
 - Fix: a final swing under 0.1 V scores the whole window (158 ns), as never settled
   (benches/startup.sp), as the sizer scores a dead candidate.
+
+## 7. The sizer's first run could not find its own model files
+
+- Seen: `python3 -m sizer --out runs/sizer` stopped at once: "ngspice stopped while loading
+  runs/sizer/work/w0/tt/deck.spice ... Could not find include file runs/sizer/work/common/...".
+- Cause: each worker's ngspice runs in its own folder, and the paths it was given were relative to
+  the project's root.
+- Fix: the sizer makes --out absolute before it writes anything (sizer/cli.py); `make size` passes
+  an absolute path as well.
+
+## 8. At ss_cold the NMOS pair works in triode at full code
+
+- Seen: headroom deck (benches/headroom.sp, operating point at tail code 15, schematic), with the
+  sized core: at ss_cold |Vgs,p| = 1.13 V leaves the outputs at 0.49 V and the NMOS pair's Vds at
+  0.18 V over a 0.31 V tail; at tt the outputs sit at 0.82 V (Vds,n 0.46 V), at ff_hot at 1.16 V.
+- Consequence: at the slow, cold, low-supply corner the swing is limited by headroom, not current;
+  the calibrated code saturates at 15 there, and the full-scale swing at band 15 is the thinnest
+  figure of the design (the edge_swing_b15 row). The sizer's swing_fs target (0.90 V at band 15,
+  full code, worst corner) drove the PMOS pair from W 96 to W 232 and the replica's tail resistor
+  from 9 to 12.5 kohm; its best point gives 1.08 V there (runs/sizer/best_figures.csv).
+- Not changed: the replica (MRN) is still at L 0.15 while the pair went to L 0.205, as the sizer
+  evaluated it; tying the replica's length to the pair's in sizer/spec.toml is for the next run.
+
+## 9. The band-edge benches ran at band 8
+
+- Seen: the first full sign-off run printed band 15 at 2.40 to 2.44 GHz after calibration
+  (whole_b15 bench), the frequency of band 8. An operating point of that deck showed the band
+  bits' sources at 1.8, -1.8, -9 and -23.4 V.
+- Cause: two things in ngspice 45's parameter handling. A parameter given twice (whole.sp's
+  default band 8, then band 15) left an expression that used a parameter derived from it
+  (band2 = band) at the first value; and one brace expression holding both codes' bits
+  ({...band2...-...band...}) read wrong even with each parameter given once, while the same
+  arithmetic as two parameters read right.
+- Fix: every deck gives band, band2, tsw, ton, toff and ton2 once, before it includes
+  benches/whole_circuit.spice; each bit's values before and after a change are parameters of
+  their own (bi_k, bf_k), and the source reads {bi_k} + ({bf_k} - {bi_k}) times the edge.
+
+## 10. Detector and comparator (pewlc_det, pewlc_cmp; trip bench, schematic)
+
+Met while designing the two blocks; results and commands in docs/notes-det-cmp.md.
+
+1. Detector not settled at the strobe. First cut: sink of two units in series (3.4 uA) on 1 pF. A class-C
+   follower recharges its hold with a time constant C nUt / I, about 11 ns here, so 50 ns after start
+   DET was still 9 mV low and the trip depended on when the strobe came. Fix: one unit (17 uA) on
+   2.4 pF: about 5 ns; DET - REP settles to under 1 mV before 50 ns. Droop 5.4 to 7.3 mV/ns.
+2. Kickback 14 mV on 1 pF (PMOS pair W 8 L 1, strong tail). Cause: the pair's channel charge is drawn
+   from INP/INN when the tail turns on. A weak tail (W 1 L 0.5) cut it to 6 mV but failed item 3. Fix:
+   hold 2.4 pF and the dummies MD1/MD2 on CKB: 1.3 mV or less at the three corners.
+3. Comparator too slow at ss_cold: with the weak tail, at 1.62 V and -40 C, Q never switched in the
+   trip bench (decision over 5 ns at a 0.4 V input level). Fix: tail W 4 L 0.15, cross-coupled devices
+   L 0.15; the input range at ss_cold is still only 0 to 0.45 V, so VREFP was lowered from 1.20 to
+   1.05 V to put DET/REP at 0.29 V there.
+4. Input-pair well tied to TS (to lower |Vt|): the kick grew to 12 mV, since the whole gate-to-well
+   capacitance then sees the tail node's swing. Reverted to the well on VDD.
+5. Corner spread +36 mV at ff_hot with followers W 4 L 1: at 17 uA the class-C peak current puts them in
+   strong inversion and dc was 195 mV. Fix: W 8 L 0.5 (same area, same mismatch): dc 127 mV, spread
+   -28.8 / +22.2 mV.

@@ -20,8 +20,8 @@ signoff). Nothing here is extracted; nothing is a model.
 **pewlc_cmp** (xschem/pewlc_cmp.sch). Ports INP INN STROBE Q VDD VSS.
 - Strobe buffer: two inverters I1 (the only load on the driver, R5) and I2 make CK; a third inverter
   I3 makes CKB, because the latch is the PMOS-input (flipped) StrongARM and needs the inverted clock on
-  its tail and reset switches. The brief says two inverters: this is three (input inverter, buffer,
-  clock driver). The lead to accept or change.
+  its tail and reset switches: three inverters (input inverter, buffer, clock driver), where the plan
+  has two.
 - Why PMOS inputs: DET and REP sit at 0.29 to 0.38 V (a Vgs with body effect below VREFP); an NMOS pair
   would need them near 0.8 V, and so VREFP above the 1.62 V supply at ss_cold.
 - StrongARM: tail MT pfet W 4 L 0.15 (gate CKB), inputs M1/M2 pfet W 16 L 0.5 (nf 4, one instance
@@ -56,7 +56,7 @@ Printed figures:
   peak swing. signoff's statistic "3sigma" judges mean - 3 sigma and mean + 3 sigma each against the
   row's max of 80 (signoff/checks/spec.py; a value under a lone max only by its sign fails), so a
   printed trip point of about 1100 can never pass: the first 30-sample run, which printed the trip
-  point itself, was judged 1131.3 mV against 80. The lead to confirm this reading of the row.
+  point itself, was judged 1131.3 mV against 80.
 - `trip_abs_mv`: the trip point itself.
 - `trip_vth_drift_uv`: |vth(last step) - vth(first step)| of the REP follower MR1 plus that of the
   comparator input M1, both from the op of each step (same DC in every step). 0 in every run: the
@@ -112,45 +112,19 @@ both polarities, inputs through 1 kohm onto 2.4 pF, common mode 0 to 0.9 V in 50
 | tt | 0.92 ns at 0.35 V | 0 to 0.80 V | 0.46 / 0.34 V |
 | ff_hot | 0.67 ns at 0.40 V | 0 to 0.90 V (whole grid) | 0.52 / 0.38 V |
 
-## Design failures met, causes and fixes
-
-1. Detector not settled at the strobe. First cut: sink of two units in series (3.4 uA) on 1 pF. A class-C
-   follower recharges its hold with a time constant C nUt / I, about 11 ns here, so 50 ns after start
-   DET was still 9 mV low and the trip depended on when the strobe came. Fix: one unit (17 uA) on
-   2.4 pF: about 5 ns; DET - REP settles to under 1 mV before 50 ns. Droop 5.4 to 7.3 mV/ns.
-2. Kickback 14 mV on 1 pF (PMOS pair W 8 L 1, strong tail). Cause: the pair's channel charge is drawn
-   from INP/INN when the tail turns on. A weak tail (W 1 L 0.5) cut it to 6 mV but failed item 3. Fix:
-   hold 2.4 pF and the dummies MD1/MD2 on CKB: 1.3 mV or less at the three corners.
-3. Comparator too slow at ss_cold: with the weak tail, at 1.62 V and -40 C, Q never switched in the
-   trip bench (decision over 5 ns at a 0.4 V input level). Fix: tail W 4 L 0.15, cross-coupled devices
-   L 0.15; the input range at ss_cold is still only 0 to 0.45 V, so VREFP was lowered from 1.20 to
-   1.05 V to put DET/REP at 0.29 V there.
-4. Input-pair well tied to TS (to lower |Vt|): the kick grew to 12 mV, since the whole gate-to-well
-   capacitance then sees the tail node's swing. Reverted to the well on VDD.
-5. Corner spread +36 mV at ff_hot with followers W 4 L 1: at 17 uA the class-C peak current puts them in
-   strong inversion and dc was 195 mV. Fix: W 8 L 0.5 (same area, same mismatch): dc 127 mV, spread
-   -28.8 / +22.2 mV.
+The design failures met on these two blocks are in docs/design-notes.md (section 10).
 
 ## Open points
 
-- signoff's 3sigma reading (above): trip_mv is printed as the error about 1100 mV. Confirm.
-- The strobe buffer has three inverters (item in the comparator section).
+- The strobe buffer has three inverters, not the two of the plan: the PMOS-input latch needs the
+  inverted clock as well. The strobe still meets only the cell's own input inverter (R5).
 - At the strobe the input pair's channel draws charge from X1/X2 too: they dip to about -0.6 V for
   about 100 ps at tt, which briefly forward-biases the reset switches' drain junctions. Not yet
   mended (more capacitance on X1/X2, or a pre-discharge level above VSS).
-- benches/trip_cmp.sp is not in signoff/pewlc.toml; lines for the lead below. It prints
-  cmp_range_lo_v and cmp_range_hi_v only; a decision-time figure at the operating level is in its
-  log as "vcm V tdec_ns T".
+- benches/trip_cmp.sp is a record bench with no row (signoff/pewlc.toml, bench trip_cmp). It
+  prints cmp_range_lo_v and cmp_range_hi_v only; a decision-time figure at the operating level is
+  in its log as "vcm V tdec_ns T".
 - The real strobe is not locked to the RF phase: DET ripple (1.2 to 1.6 mV) adds up to about +-3 mV of
   swing-referred scatter that this bench, with its locked phase, does not show.
-- 200-sample run not made.
 - Wire loads: none added in these cells; the detector's load on the tank is the series of CC and the
   follower gate, about 20 to 30 fF a side.
-
-## Lines for the lead (not edited here)
-
-To run the comparator helper under signoff, in signoff/pewlc.toml:
-
-    [[bench]]
-    name = "trip_cmp"
-    deck = "benches/trip_cmp.sp"
