@@ -20,21 +20,21 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=OUTP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=OUTN}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {MP1: PMOS pair half: gm and the common mode; W 232.245 L 0.17 from the sizer (runs/sizer best.json, seed 1), 39 fingers of 5.955} -60 45 0 0 0.15 0.15 {}
+T {MP1: PMOS pair half: gm and the common mode; W 232.245 L 0.17 from the sizer (runs/sizer best.json, second run, seed 2), 39 fingers of 5.955} -60 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP2 L=0.17 W=232.245 nf=39 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l5 lab=OUTN}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=OUTP}
 C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VDD}
-T {MP2: separate instance for mismatch; sized with MP1 (runs/sizer best.json, seed 1)} 140 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1 L=0.205 W=47.64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MP2: separate instance for mismatch; sized with MP1 (runs/sizer best.json, second run, seed 2)} 140 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1 L=0.19 W=96.96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=OUTP}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=GP}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
-T {MN1: NMOS pair half, gate from OUTN through CC1; W 47.64 L 0.205 from the sizer (runs/sizer best.json, seed 1)} 340 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN2 L=0.205 W=47.64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {MN2: sized with MN1 (runs/sizer best.json, seed 1)} 0 0 0 0 0.15 0.15 {}
+T {MN1: NMOS pair half, gate from OUTN through CC1; W 96.96 L 0.19 from the sizer (runs/sizer best.json, second run, seed 2), 16 fingers of 6.06} 340 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN2 L=0.19 W=96.96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MN2: sized with MN1 (runs/sizer best.json, second run, seed 2)} 0 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=OUTN}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=GN}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=TAIL}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CC1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l17 lab=OUTN}
 C {lab_pin.sym} 800 30 0 0 {name=l18 lab=GP}
-T {CC1: coupling: about 5 times the NMOS gate capacitance, ratio above 0.83} 740 45 0 0 0.15 0.15 {}
+T {CC1: coupling, about 300 fF; with the sized pair about 2.3 times its gate capacitance, ratio about 0.7 (the plan asks 5 times: for the next sizing run, design notes)} 740 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CC2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l19 lab=OUTP}
 C {lab_pin.sym} 1000 30 0 0 {name=l20 lab=GN}
@@ -60,9 +60,9 @@ C {lab_pin.sym} 420 230 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 380 200 0 0 {name=l28 lab=OUTP}
 C {lab_pin.sym} 420 170 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 420 200 0 0 {name=l30 lab=VSS}
-T {CF1: fixed tank capacitance, accumulation mode; 153 fingers of W 4.5 L 0.5 (width from the sizer, runs/sizer best.json, seed 1) for Q above 100 at 2.4 GHz} 340 245 0 0 0.15 0.15 {}
+T {CF1: fixed tank capacitance, accumulation mode; 153 fingers of W 4.5 L 0.5 (width from the sizer, runs/sizer best.json, second run, seed 2) for Q above 100 at 2.4 GHz} 340 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=CF2 L=0.5 W=4.5 nf=1 mult=153 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {CF2: as CF1 (runs/sizer best.json, seed 1)} 0 0 0 0 0.15 0.15 {}
+T {CF2: as CF1 (runs/sizer best.json, second run, seed 2)} 0 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 230 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 580 200 0 0 {name=l32 lab=OUTN}
 C {lab_pin.sym} 620 170 0 0 {name=l33 lab=VSS}
@@ -85,17 +85,17 @@ C {lab_pin.sym} -20 400 0 0 {name=l44 lab=PB}
 C {lab_pin.sym} 20 370 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 20 400 0 0 {name=l46 lab=VDD}
 T {MRM: mirror output into the replica} -60 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MRN L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MRN L=0.19 W=1.615 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l47 lab=VGN}
 C {lab_pin.sym} 180 400 0 0 {name=l48 lab=VGN}
 C {lab_pin.sym} 220 430 0 0 {name=l49 lab=VTR}
 C {lab_pin.sym} 220 400 0 0 {name=l50 lab=VSS}
-T {MRN: 1/60 copy of an NMOS pair half at L 0.15, as the sizer evaluated it (the pair is at L 0.205): tail node 0.31 to 0.36 V at full code} 140 445 0 0 0.15 0.15 {}
+T {MRN: 1/60 copy of an NMOS pair half, same L: the pair's gate bias tracks its Vgs (runs/sizer best.json, second run, seed 2)} 140 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RT W=0.35 L=11.425 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 370 0 0 {name=l51 lab=VTR}
 C {lab_pin.sym} 400 430 0 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 380 400 0 0 {name=l53 lab=VSS}
-T {RT: about 12.5 kohm: the replica's tail, so the tail node's headroom; L 11.425 from the sizer (runs/sizer best.json, seed 1)} 340 445 0 0 0.15 0.15 {}
+T {RT: about 12.5 kohm: the replica's tail, so the tail node's headroom; L 11.425 from the sizer (runs/sizer best.json, second run, seed 2)} 340 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 400 0 0 {name=CD model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 0 {name=l54 lab=VGN}
 C {lab_pin.sym} 600 430 0 0 {name=l55 lab=VSS}

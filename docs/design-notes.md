@@ -87,8 +87,8 @@ the kit's models from libs.tech/combined), unless it says otherwise.
   figure of the design (the edge_swing_b15 row). The sizer's swing_fs target (0.90 V at band 15,
   full code, worst corner) drove the PMOS pair from W 96 to W 232 and the replica's tail resistor
   from 9 to 12.5 kohm; its best point gives 1.08 V there (runs/sizer/best_figures.csv).
-- Not changed: the replica (MRN) is still at L 0.15 while the pair went to L 0.205, as the sizer
-  evaluated it; tying the replica's length to the pair's in sizer/spec.toml is for the next run.
+- The first sizer run left the replica (MRN) at L 0.15 while the pair went to L 0.205; the second
+  run ties the replica's length to the pair's and its width to 1/60 of the pair's (note 11).
 
 ## 9. The band-edge benches ran at band 8
 
@@ -124,3 +124,20 @@ Met while designing the two blocks; results and commands in docs/notes-det-cmp.m
 5. Corner spread +36 mV at ff_hot with followers W 4 L 1: at 17 uA the class-C peak current puts them in
    strong inversion and dc was 195 mV. Fix: W 8 L 0.5 (same area, same mismatch): dc 127 mV, spread
    -28.8 / +22.2 mV.
+
+## 11. The sizer's AC check reads the band edges about 1% low
+
+- Seen: the first recorded sizer run met its band-15 target (2.29 GHz or less) with 2.275 GHz at
+  ff_hot, and the first full sign-off run's band bench put the same point at 2.2985 GHz, 1.5 MHz
+  inside the 2.30 GHz row; band 0 read 2.607 GHz in the AC check and 2.637 GHz in the band bench.
+- Cause: the sizer takes the tank frequency from a small-signal AC check at the operating point;
+  the band bench counts periods of the running oscillator, whose large-signal capacitance is
+  lower (the accumulation capacitors and the pair's gates spend part of the cycle at lower
+  capacitance).
+- Fix: a second recorded sizer run with the band-15 target at 2.27 GHz and the replica tied to the
+  pair (runs/sizer/README.md). Its best point leaves band 0's AC reading at 2.581 GHz (a residual
+  it reports), which the band bench puts at 2.615 GHz; with it the sign-off run has band 0 at
+  2.615 GHz and band 15 at 2.2956 GHz at ff_hot, the thinner corner for both. The top and the
+  bottom of the coverage are both thin at ff_hot: the ratio f(0)/f(15) there is 1.139 against the
+  1.130 that the rows need. A wider ratio needs less fixed capacitance for the same f(0), which
+  the pair's own capacitance (its width doubled in the second run for start-up margin) limits.

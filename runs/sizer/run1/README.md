@@ -1,6 +1,6 @@
-# The recorded sizer run
+# The first recorded sizer run
 
-The core's sizes (xschem/pewlc_xcp.sch, pewlc_dac.sch, pewlc_bank.sch) come from this run of the
+The first of the two recorded runs (the core's sizes come from the second: ../README.md) of the
 Cuckoo Search (sizer/, after the thesis on Cuckoo Search for automated CMOS analog design,
 sections 2.3, 4.2 and 5.3), made on the schematic with the kit's models:
 
@@ -17,8 +17,8 @@ sections 2.3, 4.2 and 5.3), made on the schematic with the kit's models:
   candidates, 1416 corner runs, 11.2 s of one core per candidate and corner, 45 minutes on 6 cores.
   Fitness per generation: convergence.csv and convergence.png; every candidate: evaluations.csv;
   the best point and its figures at each corner: best.json and best_figures.csv.
-- Best point: wp 232.27, lp 0.169, wn 47.63, ln 0.206, wcf 4.5 (its lower bound), wdac 62.15,
-  wmim 6.973, wsw 29.19, lrt 11.42 (um). The schematics carry it on the kit's 5 nm grid: each
+- Its best point, which the schematics carried until the second run: wp 232.27, lp 0.169, wn 47.63, ln 0.206, wcf 4.5 (its lower bound), wdac 62.15,
+  wmim 6.973, wsw 29.19, lrt 11.42 (um). They carried it on the kit's 5 nm grid: each
   finger width rounded to 0.005 um, L to 0.005 um (0.17, 0.205), and the DAC's bits and the bank's
   switches built of equal unit fingers (32, 64, 128 units and 12, 24, 48 fingers where the sizer's
   own finger rule gave 31, 62, 124 and 11, 22, 44), at the same total widths.
