@@ -34,7 +34,6 @@ xcoil outp outn pewlc_coil
 .save v(outp) v(outn)
 .control
 let f = vector(16)
-let amp = vector(16)
 tran 5p 380n 0 5p
 let vd = v(outp) - v(outn)
 let b = 0
@@ -46,7 +45,6 @@ while b < 16
   meas tran vhi max vd from=$&t1 to=$&t2
   meas tran vlo min vd from=$&t1 to=$&t2
   let f[b] = 20 / (tb - ta)
-  let amp[b] = (vhi - vlo) / 2
   let fb = 20 / (tb - ta) / 1e9
   let ab = (vhi - vlo) / 2
   echo "sweep: band $&b tail 8 f_ghz $&fb swing_v $&ab"
@@ -57,7 +55,6 @@ let f_top_ghz = f[0] / 1e9
 let f_bottom_ghz = f[15] / 1e9
 let step_min_mhz = vecmin(steps) / 1e6
 let step_max_mhz = vecmax(steps) / 1e6
-let swing_min_v = vecmin(amp)
-print f_top_ghz f_bottom_ghz step_min_mhz step_max_mhz swing_min_v
+print f_top_ghz f_bottom_ghz step_min_mhz step_max_mhz
 .endc
 .end
