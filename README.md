@@ -28,7 +28,57 @@ drives ngspice at the typical, slow and fast corners.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (xschem netlists with the kit's models: no block is drawn yet, so no
+figure is from an extracted layout, and the model is not built). Run: `make test` (CI) on
+2026-12-25, `signoff run signoff/pewlc.toml` and `signoff run signoff/pewlc_crossings.toml`; the
+worst value over the corners each row names (tt: tt, 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C,
+passives high; ff_hot: ff, 1.98 V, 85 C, passives low; the crossings: ss_caplow, ff_caphigh,
+ff_hot_lowv). The last line of the main configuration's run is `SIGNOFF OPEN`: every row is met
+but model_freq, whose part is not built (signoff/pending). pewlc is not signed off.
+
+| row | limit | worst | corner of the worst | source | status |
+|---|---|---|---|---|---|
+| band_top: band code 0 (tail code 8) | at least 2.60 GHz | 2.6275 GHz | ff_hot | schematic | met |
+| band_bottom: band code 15 (tail code 8) | at most 2.30 GHz | 2.2619 GHz | ff_hot | schematic | met |
+| band_step_min: adjacent step, no inversion | at least 5 MHz | 19.71 MHz | ff_hot | schematic | met |
+| band_step_max | at most 45 MHz | 40.46 MHz | ss_cold | schematic | met |
+| startup: settling within 10%, tail code 15 | at most 150 ns | 31.4 ns | ss_cold | schematic | met |
+| main_tt: calibrated swing, whole circuit with the FSM | 0.8 to 1.4 V | 1.038 V (code 10) | tt | schematic | met |
+| main_freq_tt: frequency after calibration, band code 8 | 2.30 to 2.60 GHz | 2.391 GHz | tt | schematic | met |
+| cal_swing: calibrated swing, every corner | 0.8 to 1.4 V | 1.038 to 1.128 V | tt / ff_hot | schematic | met |
+| power_tt: total power after calibration | at most 12 mW | 4.97 mW | tt | schematic | met |
+| trip_3sigma: trip error, 3 sigma about the mean, 30 samples | at most 80 mV | -34.5 to +36.9 mV | tt | schematic | met |
+| model_freq: model against the extracted core | at most 1 % | not measured | | | pending: the model is not built |
+| fsm_bench: chosen code against an exhaustive sweep | 0 failures | 0 (281 calibrations) | no corner | RTL, Icarus | met |
+| fsm_reset: unknown outputs after reset | 0 | 0 | no corner | RTL, Icarus | met |
+| flow_violations: routing, DRC, antenna, slew, cap, fanout | 0 | 0 | slow and fast | routed FSM | met |
+| flow_setup_slack, 5% derate, 50 MHz | at least 0 | 10.75 ns | slow and fast | routed FSM | met |
+| flow_hold_slack, 5% derate | at least 0 | 0.10 ns | slow and fast | routed FSM | met |
+| phase_noise (stretch): Leeson ESTIMATE from .noise, 1 MHz | at most -110 dBc/Hz | -123.9 dBc/Hz | tt | schematic, estimate | met |
+| pushing (stretch): band 8, tail 8 | at most 50 MHz/V | 70.5 MHz/V | tt | schematic | missed (stretch, gates nothing) |
+| edge_swing_b0: calibrated swing at band 0 | 0.8 to 1.4 V | 1.043 to 1.121 V | ss_cold / ff_hot | schematic | met |
+| edge_swing_b15: calibrated swing at band 15 | 0.8 to 1.4 V | 1.047 to 1.085 V | ss_cold / ff_hot | schematic | met |
+| edge_freq_b0: band 0 at the calibrated code | at least 2.60 GHz | 2.626 GHz | ff_hot | schematic | met |
+| edge_freq_b15: band 15 at the calibrated code | at most 2.30 GHz | 2.262 GHz | ff_hot | schematic | met |
+| recal_swing: swing after a band change and recalibration | 0.8 to 1.4 V | 1.057 V | tt | schematic | met |
+| cross_band_top (crossings) | at least 2.60 GHz | 2.6217 GHz | ff_caphigh | schematic | met |
+| cross_band_bottom (crossings) | at most 2.30 GHz | 2.2874 GHz | ss_caplow | schematic | met |
+| cross_band_step_min / max (crossings) | 5 to 45 MHz | 19.30 / 39.03 MHz | ss_caplow / ff_caphigh | schematic | met |
+| cross_startup (crossings) | at most 150 ns | 24.5 ns | ff_hot_lowv | schematic | met |
+
+The rows edge_*, recal_swing and cross_* are the project's own (signoff/pewlc.toml,
+signoff/pewlc_crossings.toml), added from the plan's second review and the crossings; the others
+are the specification's, locked. Other figures of the same run, from the benches' logs:
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| calibrated code, band 8 / band 0 / band 15 | 10 / 8 / 12 | 12 / 9 / 15 | 11 / 9 / 12 | schematic, whole benches |
+| DONE after reset release | 885.5 ns | 885.5 ns | 885.5 ns | whole bench (43 clock cycles from EN and reset) |
+| power after calibration, band 8 | 4.97 mW | 5.13 mW | 6.04 mW | schematic, whole bench |
+| logic power, an estimate | 0.059 mW | | | flow bench: OpenSTA on the routed FSM, tt Liberty, inputs toggling one cycle in ten |
+| swing at band 15 on band 0's code, before recalibration | 0.725 V | | | schematic, bandchange bench: why a band change needs a recalibration |
+| full-scale swing, band 15 (start-up bench) | 1.232 V | 1.051 V | 1.278 V | schematic |
+| phase noise estimate: noise factor, carrier | F 8.1 at 2.38 GHz, 1.17 V | | | schematic, pnoise bench |
 
 ## Commands
 
@@ -36,7 +86,10 @@ RESULTS_TABLE
     make test     # CI: netlists, logic, the sizer's tests, `signoff run` on every configuration in signoff/,
                   # then the open items of signoff/pending
 
-Longer records, outside CI: `make size` (the Cuckoo Search on the core, records in runs/sizer/).
+Longer records, outside CI: `make size` (the Cuckoo Search on the core, records in runs/sizer/),
+`make sweep` (the band sweep at tail code 8 and the tail sweep at band code 8 at every corner, in
+runs/sweep/sweep.csv). One bench at one corner while designing:
+`signoff sim signoff/pewlc.toml BENCH --corner tt`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item is listed in signoff/pending with its reason; pewlc is not signed off while any row is.
@@ -70,14 +123,22 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 |---|---|
 | xschem/ | the leaf cells: pewlc_xcp, pewlc_dac, pewlc_bank, pewlc_det, pewlc_cmp |
 | spice/ | pewlc.spice (the macro above the leaves), coil.spice (the coil model), pewlc_cal_cosim.spice (the FSM in ngspice) |
-| benches/ | ngspice decks, one a bench: band, startup, whole, trip, pnoise, pushing |
+| benches/ | ngspice decks, one a bench: band, startup, whole (and whole_b0, whole_b15, bandchange), trip, pnoise, pushing; records: headroom, tailsweep, trip_cmp |
 | rtl/, tb/, flow/ | the calibration FSM, its benches, its OpenROAD flow |
 | sizer/ | the Cuckoo Search sizer (python3 -m sizer) |
-| signoff/ | the sign-off configuration, the locked limits' copy, the pending list |
+| signoff/ | the sign-off configurations (pewlc.toml, pewlc_crossings.toml), the locked limits' copy, the pending list |
 | tests/ | the sizer's tests; tests/cases (inputs the project writes), tests/faults (planted faults) |
-| runs/ | recorded runs: the sizer's, and the review's |
-| docs/ | design notes, review table |
+| runs/ | recorded runs: the sizer's (runs/sizer), the sweeps (runs/sweep), the crossings (runs/crossings) |
+| docs/ | design notes, review table, the detector and comparator's notes |
 
 ## Performance
 
-PERFORMANCE
+- `make test` (CI: netlists, the FSM's build, 44 sizer tests, both sign-off configurations with
+  their planted faults) on this machine's 8 cores: 14 minutes wall, 72 core-minutes. The sign-off
+  run of signoff/pewlc.toml is 12 minutes of it (the three whole-circuit corners, the band-edge
+  and band-change benches, 30 mismatch samples of the trip bench, the flow), the crossings 1.3.
+- The sizer: 11.2 s (first run) and 12.5 s (second run) of one core per candidate and corner,
+  so 34 to 38 s a candidate over the three corners; 6 workers ran a generation of about 57
+  candidates in 5 to 6 minutes (runs/sizer/README.md).
+- One whole-circuit run (1 us with the FSM in Icarus) takes 4 to 5 minutes of one core; the band
+  bench (16 bands, 380 ns) about 3.

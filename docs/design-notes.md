@@ -141,3 +141,20 @@ Met while designing the two blocks; results and commands in docs/notes-det-cmp.m
   bottom of the coverage are both thin at ff_hot: the ratio f(0)/f(15) there is 1.139 against the
   1.130 that the rows need. A wider ratio needs less fixed capacitance for the same f(0), which
   the pair's own capacitance (its width doubled in the second run for start-up margin) limits.
+
+## 12. Band 15 missed 2.30 GHz at the slow corner with the passives low
+
+- Seen: the crossings, `signoff sim` of the band bench at ss_caplow, ff_caphigh and ff_hot_lowv
+  with the second sizer run's point: band 15 at 2.3219 GHz at ss_caplow (limit 2.30), band 0 at
+  2.6092 GHz at ff_caphigh (limit 2.60). The three sign-off corners had not shown it: ss_cold has
+  the passives high.
+- Cause: the tuning ratio f(0)/f(15) must hold at the corner where the bank's MIM is smallest
+  (ss, passives low) as well as where the fixed capacitance is largest (ff, passives high), and
+  the plan's margin for both ends is thin by nature.
+- Fix, by hand from the sizer's point: the bank's MIM unit from 6.84 to 7.31 um square (14% more
+  bank capacitance), the fixed accumulation capacitance from 153 to 151 fingers a side (1% less
+  capacitance at band 0). Band bench at the six corners (`signoff sim signoff/pewlc_crossings.toml
+  band`, and the same at tt, ss_cold, ff_hot): band 0 at 2.6217 GHz or more (ff_caphigh), band 15
+  at 2.2874 GHz or less (ss_caplow), steps 19.3 to 40.5 MHz. The case is kept as rows:
+  signoff/pewlc_crossings.toml holds the band rows and the start-up row at the three crossings, in
+  CI.

@@ -13,11 +13,11 @@ runs it (its table is in the README).
 | R1 | nothing starts the oscillator | closed | The coil model (spice/coil.spice) carries its resistor's thermal noise, 0.226 nV/sqrt(Hz) at 300 K and at the run's temperature, seeded by the run's seed, on for the whole run, in every transient with a tank; no .ic, no pulse. It is a sum of 40 tones in 1.6 to 3.6 GHz, not trrandom (design notes 4). The startup bench prints the noise it used (noise_nv_rthz, noise_rms_uv); the whole bench oscillates from reset at every corner (sign-off run). The run with the source removed, `signoff sim signoff/pewlc.toml startup --corner tt --at coil_noise=0` (hand-sized core, before the sizer): the core still started, 33.0 ns against 28.6 ns with the noise, from ngspice's rounding, which breaks the symmetry; the plan's failing case (no start) did not appear in ngspice 45 here. The noise source is kept: it makes the start physical and repeatable by seed instead of an accident of rounding. |
 | R2 | the threshold is 2[(VREFP - VREFN) + dc]/a | closed | VREFP - VREFN = 0.415 V (1.050 and 0.635 V, benches/fixture.spice), set once from the trip bench's 30-sample mean at tt. Trip point without mismatch, `signoff sim signoff/pewlc.toml trip --corner C --samples 0`: tt 1102.6 mV, ss_cold 1073.8 mV (-28.8), ff_hot 1124.8 mV (+22.2); systematic spread inside +-35 mV. a = 0.981 to 0.986, dc 127 mV at tt (docs/notes-det-cmp.md). |
 | R3 | REP had no hold capacitor | closed | REP is a full replica of DET: same 2.4 pF hold, same one-unit sink (xschem/pewlc_det.sch). The trip bench prints the disturbance at the strobe: DET -0.01 / REP -0.16 mV (tt), -1.06 / -1.07 (ss_cold), 0.82 / 1.13 (ff_hot); each 2 mV or less. |
-| R4 | the trip budget referred offsets by 2, not 2n/a | closed for 30 samples; 200 samples: TRIP200 | Separate instances for every matched device; followers nfet W 8 L 0.5, comparator inputs pfet W 16 L 0.5. trip_3sigma in CI, 30 samples at tt: TRIP30 (sign-off run). |
+| R4 | the trip budget referred offsets by 2, not 2n/a | closed for 30 samples; the 200-sample run: TRIP200 | Separate instances for every matched device; followers nfet W 8 L 0.5, comparator inputs pfet W 16 L 0.5. trip_3sigma in CI, 30 samples at tt: trip error -34.5 to +36.9 mV (mean - 3 sigma to mean + 3 sigma) against at most 80 mV; the helper run that set the references gave sigma 11.7 mV (docs/notes-det-cmp.md) (sign-off run). |
 | R5 | the FSM's strobe drove the StrongARM's gates from the bridge | closed | Read in the whole bench's netlist (benches/whole_circuit.spice, spice/pewlc.spice, spice/pewlc_cal_cosim.spice): the bridge outputs T3..T0 drive only pewlc_dac's input inverters (MIN/MIP k), STROBE drives only pewlc_cmp's input inverter I1, DONE drives no cell; CMPQ comes from the comparator's output inverter into an input bridge. pewlc_cmp's strobe buffer has three inverters (input, buffer, and the inverted clock that its PMOS-input latch needs), where the plan had two. |
-| R6 | the frequency plan left out the MIM edge term | closed at the three corners; crossings: CROSS_BAND | Band bench (16 codes in one run, tail code 8), sign-off run: BAND_ROWS. Crossings (runs/crossings/README.md): CROSS_BAND. |
-| R7 | the complementary stack may not fit 1.62 V at -40 C | closed | Measured first, `signoff sim signoff/pewlc.toml headroom --corner ss_cold,tt,ff_hot` (benches/headroom.sp, tail code 15): HEADROOM. The stack did not fit (2.0 V needed at ss_cold already with the first hand sizes, design notes 1), so the NMOS pair's gates are AC-coupled and biased from a replica, as planned. startup row at ss_cold: STARTUP_SS (sign-off run). |
-| R8 | the sizer's start-up transient was shorter than the figure it scores | closed | 200 ns from the EN edge at tail code 15 (sizer/candidate.control), scoring settle to 75 ns. The recorded run prints settle per corner for its best point (runs/sizer/best_figures.csv): SIZER_SETTLE; the startup bench: STARTUP_ALL. R8_AGREE |
+| R6 | the frequency plan left out the MIM edge term | closed at the three corners and at the crossings, on the schematic | Band bench (16 codes in one run, tail code 8), sign-off run: band 0 at 2.6275 GHz or more (ff_hot), band 15 at 2.2619 GHz or less (ff_hot), steps 19.7 to 40.5 MHz, no inversion (tt, ss_cold, ff_hot). Crossings (runs/crossings/README.md): before the mend, band 15 at 2.3219 GHz at ss_caplow (over 2.30) and band 0 at 2.6092 GHz at ff_caphigh; mended (design notes 12) and kept as rows in signoff/pewlc_crossings.toml: band 0 at 2.6217 GHz or more, band 15 at 2.2874 GHz or less, steps 19.3 to 39.0 MHz (make test). |
+| R7 | the complementary stack may not fit 1.62 V at -40 C | closed | Measured first, `signoff sim signoff/pewlc.toml headroom --corner ss_cold,tt,ff_hot` (benches/headroom.sp, tail code 15): at ss_cold |Vgs,p| 1.131 V, Vgs,n 0.982 V, V_tail 0.342 V: a DC-coupled stack would need 2.45 V against 1.62 V; outputs at 0.489 V, Vds,n 0.147 V (the NMOS pair in triode at full code). At tt 0.979 + 0.919 + 0.377 = 2.27 V against 1.80 V; at ff_hot 2.06 V against 1.98 V. The stack did not fit (2.0 V needed at ss_cold already with the first hand sizes, design notes 1), so the NMOS pair's gates are AC-coupled and biased from a replica, as planned. startup row at ss_cold: 31.4 ns (sign-off run). |
+| R8 | the sizer's start-up transient was shorter than the figure it scores | closed | 200 ns from the EN edge at tail code 15 (sizer/candidate.control), scoring settle to 75 ns. The recorded run prints settle per corner for its best point (runs/sizer/best_figures.csv): 25, 31 and 23 ns at tt, ss_cold and ff_hot (second run, before the crossings' mend); the startup bench: 25.1, 31.4 and 22.2 ns (band 15, tail code 15, sign-off run, after the mend). They agree within 5% (within 20% asked). |
 | R9 | the sizer could not tell a dead candidate from a garbled log | closed | Three outcomes by positive markers (sizer/ngspice.py); one test case for each in tests/cases/sizer/logs (result, infeasible, and the errors: truncated, garbled, nan, error exit, missing), run by tests/test_sizer_outcomes.py in CI. |
 
 ## Second review of the plan (cases 1 to 5)
@@ -25,7 +25,7 @@ runs it (its table is in the README).
 | case | finding | status | test or recorded run |
 |---|---|---|---|
 | 1 | calibration could run on a disabled oscillator and lock in code 15 | fixed | pewlc_cal has an en input, the same EN as the DAC's: EN low holds it in reset (tail 0, done 0), EN's rise passes the reset synchroniser, and each rise starts a calibration (rtl/pewlc_cal.sv). The logic bench (tb/pewlc_cal_tb.sv, row fsm_bench) runs reset released before EN, EN dropped mid-run and EN low then high; the co-simulation hand test (tests/cases/cosim/run.sh) releases reset before EN. The whole benches apply EN before reset; bandchange takes EN low then high. |
-| 2 | calibrated swing checked only at band 8 | fixed: rows added | Benches whole_b0 and whole_b15 (the whole circuit at band codes 0 and 15) and the rows edge_swing_b0 and edge_swing_b15 (0.8 to 1.4 V, every corner) in signoff/pewlc.toml: EDGE_SWING. |
-| 3 | a band change after calibration takes the swing out of range | rule defined; fixed: row added | The rule: DONE and the tail code hold only for the band they were found at; a band change must be followed by EN low then high, or a reset (rtl/pewlc_cal.sv header, README). Bench bandchange: calibrate at band 0, change to band 15, EN low then high, calibrate again; row recal_swing (0.8 to 1.4 V, tt): BANDCHANGE. |
-| 4 | band coverage proved at a tail code calibration never selects | fixed: rows added | Rows edge_freq_b0 (at or above 2.60 GHz) and edge_freq_b15 (at or below 2.30 GHz), every corner, at the code that calibration selects (benches whole_b0, whole_b15): EDGE_FREQ. |
+| 2 | calibrated swing checked only at band 8 | fixed: rows added | Benches whole_b0 and whole_b15 (the whole circuit at band codes 0 and 15) and the rows edge_swing_b0 and edge_swing_b15 (0.8 to 1.4 V, every corner) in signoff/pewlc.toml: band 0 1.043 to 1.121 V, band 15 1.047 to 1.085 V (band 15 at ss_cold saturates at code 15 with 1.047 V); all met. |
+| 3 | a band change after calibration takes the swing out of range | rule defined; fixed: row added | The rule: DONE and the tail code hold only for the band they were found at; a band change must be followed by EN low then high, or a reset (rtl/pewlc_cal.sv header, README). Bench bandchange: calibrate at band 0, change to band 15, EN low then high, calibrate again; row recal_swing (0.8 to 1.4 V, tt): band 0 calibrated to 1.045 V; on band 0's code, band 15 swings 0.725 V, below 0.8 V (the case held); after EN low then high, code 12 and 1.057 V at 2.221 GHz, DONE again at 2005 ns; DONE was 0 while EN was low. |
+| 4 | band coverage proved at a tail code calibration never selects | fixed: rows added | Rows edge_freq_b0 (at or above 2.60 GHz) and edge_freq_b15 (at or below 2.30 GHz), every corner, at the code that calibration selects (benches whole_b0, whole_b15): band 0 at 2.626 GHz or more (ff_hot), band 15 at 2.262 GHz or less (ff_hot), at codes 8 to 9 (band 0) and 12 to 15 (band 15); the case did not hold for this design, and the rows stay. |
 | 5 | the trip search could redraw mismatch at every amplitude | already handled, and checked | The sign-off keeps one mismatch draw across alterparam and reset within a run; the trip bench prints trip_vth_drift_uv, the change of the REP follower's and the comparator input's threshold between the first and last step of the search: 0 in every one of the 30 samples, while the thresholds differ between samples (docs/notes-det-cmp.md). |

@@ -43,6 +43,9 @@ so that the replica stays at the kit's smallest nfet width or above.
   each L rounded to 0.005 um), with the DAC's bits and the bank's switches built of equal unit
   fingers (12, 24, 48 switch fingers where the sizer's finger rule gave 11, 22, 45) at the same
   total widths.
+- Departures from the point, by hand after it: the bank's MIM unit 7.31 um square (the point's
+  6.84) and 151 fixed-capacitance fingers a side (153), for band 15 at ss with the passives low
+  (design notes 12). sizer/spec.toml is kept as this run used it.
 - Not sized by either run and left as drawn by hand: the NMOS coupling capacitors (12 um square,
   about 300 fF: with the wider pair the coupling ratio is about 0.7, below the plan's 5 times
   Cgs), the gate-bias resistors, the replica's current, the detector and the comparator.
