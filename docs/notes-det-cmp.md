@@ -101,7 +101,7 @@ Mismatch at tt, 30 fixed-seed samples:
 
 200 samples: not run (time). It takes about 200 x 35 s of one core.
 
-Comparator alone (benches/trip_cmp.sp, a helper deck in the signoff style, not yet listed in
+Comparator alone (benches/trip_cmp.sp, a record deck, the bench trip_cmp of
 signoff/pewlc.toml; run here with plain ngspice on the deck that signoff writes for the corner, cells
 from build/xschem/pewlc_cmp.spice): decision time from the strobe's 50% to Q's 50% at 1 mV overdrive,
 both polarities, inputs through 1 kohm onto 2.4 pF, common mode 0 to 0.9 V in 50 mV steps:
