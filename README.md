@@ -29,8 +29,8 @@ drives ngspice at the typical, slow and fast corners.
 ## Results
 
 Figures from the schematic (xschem netlists with the kit's models: no block is drawn yet, so no
-figure is from an extracted layout, and the model is not built). Run: `make test` (CI) on
-2026-12-25, `signoff run signoff/pewlc.toml` and `signoff run signoff/pewlc_crossings.toml`; the
+figure is from an extracted layout, and the model is not built). Run: `bash .ci/run` (make test) in a
+fresh clone on 2026-12-25, `signoff run signoff/pewlc.toml` and `signoff run signoff/pewlc_crossings.toml`; the
 worst value over the corners each row names (tt: tt, 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C,
 passives high; ff_hot: ff, 1.98 V, 85 C, passives low; the crossings: ss_caplow, ff_caphigh,
 ff_hot_lowv). The last line of the main configuration's run is `SIGNOFF OPEN`: every row is met
@@ -133,10 +133,11 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 
 ## Performance
 
-- `make test` (CI: netlists, the FSM's build, 44 sizer tests, both sign-off configurations with
-  their planted faults) on this machine's 8 cores: 14 minutes wall, 72 core-minutes. The sign-off
-  run of signoff/pewlc.toml is 12 minutes of it (the three whole-circuit corners, the band-edge
-  and band-change benches, 30 mismatch samples of the trip bench, the flow), the crossings 1.3.
+- `bash .ci/run` in a fresh clone (its installs, then `make test`: netlists, the FSM's build, 44
+  sizer tests, both sign-off configurations with their planted faults) on this machine's 8 cores:
+  11.2 minutes wall, 57 core-minutes, on 2026-12-25. The sign-off run of signoff/pewlc.toml is
+  9.5 minutes of it (the three whole-circuit corners, the band-edge and band-change benches, 30
+  mismatch samples of the trip bench, the flow), the crossings 1.1.
 - The sizer: 11.2 s (first run) and 12.5 s (second run) of one core per candidate and corner,
   so 34 to 38 s a candidate over the three corners; 6 workers ran a generation of about 57
   candidates in 5 to 6 minutes (runs/sizer/README.md).
