@@ -51,6 +51,12 @@ the kit's models from libs.tech/combined), unless it says otherwise.
   in its slot. It has no breakpoint, keeps the density where the tank selects it, and follows the
   run's seed. Start-up at tt, band 15, tail 15 (startup deck): 28.7 ns with trrandom, 28.6 ns with
   the tones.
+- Still seen after (a) and (b), in the whole deck only, and without any noise source: the same stop
+  at 265.41 ns, where the FSM's strobe output began its ramp exactly 10 ps + 400 ps after the
+  clock's crossing. The d_cosim delay that stands for the flops' clock-to-output is 413.7 ps
+  instead of a round 400 ps (spice/pewlc_cal_cosim.spice); the whole deck then ran at the three
+  corners. It is a simulator's fragility, not the circuit's; a whole run that stops so again
+  fails its rows, as any run that cannot finish does.
 
 ## 5. The XSPICE input bridges counted each clock edge twice (logic)
 
