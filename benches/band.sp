@@ -28,7 +28,8 @@ rb3 b3a b3 100
 rb2 b2a b2 100
 rb1 b1a b1 100
 rb0 b0a b0 100
-vst strobe 0 0
+* STROBE held low by the logic's driver (100 ohm): the comparator idles
+rstb strobe 0 100
 xdut vdd 0 outp outn ibias vrefp vrefn en b3 b2 b1 b0 t3 t2 t1 t0 strobe cmpq pewlc
 xcoil outp outn pewlc_coil
 .save v(outp) v(outn)

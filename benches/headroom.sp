@@ -18,7 +18,8 @@ rb3 hi0 b3 100
 rb2 hi0 b2 100
 rb1 hi0 b1 100
 rb0 hi0 b0 100
-vst strobe 0 0
+* STROBE held low by the logic's driver (100 ohm): the comparator idles
+rstb strobe 0 100
 * a 1 Gohm link in place of the coil keeps OUTP and OUTN joined for DC at no load
 rcoil outp outn 1e9
 xdut vdd 0 outp outn ibias vrefp vrefn en b3 b2 b1 b0 t3 t2 t1 t0 strobe cmpq pewlc

@@ -24,7 +24,8 @@ rb3 hi0 b3 100
 rb2 hi0 b2 100
 rb1 hi0 b1 100
 rb0 hi0 b0 100
-vst strobe 0 0
+* STROBE held low by the logic's driver (100 ohm): the comparator idles
+rstb strobe 0 100
 xdut vdd 0 outp outn ibias vrefp vrefn en b3 b2 b1 b0 t3 t2 t1 t0 strobe cmpq pewlc
 xcoil outp outn pewlc_coil
 .save v(outp) v(outn)
@@ -45,6 +46,7 @@ if final_v > 0.1
     let settle_ns = (t110 - 2n) * 1e9
   end
 end
+* The noise it used: the coil model's values (spice/coil.spice), printed, not measured here.
 let noise_rms_uv = 10.1
 let noise_nv_rthz = 0.226
 print final_v settle_ns noise_rms_uv noise_nv_rthz

@@ -30,7 +30,8 @@ rb3 hi0 b3 100
 rb2 0 b2 100
 rb1 0 b1 100
 rb0 0 b0 100
-vst strobe 0 0
+* STROBE held low by the logic's driver (100 ohm): the comparator idles
+rstb strobe 0 100
 xdut vdd 0 outp outn ibias vrefp vrefn en b3 b2 b1 b0 t3 t2 t1 t0 strobe cmpq pewlc
 xcoil outp outn pewlc_coil
 .save v(outp) v(outn)

@@ -84,7 +84,7 @@ C {lab_pin.sym} 1020 230 0 0 {name=l45 lab=OA}
 C {lab_pin.sym} 980 200 0 0 {name=l46 lab=OB}
 C {lab_pin.sym} 1020 170 0 0 {name=l47 lab=X1}
 C {lab_pin.sym} 1020 200 0 0 {name=l48 lab=VDD}
-T {M3: cross-coupled PMOS, L 0.5 for matching; its offset is divided by the input pair gain} 940 245 0 0 0.15 0.15 {}
+T {M3: cross-coupled PMOS, W 2 L 0.15: fast regeneration, a 1 mV decision under 5 ns at ss_cold; its offset is divided by the input pair's gain} 940 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l49 lab=OB}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=OA}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 220 370 0 0 {name=l53 lab=OA}
 C {lab_pin.sym} 180 400 0 0 {name=l54 lab=OB}
 C {lab_pin.sym} 220 430 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 220 400 0 0 {name=l56 lab=VSS}
-T {M5: cross-coupled NMOS, L 0.5 for matching} 140 445 0 0 0.15 0.15 {}
+T {M5: cross-coupled NMOS, W 1 L 0.15, for the same speed} 140 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l57 lab=OB}
 C {lab_pin.sym} 380 400 0 0 {name=l58 lab=OA}

@@ -11,10 +11,10 @@ C {iopin.sym} -400 -560 0 0 {name=p2 lab=TAIL}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=NBIAS}
 C {iopin.sym} -400 -520 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -400 -500 0 0 {name=p5 lab=VSS}
-T {#1 Headroom: at ss_cold and 1.62 V, |Vgs,p| + Vgs,n + V_tail is about 2.0 V, so the NMOS gates are AC-coupled and biased from a replica.} -400 -800 0 0 0.25 0.25 {}
+T {#1 Headroom: at ss_cold and 1.62 V, |Vgs,p| + Vgs,n + V_tail is 2.0 to 2.5 V (benches/headroom.sp), so the NMOS gates are AC-coupled and biased from a replica.} -400 -800 0 0 0.25 0.25 {}
 T {#2 The PMOS pair is DC cross-coupled and sets the output common mode at VDD - |Vgs,p|; the NMOS drains need only Vds,sat above the tail.} -400 -830 0 0 0.25 0.25 {}
 T {#3 Fixed tank capacitance: pfet gate on the output, S/D/well on VSS: accumulation, at least 87% of Cox for a gate at 0.5 V or more.} -400 -860 0 0 0.25 0.25 {}
-T {#4 Gate bias: 33 uA replica from NBIAS through a PMOS mirror into a 1/60 copy of the NMOS pair device over 9 kohm: V_tail about 0.3 V at full code.} -400 -890 0 0 0.25 0.25 {}
+T {#4 Gate bias: 33 uA replica from NBIAS through a PMOS mirror into a 1/60 copy of the NMOS pair device over 12.5 kohm: tail node 0.34 to 0.38 V at full code (headroom bench).} -400 -890 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.17 W=232.245 nf=39 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=OUTP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=OUTN}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 420 30 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
 T {MN1: NMOS pair half, gate from OUTN through CC1; W 96.96 L 0.19 from the sizer (runs/sizer best.json, second run, seed 2), 16 fingers of 6.06} 340 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN2 L=0.19 W=96.96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {MN2: sized with MN1 (runs/sizer best.json, second run, seed 2)} 0 0 0 0 0.15 0.15 {}
+T {MN2: sized with MN1 (runs/sizer best.json, second run, seed 2)} 540 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=OUTN}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=GN}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=TAIL}
@@ -42,8 +42,9 @@ C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CC1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l17 lab=OUTN}
 C {lab_pin.sym} 800 30 0 0 {name=l18 lab=GP}
-T {CC1: coupling, about 300 fF; with the sized pair about 2.3 times its gate capacitance, ratio about 0.7 (the plan asks 5 times: for the next sizing run, design notes)} 740 45 0 0 0.15 0.15 {}
+T {CC1: coupling, about 290 fF; the sized pair's gate is 96 fF at its operating point (tt), so the ratio is about 0.75 (the plan asks 5 times the gate: for the next sizing run, design notes 8)} 740 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CC2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {CC2: as CC1, for the other side} 940 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1000 -30 0 0 {name=l19 lab=OUTP}
 C {lab_pin.sym} 1000 30 0 0 {name=l20 lab=GN}
 C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RB1 W=0.35 L=18 model=res_high_po spiceprefix=X mult=1}
@@ -52,6 +53,7 @@ C {lab_pin.sym} 0 230 0 0 {name=l22 lab=GP}
 C {lab_pin.sym} -20 200 0 0 {name=l23 lab=VSS}
 T {RB1: about 20 kohm: 1.5% of the tank loss, 10 ns bias time constant} -60 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=RB2 W=0.35 L=18 model=res_high_po spiceprefix=X mult=1}
+T {RB2: as RB1, to GN} 140 245 0 0 0.15 0.15 {}
 C {lab_pin.sym} 200 170 0 0 {name=l24 lab=VGN}
 C {lab_pin.sym} 200 230 0 0 {name=l25 lab=GN}
 C {lab_pin.sym} 180 200 0 0 {name=l26 lab=VSS}
@@ -62,7 +64,7 @@ C {lab_pin.sym} 420 170 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 420 200 0 0 {name=l30 lab=VSS}
 T {CF1: fixed tank capacitance, accumulation mode; 151 fingers of W 4.5 L 0.5 (width from the sizer, runs/sizer second run; 153 there, 151 for the crossings, design notes 12); Q above 100 at 2.4 GHz} 340 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=CF2 L=0.5 W=4.5 nf=1 mult=151 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {CF2: as CF1} 0 0 0 0 0.15 0.15 {}
+T {CF2: as CF1} 540 245 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 230 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 580 200 0 0 {name=l32 lab=OUTN}
 C {lab_pin.sym} 620 170 0 0 {name=l33 lab=VSS}

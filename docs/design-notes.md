@@ -95,6 +95,10 @@ the kit's models from libs.tech/combined), unless it says otherwise.
   from 9 to 12.5 kohm; its best point gives 1.08 V there (runs/sizer/best_figures.csv).
 - The first sizer run left the replica (MRN) at L 0.15 while the pair went to L 0.205; the second
   run ties the replica's length to the pair's and its width to 1/60 of the pair's (note 11).
+- Left as drawn: the NMOS gates' coupling capacitors (12 um square, about 290 fF) were sized for
+  the hand design's pair; the second sizer run doubled the pair's width, and its gate is 96 fF at
+  the operating point (tt, headroom deck), so the coupling ratio is about 0.75 where the plan asks
+  5 times the gate capacitance. The capacitors are not a sizer variable yet.
 
 ## 9. The band-edge benches ran at band 8
 

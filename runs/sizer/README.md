@@ -47,7 +47,7 @@ so that the replica stays at the kit's smallest nfet width or above.
   6.84) and 151 fixed-capacitance fingers a side (153), for band 15 at ss with the passives low
   (design notes 12). sizer/spec.toml is kept as this run used it.
 - Not sized by either run and left as drawn by hand: the NMOS coupling capacitors (12 um square,
-  about 300 fF: with the wider pair the coupling ratio is about 0.7, below the plan's 5 times
-  Cgs), the gate-bias resistors, the replica's current, the detector and the comparator.
+  about 290 fF: with the wider pair, whose gate is 96 fF at tt, the coupling ratio is about 0.75,
+  below the plan's 5 times Cgs), the gate-bias resistors, the replica's current, the detector and the comparator.
 
 work/ is scratch and is not committed.
