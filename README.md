@@ -135,7 +135,7 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 
 - `bash .ci/run` in a fresh clone (its installs, then `make test`: netlists, the FSM's build, 44
   sizer tests, both sign-off configurations with their planted faults) on this machine's 8 cores:
-  11.2 minutes wall, 57 core-minutes, on 2026-12-25. The sign-off run of signoff/pewlc.toml is
+  11.5 minutes wall, 57 core-minutes, on 2026-12-25. The sign-off run of signoff/pewlc.toml is
   9.5 minutes of it (the three whole-circuit corners, the band-edge and band-change benches, 30
   mismatch samples of the trip bench, the flow), the crossings 1.1.
 - The sizer: 11.2 s (first run) and 12.5 s (second run) of one core per candidate and corner,
