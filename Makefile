@@ -9,13 +9,13 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all whole netlists rtl test pytest signoff tools size sweep clean
+.PHONY: all whole netlists layout layout-png rtl test pytest signoff tools size sweep clean
 comma := ,
 
 all: whole
 
 # --- tools: a make target fails plainly when one is missing --------------------------------
-NEEDED := xschem ngspice iverilog vvp signoff $(PYTHON)
+NEEDED := xschem ngspice magic iverilog vvp signoff $(PYTHON)
 tools:
 	@for t in $(NEEDED); do command -v $$t >/dev/null || { echo "error: $$t is not installed (see README, Tools)"; exit 1; }; done
 
@@ -25,6 +25,23 @@ build/xschem/%.spice: xschem/%.sch | tools
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "error: xschem wrote no subcircuit $* (see build/xschem/$*.log)"; rm -f $@; exit 1; }
+
+# --- drawn blocks: one Magic Tcl script a block, run in build/layout ------------------------
+# Each script places the kit's generated devices, wires them by hand and writes CELL.gds (and its
+# .mag files) into the folder it runs in; nothing under build/ is committed.
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS    := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+PYTHON_EXE ?= python3
+layout: $(LAYOUTS)
+build/layout/%.gds: layout/%.tcl | tools
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
+	@test -s $@ || { echo "error: layout/$*.tcl wrote no build/layout/$*.gds (see build/layout/$*.log)"; exit 1; }
+
+# The committed pictures of the layouts (docs/layout/*.png), from the GDS by KLayout.
+layout-png: layout
+	@for g in $(LAYOUTS); do $(PYTHON_EXE) docs/layout/render.py $$g docs/layout/$$(basename $$g .gds).png 800 || exit 1; done
 
 # --- calibration logic: compiled for Icarus and d_cosim --------------------------------------
 rtl: build/rtl/pewlc_cal_cosim.vvp

@@ -1,0 +1,35 @@
+"""Draws a small PNG of a block's layout from its GDS (KLayout's Python module, the kit's
+layer properties). Run by `make layout-png` with $PYTHON_EXE; the PNGs in docs/layout/ are its output.
+
+usage: render.py CELL.gds OUT.png [width_px]
+"""
+import os
+import sys
+
+import klayout.lay as lay
+
+
+def main(argv):
+    if len(argv) < 3:
+        sys.exit("usage: render.py CELL.gds OUT.png [width_px]")
+    gds, png = argv[1], argv[2]
+    width = int(argv[3]) if len(argv) > 3 else 800
+    if not os.path.isfile(gds):
+        sys.exit(f"error: no layout {gds}")
+    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(gds)
+    if os.path.isfile(lyp):
+        view.load_layer_props(lyp)
+    view.max_hier()
+    view.zoom_fit()
+    box = view.box()
+    height = max(100, int(width * box.height() / max(box.width(), 1e-9)))
+    view.save_image(png, width, min(height, 2 * width))
+    print(f"{png}: {width} x {min(height, 2 * width)} px from {gds}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
