@@ -9,7 +9,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all whole netlists layout layout-png rtl test pytest signoff tools size sweep clean
+.PHONY: all whole netlists layout layout-png rtl test pytest signoff tools size sizer-bench sweep clean
 comma := ,
 
 all: whole
@@ -66,6 +66,10 @@ test: tools netlists rtl pytest signoff
 # --- longer records, outside CI ---------------------------------------------------------------
 size: netlists
 	$(PYTHON) -m sizer --out $(CURDIR)/runs/sizer --workers $(JOBS)
+
+# The search's benchmark in the sizer's dimension (a figure for the README, not a pass bar).
+sizer-bench:
+	$(PYTHON) -m sizer.benchmark
 
 # The band sweep at tail code 8 and the tail sweep at band code 8, at every corner, recorded in
 # runs/sweep/sweep.csv from the benches' "sweep:" lines (failures are recorded too: a run that

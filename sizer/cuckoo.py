@@ -1,29 +1,39 @@
 """Cuckoo Search, after the thesis on Cuckoo Search for automated CMOS analog design, section 2.3
-(equations 2.8 to 2.13 and the pseudocode of its figure 2.5).
+(equations 2.10 to 2.13, the flowchart of its figure 2.3 and the pseudocode of its figure 2.5).
+
+Start: N nests spread over the bounds by a Latin hypercube (scipy.stats.qmc), so that every
+variable's range is covered evenly from the first generation; an optional start point replaces the
+first nest.
 
 Each generation:
-  1. every nest i lays a cuckoo by a Lévy flight around itself, scaled by its distance to the best
-     nest (equations 2.10 and 2.11): x' = x + 0.01 * L * (x - x_best) * N(0, 1), L by Mantegna's
-     method (equation 2.12); the cuckoo replaces a randomly chosen nest j when it is better
-     (figure 2.5); the best nest itself does not move (x - x_best = 0);
-  2. a host discovers each egg (each coordinate of each nest) with probability pa, the Heaviside
-     gate H(pa - r) of equation 2.13; a nest with a discovered egg is abandoned and rebuilt by the
-     biased local walk x' = x + r' * (x_j - x_k) on the discovered coordinates, r' uniform in
-     (0, 1) per coordinate and drawn apart from the gate's r, x_j and x_k from two random
-     permutations of the nests; the rebuilt nest is kept when it is better ("keep the best
-     solutions", figure 2.5). Nests with no discovered egg are not moved and not re-evaluated;
-  3. the search stops after a number of generations or when the best fitness reaches a threshold
+  1. Lévy flights (equations 2.10 to 2.12): every nest i lays a cuckoo around itself, scaled by
+     its distance to the best nest, x' = x + 0.01 * L * (x - x_best) * N(0, 1), L by Mantegna's
+     method. The cuckoo replaces the nest that laid it when it is better. The pseudocode of figure
+     2.5 compares it with a random nest j instead; here that let near-copies of a few good nests
+     take over the population, so that in some variables the nests' spread collapsed far below
+     their distance to the optimum (9-D shifted sphere, generation 100: spread 0.001 against
+     errors of 0.1 to 0.66 in four of nine variables). Both moves of the search are proportional
+     to the nests' differences (x - x_best, x_j - x_k), so a collapsed variable can never move
+     again, and the search stalled (best fitness 0.53 at generation 100, 0.48 at 200). The best
+     nest itself does not move (x - x_best = 0) and is not evaluated again.
+  2. Abandonment (figures 2.3 and 2.5, "abandon a fraction pa of worse nests and build new ones
+     at new locations"): the nests are ranked by fitness and the worst round(pa * N) are
+     abandoned, whatever their fitness, and rebuilt by the biased walk of equation 2.13 from a
+     surviving nest, x' = x_s + r * (x_j - x_k): x_s one of the nests that were kept, x_j and x_k
+     two different random nests, r uniform in (0, 1) per variable. The best nests always survive.
+  3. The search stops after a number of generations or when the best fitness reaches a threshold
      (section 4.2).
-With N = 30, pa = 0.25 and D variables a generation evaluates 29 cuckoos (the best nest lays
-none) and about 30 * (1 - 0.75^D) rebuilt nests (27 for D = 8). New points are clipped to the bounds. Fitness is
-minimised; an infeasible candidate has fitness +inf, so it can never be best. One numpy Generator
-seeded once drives everything, and candidates are evaluated in batches whose results do not depend
-on the order of evaluation, so a run repeats exactly.
+With N = 30 and pa = 0.25 a generation evaluates 29 cuckoos and 8 rebuilt nests. New points are
+clipped to the bounds. Fitness is minimised; an infeasible candidate has fitness +inf, so it ranks
+last, is abandoned first and can never be best. One numpy Generator seeded once drives
+everything, and candidates are evaluated in batches whose results do not depend on the order of
+evaluation, so a run repeats exactly.
 """
 from dataclasses import dataclass, field
 from math import gamma, pi, sin
 
 import numpy as np
+from scipy.stats import qmc
 
 
 def mantegna_sigma(beta):
@@ -38,6 +48,28 @@ def levy_steps(rng, shape, beta):
     u = rng.normal(0.0, mantegna_sigma(beta), shape)
     v = rng.normal(0.0, 1.0, shape)
     return u / np.abs(v) ** (1 / beta)
+
+
+def initial_nests(rng, lower, upper, nests):
+    """N points of a Latin hypercube in the bounds: each variable's range cut in N equal strata,
+    one nest in each (scipy.stats.qmc.LatinHypercube, drawn from rng)."""
+    sample = qmc.LatinHypercube(d=lower.size, rng=rng).random(nests)
+    return qmc.scale(sample, lower, upper)
+
+
+def abandon_worst(rng, x, f, pa):
+    """Indices of the round(pa * N) worst nests (ties keep the lower index), and the rebuilt
+    points x_s + r * (x_j - x_k) for them, before clipping (equation 2.13 from a survivor)."""
+    nests, dim = x.shape
+    count = int(round(pa * nests))
+    if count < 1:
+        return np.empty(0, int), np.empty((0, dim))
+    order = np.argsort(f, kind="stable")
+    worst, kept = order[nests - count:], order[:nests - count]
+    base = x[rng.choice(kept, count)]
+    j = rng.integers(0, nests, count)
+    k = (j + rng.integers(1, nests, count)) % nests        # k differs from j
+    return worst, base + rng.random((count, dim)) * (x[j] - x[k])
 
 
 @dataclass
@@ -60,11 +92,13 @@ class SearchResult:
 
 def cuckoo_search(evaluate, lower, upper, *, start=None, nests=30, pa=0.25, beta=1.5,
                   step_scale=0.01, generations=60, fitness_stop=None, seed=1,
-                  on_generation=None):
+                  on_generation=None, on_abandon=None):
     """Minimise evaluate(points) -> fitness array (one row a candidate, +inf when infeasible).
 
     lower, upper: bounds per variable; start: an optional point placed as the first nest (the
-    rest are uniform in the bounds). on_generation(Generation) is called after each generation.
+    rest fill a Latin hypercube). on_generation(Generation) is called after each generation;
+    on_abandon(index, x, f, worst) before each abandonment, with the nests and fitnesses ranked
+    there and the indices abandoned (for tests and records).
     """
     lower = np.asarray(lower, float)
     upper = np.asarray(upper, float)
@@ -74,10 +108,12 @@ def cuckoo_search(evaluate, lower, upper, *, start=None, nests=30, pa=0.25, beta
         raise ValueError("every lower bound must be below its upper bound")
     if nests < 4:
         raise ValueError("the walk needs at least 4 nests")
+    if not 0.0 <= pa < 1.0:
+        raise ValueError("the fraction abandoned, pa, must lie in [0, 1)")
     rng = np.random.default_rng(seed)
     dim = lower.size
 
-    x = lower + rng.random((nests, dim)) * (upper - lower)
+    x = initial_nests(rng, lower, upper, nests)
     if start is not None:
         start = np.asarray(start, float)
         if np.any(start < lower) or np.any(start > upper):
@@ -101,30 +137,25 @@ def cuckoo_search(evaluate, lower, upper, *, start=None, nests=30, pa=0.25, beta
         if fitness_stop is not None and gen.best_fitness <= fitness_stop:
             stopped_by = "fitness"
             break
-        # 1. Lévy flights (equations 2.10, 2.11); the best nest itself does not move.
+        # 1. Lévy flights (equations 2.10 to 2.12); the best nest itself does not move.
         best = x[int(np.argmin(f))]
         step = step_scale * levy_steps(rng, (nests, dim), beta) * (x - best)
         cuckoos = np.clip(x + step * rng.normal(0.0, 1.0, (nests, dim)), lower, upper)
-        targets = rng.integers(0, nests, nests)
-        # A cuckoo that did not move (the best nest's) is no new point: a copy of the best
-        # replacing another nest would only shrink the population's spread.
         laid = np.flatnonzero(np.any(cuckoos != x, axis=1))
         fc = np.asarray(evaluate(cuckoos[laid]), float) if laid.size else np.empty(0)
         infeasible = int(np.sum(~np.isfinite(fc)))
-        for i, fi in zip(laid, fc):
-            j = targets[i]
-            if fi < f[j]:
-                x[j], f[j] = cuckoos[i], fi
-        # 2. Discovery and the biased walk (equation 2.13), kept when better.
-        found = rng.random((nests, dim)) < pa
-        walk = rng.random((nests, dim)) * (x[rng.permutation(nests)] - x[rng.permutation(nests)])
-        rebuilt = np.clip(x + found * walk, lower, upper)
-        moved = np.flatnonzero(np.any(rebuilt != x, axis=1))
-        fr = np.asarray(evaluate(rebuilt[moved]), float) if moved.size else np.empty(0)
-        infeasible += int(np.sum(~np.isfinite(fr)))
-        better = fr < f[moved]
-        x[moved[better]], f[moved[better]] = rebuilt[moved[better]], fr[better]
-        evaluations += laid.size + moved.size
+        better = fc < f[laid]
+        x[laid[better]], f[laid[better]] = cuckoos[laid[better]], fc[better]
+        # 2. Rank, abandon the worst fraction pa, rebuild them by the biased walk.
+        worst, rebuilt = abandon_worst(rng, x, f, pa)
+        if on_abandon is not None:
+            on_abandon(t, x.copy(), f.copy(), worst.copy())
+        if worst.size:
+            rebuilt = np.clip(rebuilt, lower, upper)
+            fr = np.asarray(evaluate(rebuilt), float)
+            infeasible += int(np.sum(~np.isfinite(fr)))
+            x[worst], f[worst] = rebuilt, fr
+        evaluations += laid.size + worst.size
         gen = record(t, infeasible)
     else:
         if fitness_stop is not None and gen.best_fitness <= fitness_stop:

@@ -20,3 +20,20 @@ Records in `--out`: `best.json` (point, fitness, the figures of each corner, the
 each target), `best_figures.csv`, `convergence.csv`, `evaluations.csv`, `convergence.png`. They
 are renamed into place only when the search ends. Scratch files go to `--out/work/`; don't commit
 it. Each worker keeps one live `ngspice -p` per corner, one thread each.
+
+## The search, and its benchmark
+
+`cuckoo.py` starts from a Latin hypercube of nests (scipy.stats.qmc); each generation every nest
+lays a Lévy-flight cuckoo that replaces it when better, then the nests are ranked and the worst
+round(pa N) are abandoned and rebuilt by the biased walk from a surviving nest (its header gives the
+equations and why the cuckoo is compared with its own nest). `measure.py` takes the tank frequency
+from a cubic spline's root (scipy.interpolate) and the start-up envelope from the peaks of the
+swing (scipy.signal.find_peaks). numpy and scipy are the only imports beyond the standard library,
+and matplotlib draws the convergence plot.
+
+`python3 -m sizer.benchmark` (`make sizer-bench`) runs the 9-variable shifted sphere (the sizer's
+dimension) from ten fixed seeds: 9 of 10 reach fitness 1e-4 in 300 generations, and 10 of 10 reach
+1e-6 in 500 (`python3 -m sizer.benchmark --generations 500 --tolerance 1e-6`), run on 2026-12-25;
+the earlier search, which compared each cuckoo with a random nest and discovered single
+coordinates, reached 1e-4 in 2 of 10 (the same seeds, 300 generations). tests/test_sizer_cuckoo.py
+holds one known answer in 9 dimensions (seed 1, 500 generations, tolerance 1e-6).

@@ -6,7 +6,10 @@ analog design, sections 2.3, 4.2 and 5.3), both on the schematic with the kit's 
 candidate at tt, ss_cold and ff_hot: an operating point, AC checks (tank frequency at band codes 0
 and 15 at tail code 8; negative conductance at tail codes 15 and 8) and a 200 ns start-up transient
 at tail code 15, band code 15 (sizer/candidate.spice, candidate.control); 30 nests, discovery
-fraction 0.25, Lévy steps by Mantegna's method (beta 1.5, scale 0.01).
+fraction 0.25, Lévy steps by Mantegna's method (beta 1.5, scale 0.01). Both runs used the search as
+it was then: uniform initial nests, a cuckoo compared with a random nest, and each coordinate
+discovered with probability 0.25 and kept when better. The search now ranks the nests and abandons
+the worst quarter (sizer/cuckoo.py, its header says why); these records were not made again.
 
 ## First run (run1/)
 
