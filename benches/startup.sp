@@ -5,7 +5,10 @@
 * Band code 15 (the lowest band: the least tank resistance, the slowest start). EN rises at 2 ns.
 * settle_ns is the time from EN until the differential swing stays within 10% of its final value:
 * the later of its first rise through 90% of the final swing and its last fall through 110%;
-* a final swing under 0.1 V (nothing oscillated) scores the whole window.
+* a final swing under 0.1 V (nothing oscillated) scores the whole run. The final value is taken
+* from 220 to 260 ns, well after the 150 ns that the row judges, so that an oscillator still
+* growing at 150 ns cannot set its own final value and pass (the first cut took it from 140 to
+* 160 ns).
 .include ../spice/pewlc.spice
 .include ../spice/coil.spice
 .param vdd=1.8
@@ -30,16 +33,16 @@ xdut vdd 0 outp outn ibias vrefp vrefn en b3 b2 b1 b0 t3 t2 t1 t0 strobe cmpq pe
 xcoil outp outn pewlc_coil
 .save v(outp) v(outn)
 .control
-tran 5p 160n 0 5p
+tran 5p 260n 0 5p
 let vd = v(outp) - v(outn)
-meas tran vhi max vd from=140n to=160n
-meas tran vlo min vd from=140n to=160n
+meas tran vhi max vd from=220n to=260n
+meas tran vlo min vd from=220n to=260n
 let final_v = (vhi - vlo) / 2
-* A dead oscillator (final swing under 0.1 V) scores the whole window, 158 ns, as never settled.
-let settle_ns = 158
+* A dead oscillator (final swing under 0.1 V) scores the whole run, 258 ns, as never settled.
+let settle_ns = 258
 if final_v > 0.1
   meas tran t90 when vd=0.9*final_v rise=1
-  meas tran pk_after max vd from=t90 to=160n
+  meas tran pk_after max vd from=t90 to=260n
   let settle_ns = (t90 - 2n) * 1e9
   if pk_after > 1.1 * final_v
     meas tran t110 when vd=1.1*final_v fall=last

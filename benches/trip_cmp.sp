@@ -5,9 +5,10 @@ pewlc trip_cmp: comparator decision time at 1 mV overdrive and input range, pewl
 * edges through 100 ohm. Q loaded by 5 fF. Per common-mode level vcm (0 to 0.90 V):
 * strobe 1 at 10 ns with INP - INN = -od (Q goes low), strobe 2 at 30 ns with +od (Q must go high);
 * then the mirror case. The decision time is from the strobe's 50% to Q's 50%.
-* Figures: cmp_tdec_ns (worst over both polarities at vcm = cmp_vcm_nom), cmp_range_lo_v and
-* cmp_range_hi_v (lowest and highest vcm, on a 50 mV grid, at which both decisions are right and
-* within 5 ns).
+* Figures: cmp_range_lo_v and cmp_range_hi_v (lowest and highest vcm, on a 50 mV grid, at which
+* both decisions are right and within 5 ns), and cmp_x_min_v, the lowest voltage of the input
+* pair's drains X1 and X2 over every run (at the strobe their reset switches' drain junctions
+* would forward-bias below about -0.5 V; the delayed reset clock CKBD keeps them near VSS).
 .param od = 1m
 .param vcm = 0.45
 .param pol = 1
@@ -22,7 +23,7 @@ VST st0 0 pulse(0 {vdd} 10n 100p 100p 4.9n 20n)
 RST st0 strobe 100
 XCMP inp inn strobe q vdd 0 pewlc_cmp
 CQ q 0 5f
-.save v(q) v(strobe) v(vdd)
+.save v(q) v(strobe) v(vdd) v(xcmp.x1) v(xcmp.x2)
 .control
 set num_threads=1
 let vlist = vector(19) * 0.05
@@ -31,6 +32,7 @@ let lo = 9
 let hi = -9
 let worst = 0
 let tnom = 0
+let xmin = 9
 while n < 19
   let v = vlist[n]
   let ok = 1
@@ -45,6 +47,14 @@ while n < 19
     let hv = v(vdd)[0] / 2
     meas tran ts when v(strobe)=$&hv rise=2
     meas tran tq when v(q)=$&hv cross=last
+    meas tran x1lo min v(xcmp.x1)
+    meas tran x2lo min v(xcmp.x2)
+    if x1lo < xmin
+      let xmin = x1lo
+    end
+    if x2lo < xmin
+      let xmin = x2lo
+    end
     let okq = 0
     if ($s * (q2 - q1)) > (1.2 * hv)
       let okq = 1
@@ -70,5 +80,6 @@ while n < 19
 end
 echo "cmp_range_lo_v = $&lo"
 echo "cmp_range_hi_v = $&hi"
+echo "cmp_x_min_v = $&xmin"
 .endc
 .end

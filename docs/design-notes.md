@@ -168,3 +168,41 @@ Met while designing the two blocks; results and commands in docs/notes-det-cmp.m
   at 2.2874 GHz or less (ss_caplow), steps 19.3 to 40.5 MHz. The case is kept as rows:
   signoff/pewlc_crossings.toml holds the band rows and the start-up row at the three crossings, in
   CI.
+
+## 13. The Cuckoo Search stalled in the sizer's own dimension
+
+- Seen: 9-variable shifted sphere (f = |x - c|^2 on [-5, 5]^9, 30 nests, the sizer's settings),
+  seed 1: best fitness 0.53 at generation 100 and 0.48 at 200; over ten seeds only 2 reached 1e-4
+  in 300 generations (python3 -m sizer.benchmark against the earlier sizer/cuckoo.py, 2026-12-25).
+- Cause: at generation 100 the nests' spread had collapsed to about 0.001 in four of the nine
+  variables while the best nest was 0.1 to 0.66 from the optimum in them. Both moves of the search
+  scale with the nests' differences (x - x_best in the Lévy flight, x_j - x_k in the walk), so a
+  collapsed variable never moves again. The collapse came from each cuckoo replacing a random nest:
+  near-copies of a few good nests took the population over.
+- Fix (sizer/cuckoo.py): a cuckoo replaces the nest that laid it when better; the nests are ranked
+  and the worst quarter abandoned and rebuilt by the biased walk from a surviving nest, as the
+  thesis's flowchart and pseudocode have it (section 2.3, figures 2.3 and 2.5); the first nests
+  fill a Latin hypercube. The benchmark: 9 of 10 seeds reach 1e-4 in 300 generations, 10 of 10
+  reach 1e-6 in 500; the 9-D known answer is a test in CI.
+
+## 14. The comparator's inner nodes went 0.64 V below ground at the strobe
+
+- Seen: trip_cmp at tt (schematic): X1 and X2, the input pair's drains, dipped to -0.636 V for
+  about 100 ps at each strobe; a smaller input pair (W 4) or tail switch (W 1) cut it to -0.47 V.
+- Cause: the PMOS input pair is off during reset (its source floats near the input level plus a
+  threshold); at the strobe its channel (about 70 fF of gate over W 16 L 0.5) forms and draws its
+  charge from both ends, and the drains X1/X2 had just been released by the reset switches, which
+  shared CKB with the tail. The reset switches' drain junctions clamped the dip near -0.6 V:
+  forward bias, injecting into the substrate next to the detector's hold nodes.
+- Fix (xschem/pewlc_cmp.sch): MR1/MR2 take CKBD, CKB delayed by two inverters (about 150 ps), so
+  they still hold X1/X2 while the channel forms. cmp_x_min_v (printed by trip_cmp): -0.147 V at
+  tt, -0.091 V at ss_cold. Decision 0.95 ns at tt, 1.75 ns at ss_cold at the DET/REP level; the
+  trip point without mismatch at tt 1104.1 mV (1102.6 before), kick at the strobe -0.18 mV on DET,
+  +0.05 mV on REP (`signoff sim signoff/pewlc.toml trip --corner tt --samples 0`).
+
+## 15. The start-up bench judged the final value inside the window it scored
+
+- Seen (review of the first landing): benches/startup.sp took the "final" swing from 140 to
+  160 ns, so an oscillator still growing at 150 ns would have set its own final value and passed.
+- Fix: the run lasts 260 ns and the final value comes from 220 to 260 ns; the row still asks for
+  settling within 150 ns of EN. tt (schematic): 24.98 ns, final 1.232 V, unchanged from before.

@@ -118,9 +118,15 @@ The design failures met on these two blocks are in docs/design-notes.md (section
 
 - The strobe buffer has three inverters, not the two of the plan: the PMOS-input latch needs the
   inverted clock as well. The strobe still meets only the cell's own input inverter (R5).
-- At the strobe the input pair's channel draws charge from X1/X2 too: they dip to about -0.6 V for
-  about 100 ps at tt, which briefly forward-biases the reset switches' drain junctions. Not yet
-  mended (more capacitance on X1/X2, or a pre-discharge level above VSS).
+- Mended: at the strobe the input pair's channel formed while X1/X2 floated, and drew its charge
+  from them: they dipped to -0.636 V for about 100 ps at tt, which forward-biased the reset
+  switches' drain junctions next to the detector's hold nodes. The reset switches MR1/MR2 now take
+  CKBD, CKB delayed by two inverters (about 150 ps, the first with L 0.5), so the channel charge
+  comes from VSS through them while the tail turns on. trip_cmp prints cmp_x_min_v, the lowest
+  X1/X2 over all its runs (`signoff sim signoff/pewlc.toml trip_cmp --corner ss_cold,tt`,
+  schematic, 2026-12-25): -0.147 V at tt, -0.091 V at ss_cold. The decision at the DET/REP level
+  took 0.95 ns at tt (0.92 before) and 1.75 ns at ss_cold (1.70 before); the input ranges did not
+  move (0 to 0.80 V at tt, 0 to 0.45 V at ss_cold).
 - benches/trip_cmp.sp is a record bench with no row (signoff/pewlc.toml, bench trip_cmp). It
   prints cmp_range_lo_v and cmp_range_hi_v only; a decision-time figure at the operating level is
   in its log as "vcm V tdec_ns T".
