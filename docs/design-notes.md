@@ -206,3 +206,17 @@ Met while designing the two blocks; results and commands in docs/notes-det-cmp.m
   160 ns, so an oscillator still growing at 150 ns would have set its own final value and passed.
 - Fix: the run lasts 260 ns and the final value comes from 220 to 260 ns; the row still asks for
   settling within 150 ns of EN. tt (schematic): 24.98 ns, final 1.232 V, unchanged from before.
+
+## 16. The tail sweep read each code one slot early (design review R10)
+
+- Seen (review of the first landing): benches/tailsweep.sp raised T0 first at 80 ns, so the window
+  labelled "tail k" (5 + 60k to 20 + 60k ns) lay inside code k - 1 and code 15 was never read;
+  at tt, band 8 it printed 0.748 V as "tail 8" where the band bench reads 0.846 V at tail 8.
+- Fix: every edge 60 ns earlier (code k from 20 + 60 (k - 1) ns), and each window reads T3..T0
+  back; a window whose code differs from its label stops the run with an ngspice error.
+- Met on the way: the first read-back said codes 2, 3, 6, 7, ... were 0, 1, 4, 5, ...: the window
+  bounds were vectors named t1 and t2, which in ngspice's plot are also the node voltages v(t1) and
+  v(t2), so `let t1 = ...` overwrote the waveform that the read-back averaged. Renamed wlo/whi.
+- After the fix, tt (schematic, `signoff sim signoff/pewlc.toml tailsweep --corner tt`): every code
+  read back right; tail 8 0.855 V (band bench at tail 8: 0.846 V, 1.1% apart); tail 10 1.038 V,
+  the whole bench's calibrated swing at code 10; full scale 1.348 V.
