@@ -8,8 +8,11 @@ xdac  TAIL IBIAS NBIAS T3 T2 T1 T0 EN VDD VSS pewlc_dac
 xbank OUTP OUTN B3 B2 B1 B0 VDD VSS pewlc_bank
 xdet  OUTP OUTN VREFP VREFN NBIAS DET REP VDD VSS pewlc_det
 xcmp  DET REP STROBE CMPQ VDD VSS pewlc_cmp
-* Estimated wire loads of the undrawn blocks (no layout yet): a net of about 100 um of
-* metal 3 at 0.1 fF/um, plus vias, on each tank node; 20 fF on DET, REP and TAIL.
+* Wire loads of the nets between blocks, estimates: the top level that joins the blocks is not
+* drawn. pewlc_xcp, pewlc_dac and pewlc_bank are drawn, and their own wiring comes with their
+* extracted netlists (parasitics "c"); pewlc_det and pewlc_cmp are schematics.
+* OUTP, OUTN: about 100 um of metal 4/5 from the pair to the bank, the detector and the coil's
+* pads at 0.1 fF/um, with vias; TAIL: the pair to the DAC; DET, REP: the detector to the comparator.
 cwoutp OUTP VSS 15f
 cwoutn OUTN VSS 15f
 cwtail TAIL VSS 20f

@@ -15,18 +15,18 @@ T {#1 Headroom: at ss_cold and 1.62 V, |Vgs,p| + Vgs,n + V_tail is 2.0 to 2.5 V 
 T {#2 The PMOS pair is DC cross-coupled and sets the output common mode at VDD - |Vgs,p|; the NMOS drains need only Vds,sat above the tail.} -400 -830 0 0 0.25 0.25 {}
 T {#3 Fixed tank capacitance: pfet gate on the output, S/D/well on VSS: accumulation, at least 87% of Cox for a gate at 0.5 V or more.} -400 -860 0 0 0.25 0.25 {}
 T {#4 Gate bias: 33 uA replica from NBIAS through a PMOS mirror into a 1/60 copy of the NMOS pair device over 12.5 kohm: tail node 0.34 to 0.38 V at full code (headroom bench).} -400 -890 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.17 W=232.245 nf=39 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.17 W=232.4 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=OUTP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=OUTN}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {MP1: PMOS pair half: gm and the common mode; W 232.245 L 0.17 from the sizer (runs/sizer best.json, second run, seed 2), 39 fingers of 5.955} -60 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP2 L=0.17 W=232.245 nf=39 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MP1: PMOS pair half: gm and the common mode; W 232.245 L 0.17 from the sizer (runs/sizer best.json, second run, seed 2), drawn as 40 fingers of 5.81 = W 232.4 (+0.07%): the 2 x 2 common-centroid layout needs a finger count divisible by 4, and 5.81 lies on the 5 nm grid (layout/pewlc_xcp.tcl)} -60 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP2 L=0.17 W=232.4 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l5 lab=OUTN}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=OUTP}
 C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VDD}
-T {MP2: separate instance for mismatch; sized with MP1 (runs/sizer best.json, second run, seed 2)} 140 45 0 0 0.15 0.15 {}
+T {MP2: separate instance for mismatch; sized with MP1 (runs/sizer best.json, second run, seed 2); 40 fingers of 5.81 as MP1, for the 2 x 2 layout} 140 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1 L=0.19 W=96.96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=OUTP}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=GP}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 420 230 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 380 200 0 0 {name=l28 lab=OUTP}
 C {lab_pin.sym} 420 170 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 420 200 0 0 {name=l30 lab=VSS}
-T {CF1: fixed tank capacitance, accumulation mode; 151 fingers of W 4.5 L 0.5 (width from the sizer, runs/sizer second run; 153 there, 151 for the crossings, design notes 12); Q above 100 at 2.4 GHz} 340 245 0 0 0.15 0.15 {}
+T {CF1: fixed tank capacitance, accumulation mode; 151 fingers of W 4.5 L 0.5 (width from the sizer, runs/sizer second run; 153 there, 151 for the crossings, design notes 12); Q above 100 at 2.4 GHz; the layout's cf_count (layout/pewlc_xcp.tcl) must equal this m} 340 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=CF2 L=0.5 W=4.5 nf=1 mult=151 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {CF2: as CF1} 540 245 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 230 0 0 {name=l31 lab=VSS}

@@ -24,11 +24,12 @@ def main(argv):
     if os.path.isfile(lyp):
         view.load_layer_props(lyp)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    height = max(100, int(width * box.height() / max(box.width(), 1e-9)))
-    view.save_image(png, width, min(height, 2 * width))
-    print(f"{png}: {width} x {min(height, 2 * width)} px from {gds}")
+    # the picture's shape follows the cell's bounding box (the view's own box is the window's)
+    box = view.cellview(0).layout().top_cell().dbbox()
+    height = max(100, min(2 * width, int(width * box.height() / max(box.width(), 1e-9))))
+    view.zoom_box(box.enlarged(0.02 * box.width(), 0.02 * box.height()))
+    view.save_image(png, width, height)
+    print(f"{png}: {width} x {height} px from {gds}")
 
 
 if __name__ == "__main__":
