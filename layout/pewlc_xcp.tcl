@@ -18,7 +18,7 @@
 # above OUTN where the NMOS block has OUTN above OUTP, so that both see the same surroundings.
 
 # ---- Numbers a designer may retune (keep the schematic's sizes equal) -------------------------
-set cf_count   151    ;# fixed accumulation capacitor: fingers of W 4.5 L 0.5 on each side (CF1, CF2 m)
+set cf_count   128    ;# fixed accumulation capacitor: fingers of W 4.5 L 0.5 on each side (CF1, CF2 m)
 set cf_rows    8      ;# rows of the CF arrays; the last row is filled with shorted dummies
 set p_fingers  40     ;# fingers of MP1 and of MP2 (each): a multiple of 4 for the 2 x 2 split
 set n_fingers  16     ;# fingers of MN1 and of MN2 (each): a multiple of 4

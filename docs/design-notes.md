@@ -220,3 +220,36 @@ Met while designing the two blocks; results and commands in docs/notes-det-cmp.m
 - After the fix, tt (schematic, `signoff sim signoff/pewlc.toml tailsweep --corner tt`): every code
   read back right; tail 8 0.855 V (band bench at tail 8: 0.846 V, 1.1% apart); tail 10 1.038 V,
   the whole bench's calibrated swing at code 10; full scale 1.348 V.
+
+## 17. Drawing the core, the tail DAC and the band bank (layout/*.tcl)
+
+Met while drawing, each found by the block's own configuration (`signoff run signoff/CELL.toml
+--only drc,lvs` and `signoff extract`), and mended in the script unless it says otherwise.
+
+- pewlc_xcp: the generator's w is a finger's width, not the total, so the replica's MRS first drew
+  16 um wide into the NMOS ring (w 4 in two fingers); the two PMOS rows' guard rings overlapped and
+  put their side contacts too close (side contacts at 90% length); the outer dummy and the centre
+  source columns left m1 0.12 um apart (one m1 piece joins each pair); an end dummy's tie and the
+  source strap closed an m1 hole under 0.14 um2 (KLayout m1.7; the tie runs into the strap); the
+  gate pads at L 0.17 and 0.19 were under m1's least area (pads enlarged); a top-level via4 partly
+  over the MIM cell's own m4 (the plate's m4 brought out above the cell); GN's m3 riser and the
+  VSS spine within 1.34 um of a MIM (capm.11: riser under the trunk's edge, spine jogs out); the
+  fixed capacitor's stacks overlapped the buses' via4 (stacks skip the bus heights); full-height
+  VSS straps over the fixed capacitor's gates added 9 fF a side (1 um high now).
+- pewlc_dac: CNB's bottom plate on a net of its own (its via pad 0.03 um short of the m1 strap:
+  LVS); guard-ring corners with full metal on four sides (mcon spacing, m1 width: 90% sides); the
+  array's centre more than 15 um from a p-tap (LU.2, 98 places: tap strips beside MREF in the
+  middle row); a tap strip's m1 0.03 um from a rail pad (joined). A rerun loaded the stale .mag
+  of the run before, whose subcells were not saved, and the GDS write failed (`cellname create`
+  before `load`).
+- pewlc_bank: p+ implants of two guard rings 0.8 um apart (psdm.1: 1.2 um); abutted rings of
+  unequal height put their tap contacts out of step (licon.2, 102 places: only equal rings abut);
+  the generator's unused gate pads under m1's least area (joined by an m1 bar, or grown); via
+  centres on a 2.5 nm half-grid from the 4.875 um finger (via.5a: every centre on the 5 nm grid);
+  a first cut extracted C(0) at 197 fF against 96 fF on the schematic, 88 fF of it between the
+  switch's interleaved strips (each strip's m1 only on its own half: 41 fF, C(0) 166 fF at tt);
+  at a 6.84 um unit, bit 0's route band shorted K0 to K1 (LVS caught it, DRC did not: the band
+  scales with the unit).
+- Pair and bank share one more figure, from the generator itself: Magic extracts a bare kit MIM
+  unit with 5.3 fF between its plates beside the device (4.7% of a 112 fF unit), and the fixed
+  capacitor's fingers with about 85 fF from gate to source and drain over 151 fingers a side.
