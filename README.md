@@ -97,11 +97,15 @@ failing item is listed in signoff/pending with its reason; pewlc is not signed o
 ## Tools it needs
 
 - `signoff`, the sign-off command installed on this machine (`signoff help`): it judges every row of
-  the specification (signoff/pewlc.limits.toml, a copy of the locked limits) on the benches.
+  the specification (signoff/pewlc.limits.toml, a copy of the locked limits) on the benches, and
+  the drawn blocks' DRC, LVS and extraction. Only a last line of `SIGNOFF PASS` is signed off.
 - ngspice 45 with XSPICE and d_cosim (the whole-circuit bench runs the FSM on Icarus inside it),
-  xschem (netlists the leaf cells), Icarus Verilog 13 (iverilog, vvp), Yosys, OpenROAD and the stock
-  OpenROAD flow in $FLOW_HOME (the FSM's flow), the sky130A kit in $PDK_ROOT.
-- Python 3 with numpy, scipy, matplotlib and pytest (installed by .ci/run).
+  xschem (netlists the leaf cells), Magic (draws the layouts, layout/*.tcl) and Netgen (signoff's
+  LVS), Icarus Verilog 13 (iverilog, vvp), Yosys, OpenROAD and the stock OpenROAD flow in
+  $FLOW_HOME (the FSM's flow), the sky130A kit in $PDK_ROOT; KLayout's Python module
+  ($PYTHON_EXE) draws the layout pictures (`make layout-png`).
+- Python 3 with numpy, scipy, matplotlib and pytest (installed by .ci/run): the sizer imports numpy
+  and scipy, its convergence plot matplotlib.
 
 A make target stops with `error: TOOL is not installed` when one of these is missing.
 
@@ -122,14 +126,15 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 | folder | what |
 |---|---|
 | xschem/ | the leaf cells: pewlc_xcp, pewlc_dac, pewlc_bank, pewlc_det, pewlc_cmp |
-| spice/ | pewlc.spice (the macro above the leaves), coil.spice (the coil model), pewlc_cal_cosim.spice (the FSM in ngspice) |
-| benches/ | ngspice decks, one a bench: band, startup, whole (and whole_b0, whole_b15, bandchange), trip, pnoise, pushing; records: headroom, tailsweep, trip_cmp |
+| layout/ | one Magic Tcl script a drawn block: pewlc_xcp, pewlc_dac, pewlc_bank (`make layout`, into build/layout) |
+| spice/ | pewlc.spice (the macro above the leaves), coil.spice (the coil model), pewlc_cal_cosim.spice (the FSM in ngspice), merge_parallel.py (the extracted netlists' parallel fingers as one instance with m, `make extracted`) |
+| benches/ | ngspice decks, one a bench: band, startup, whole (and whole_b0, whole_b15, bandchange), trip, pnoise, pushing; the drawn blocks' own: xcp_gm, dac_dc, bank_c; records: headroom, tailsweep, trip_cmp |
 | rtl/, tb/, flow/ | the calibration FSM, its benches, its OpenROAD flow |
-| sizer/ | the Cuckoo Search sizer (python3 -m sizer) |
-| signoff/ | the sign-off configurations (pewlc.toml, pewlc_crossings.toml), the locked limits' copy, the pending list |
-| tests/ | the sizer's tests; tests/cases (inputs the project writes), tests/faults (planted faults) |
+| sizer/ | the Cuckoo Search sizer (python3 -m sizer) and its benchmark (python3 -m sizer.benchmark) |
+| signoff/ | the sign-off configurations (pewlc.toml, pewlc_crossings.toml, and the drawn blocks' pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml), the locked limits' copy, the pending list |
+| tests/ | the sizer's and the netlist merge's tests; tests/cases (inputs the project writes), tests/faults (planted faults) |
 | runs/ | recorded runs: the sizer's (runs/sizer), the sweeps (runs/sweep), the crossings (runs/crossings) |
-| docs/ | design notes, review table, the detector and comparator's notes |
+| docs/ | design notes, review table, the detector and comparator's notes, the layouts' pictures (docs/layout, drawn by docs/layout/render.py) |
 
 ## Performance
 

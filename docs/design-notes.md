@@ -253,3 +253,57 @@ Met while drawing, each found by the block's own configuration (`signoff run sig
 - Pair and bank share one more figure, from the generator itself: Magic extracts a bare kit MIM
   unit with 5.3 fF between its plates beside the device (4.7% of a 112 fF unit), and the fixed
   capacitor's fingers with about 85 fF from gate to source and drain over 151 fingers a side.
+
+## 18. Extraction took the coverage away: re-centred on the extracted blocks
+
+- Seen: with the first landing's sizes (151 fixed-capacitor fingers a side, bank unit 7.31 um) the
+  band bench on the extracted blocks (`signoff sim signoff/pewlc.toml band --corner
+  tt,ss_cold,ff_hot` and the same of signoff/pewlc_crossings.toml at ss_caplow, ff_caphigh) put
+  band 0 at 2.478 to 2.512 GHz, against 2.60 GHz or more: every corner missed band_top.
+- Cause: the drawn blocks add tank capacitance that the schematic did not hold. pewlc_xcp alone:
+  1828 fF differential at tt extracted against 1681 fF on the schematic (+147 fF: the fixed
+  capacitor's fingers against their source and drain strips, the trunks and buses of OUTP and
+  OUTN); pewlc_bank: C(0) 166 fF against 96 fF (+70 fF: the switch's two sides, the plates'
+  edges), and its step 48.4 fF against 49.2 fF (bank_c bench, tt). About +217 fF, 12% of the
+  tank at band 0, so band 0 fell by about 6%; the ratio f(0)/f(15) fell with it.
+- Fix: the fixed capacitance gives back what the layout adds, 128 fingers a side instead of 151
+  (9.1 fF of differential capacitance a finger at tt), and the bank's unit grows from 7.31 to
+  7.43 um (3.3% more step) to keep band 15 below 2.30 GHz at ss with low passives. A first try at
+  127 fingers left 1.21% at the top (2.6314 GHz, ff_caphigh) against 0.59% at the bottom
+  (2.2864 GHz, ss_caplow); 128 balances them at 0.94% and 0.79%.
+- Band bench, GHz and MHz (band 0 / band 15 / steps), 2026-12-25; "schematic" is the same sizes
+  with `--schematic`:
+
+| corner | extracted, 151 and 7.31 um | extracted, 128 and 7.43 um (drawn now) | schematic, 128 and 7.43 um |
+|---|---|---|---|
+| tt | 2.4991 / 2.1411 / 17.6 to 32.0 | 2.6456 / 2.2222 / 20.4 to 37.6 | 2.8097 / 2.3156 / 25.4 to 41.9 |
+| ss_cold | 2.4917 / 2.0940 / 18.8 to 36.1 | 2.6347 / 2.1646 / 21.6 to 43.1 | 2.8032 / 2.2512 / 26.6 to 49.5 |
+| ff_hot | 2.4858 / 2.1718 / 15.7 to 27.4 | 2.6343 / 2.2608 / 18.3 to 32.6 | 2.7989 / 2.3599 / 23.1 to 36.0 |
+| ss_caplow | 2.5116 / 2.1966 / 15.5 to 30.3 | 2.6578 / 2.2819 / 18.1 to 35.9 | not run |
+| ff_caphigh | 2.4781 / 2.0804 / 19.2 to 34.4 | 2.6245 / 2.1557 / 22.2 to 40.8 | not run |
+
+  The schematic of the drawn sizes now misses band 15 at tt and ff_hot and the largest step at
+  ss_cold: the sizes are set for the extracted blocks, which are what the rows judge. The
+  thinnest figures on the extracted blocks: band 0 2.6245 GHz (ff_caphigh, 0.94% over), band 15
+  2.2819 GHz (ss_caplow, 0.79% under), the largest step 43.1 MHz (ss_cold, 4.2% under 45).
+
+## 19. The whole-circuit benches were ten times slower on the extracted blocks
+
+- Seen: the band bench at tt took 77 s on the schematic and 736 s on the extracted blocks (each run
+  on one core, with seven other runs on the machine): Magic writes each finger as a device of its
+  own, about 1,100 MOSFETs and MIM units where the schematic has about 100 (the fixed capacitor
+  alone was 302 fingers).
+- Fix: `make extracted` writes each block's extraction (`signoff extract`) again with identical
+  parallel devices (same model, w, l, gate, bulk, and the same two nets in either order) as one
+  instance with m = N, keeping each net's total junction area and perimeter
+  (spice/merge_parallel.py, tests/test_merge_parallel.py); every wiring capacitor and resistor
+  passes as it is. signoff/pewlc.toml and pewlc_crossings.toml simulate these (their `extracted`
+  keys); the blocks' own configurations keep the per-finger netlist. Merged, the band bench at
+  tt takes 77 to 85 s. With no mismatch the two netlists are the same circuit (m multiplies
+  currents and charges exactly); run once each at tt on the same layout (151 fingers, 7.31 um
+  unit), the per-finger netlist in 736 s, the merged one in 77 s: band 0
+  2.4990 / 2.4991 GHz, band 15 2.1411 / 2.1411 GHz, steps 17.562 to 32.031 / 17.563 to 32.006 MHz
+  (per finger / merged). Under mismatch the merged fingers share one draw, so the DAC's
+  mismatch row (signoff/pewlc_dac.toml) runs per finger; the trip row's mismatch is in the
+  detector and comparator, which are schematics, and sees the DAC only through NBIAS, common to
+  DET and REP.

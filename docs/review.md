@@ -1,8 +1,10 @@
 # pewlc review table
 
 Each finding of the plan's design reviews, with the test or the recorded run that shows it closed,
-or plainly open. Figures are from the schematic (xschem netlists of build/xschem with the kit's
-models; no block is drawn yet) unless a line says otherwise, and name the run that made them.
+or plainly open. The first two tables were closed before any block was drawn, so their figures are
+from the schematic (xschem netlists of build/xschem with the kit's models) and name the run that
+made them; the third table's figures say whether they come from the schematic or from the
+extracted blocks (pewlc_xcp, pewlc_dac and pewlc_bank are drawn; pewlc_det and pewlc_cmp are not).
 Commands run from the project's root; "the sign-off run" is `signoff run signoff/pewlc.toml` as CI
 runs it (its table is in the README).
 
@@ -29,3 +31,18 @@ runs it (its table is in the README).
 | 3 | a band change after calibration takes the swing out of range | rule defined; fixed: row added | The rule: DONE and the tail code hold only for the band they were found at; a band change must be followed by EN low then high, or a reset (rtl/pewlc_cal.sv header, README). Bench bandchange: calibrate at band 0, change to band 15, EN low then high, calibrate again; row recal_swing (0.8 to 1.4 V, tt): band 0 calibrated to 1.045 V; on band 0's code, band 15 swings 0.725 V, below 0.8 V (the case held); after EN low then high, code 12 and 1.057 V at 2.221 GHz, DONE again at 2005 ns; DONE was 0 while EN was low. |
 | 4 | band coverage proved at a tail code calibration never selects | fixed: rows added | Rows edge_freq_b0 (at or above 2.60 GHz) and edge_freq_b15 (at or below 2.30 GHz), every corner, at the code that calibration selects (benches whole_b0, whole_b15): band 0 at 2.626 GHz or more (ff_hot), band 15 at 2.262 GHz or less (ff_hot), at codes 8 to 9 (band 0) and 12 to 15 (band 15); the case did not hold for this design, and the rows stay. |
 | 5 | the trip search could redraw mismatch at every amplitude | already handled, and checked | The sign-off keeps one mismatch draw across alterparam and reset within a run; the trip bench prints trip_vth_drift_uv, the change of the REP follower's and the comparator input's threshold between the first and last step of the search: 0 in every one of the 30 samples, while the thresholds differ between samples (docs/notes-det-cmp.md). |
+
+## Review of the first landing, and the second review's R10 to R14
+
+| ID | finding | status | test or recorded run |
+|---|---|---|---|
+| start-up window | benches/startup.sp took its final value from 140 to 160 ns, inside the window it judged | fixed | The run lasts 260 ns and the final value comes from 220 to 260 ns; settling is still judged against 150 ns after EN (design notes 15). The startup row in CI, on the extracted blocks at every corner and at the crossings. |
+| comparator dip | pewlc_cmp's X1/X2 dipped to -0.64 V at the strobe, forward-biasing a drain junction | fixed at the cause | The reset switches of X1/X2 take CKB delayed by two inverters (design notes 14). benches/trip_cmp.sp prints cmp_x_min_v: -0.147 V at tt, -0.091 V at ss_cold (schematic, `signoff sim signoff/pewlc.toml trip_cmp --corner ss_cold,tt`); trip_3sigma in CI with the mended comparator. |
+| FSM on the model | the FSM bench compares with synthetic tables, not the model | listed | signoff/pending, row fsm-on-model, until the model bench exists. |
+| DAC matching | the binary search needs the swing not to fall as the code rises; nothing bounded the DAC's smallest step under mismatch | row added | Row dac_step_min (signoff/pewlc_dac.toml): the smallest current step of the extracted DAC (per finger), 30 fixed-seed mismatch samples at tt, each at least 133 uA (half an LSB); benches/dac_dc.sp prints step_7_8_ua, the 7-to-8 carry, too. Helper run of the block (2026-12-25): smallest step 237.0 uA over 30 samples (the 7-to-8 carry), 255.3 uA without mismatch. |
+| R10 | the tail sweep read each code one slot early | fixed | benches/tailsweep.sp: code k from 20 + 60 (k - 1) ns, and each window reads T3..T0 back and stops the run when the code differs (design notes 16). tt, schematic: every code read back right, tail 8 at 0.855 V against the band bench's 0.846 V at tail 8. runs/sweep/sweep.csv made again by `make sweep` on the extracted blocks. |
+| R11 | a circuit fault on a drawn block must reach the simulated netlist | fixed | tests/faults/xcp_coupling_swapped.patch patches xschem/pewlc_xcp.sch and layout/pewlc_xcp.tcl alike (each coupling capacitor lands on the other gate bus), built by `make netlists layout extracted`; the layout still matches the schematic (signoff extract), and the startup row fails on the extracted netlist (the faults check of signoff/pewlc.toml in CI). |
+| R12 | model_freq would compare the model with its own parameters | open | Comes with the model bench (signoff/pending, model_freq). |
+| R13 | the model's swing would not depend on the band | open | Comes with the model bench. |
+| R14 | the FSM-on-model comparison had no per-corner tables | open | Comes with the model bench (signoff/pending, fsm-on-model). |
+| layout fault | none yet | added | tests/faults/bank_unit_left_as_dummy.patch: a slot of bit 3's group left among the bank's dummies in layout/pewlc_bank.tcl; caught by the LVS check of signoff/pewlc_bank.toml (its faults check in CI). |
