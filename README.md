@@ -28,67 +28,93 @@ drives ngspice at the typical, slow and fast corners.
 
 ## Results
 
-Figures from the schematic (xschem netlists with the kit's models: no block is drawn yet, so no
-figure is from an extracted layout, and the model is not built). Run: `bash .ci/run` (make test) in a
-fresh clone on 2026-12-25, `signoff run signoff/pewlc.toml` and `signoff run signoff/pewlc_crossings.toml`; the
+Run: `bash .ci/run` (make test) in a fresh clone on 2026-12-25, which runs `signoff run` on
+signoff/pewlc.toml, pewlc_crossings.toml, pewlc_xcp.toml, pewlc_dac.toml and pewlc_bank.toml. The
 worst value over the corners each row names (tt: tt, 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C,
 passives high; ff_hot: ff, 1.98 V, 85 C, passives low; the crossings: ss_caplow, ff_caphigh,
-ff_hot_lowv). The last line of the main configuration's run is `SIGNOFF OPEN`: every row is met
-but model_freq, whose part is not built (signoff/pending). pewlc is not signed off.
+ff_hot_lowv). Source "extracted" means the benches simulate the drawn pewlc_xcp, pewlc_dac and
+pewlc_bank from their extracted layouts (Magic, capacitance only, parallel fingers merged: design
+notes 19) together with pewlc_det and pewlc_cmp, which are not drawn and stay schematics; signoff
+prints these rows as "met on the schematic" because a schematic block is in every such bench. The
+Verilog-A model is not built. The last line of the main configuration's run is `SIGNOFF OPEN`:
+every row is met but model_freq, whose part is not built (signoff/pending); the crossings' and the
+three drawn blocks' configurations end in `SIGNOFF PASS`. pewlc is not signed off.
 
 | row | limit | worst | corner of the worst | source | status |
 |---|---|---|---|---|---|
-| band_top: band code 0 (tail code 8) | at least 2.60 GHz | 2.6275 GHz | ff_hot | schematic | met |
-| band_bottom: band code 15 (tail code 8) | at most 2.30 GHz | 2.2619 GHz | ff_hot | schematic | met |
-| band_step_min: adjacent step, no inversion | at least 5 MHz | 19.71 MHz | ff_hot | schematic | met |
-| band_step_max | at most 45 MHz | 40.46 MHz | ss_cold | schematic | met |
-| startup: settling within 10%, tail code 15 | at most 150 ns | 31.4 ns | ss_cold | schematic | met |
-| main_tt: calibrated swing, whole circuit with the FSM | 0.8 to 1.4 V | 1.038 V (code 10) | tt | schematic | met |
-| main_freq_tt: frequency after calibration, band code 8 | 2.30 to 2.60 GHz | 2.391 GHz | tt | schematic | met |
-| cal_swing: calibrated swing, every corner | 0.8 to 1.4 V | 1.038 to 1.128 V | tt / ff_hot | schematic | met |
-| power_tt: total power after calibration | at most 12 mW | 4.97 mW | tt | schematic | met |
-| trip_3sigma: trip error, 3 sigma about the mean, 30 samples | at most 80 mV | -34.5 to +36.9 mV | tt | schematic | met |
+| band_top: band code 0 (tail code 8) | at least 2.60 GHz | 2.6343 GHz | ff_hot | extracted | met |
+| band_bottom: band code 15 (tail code 8) | at most 2.30 GHz | 2.2608 GHz | ff_hot | extracted | met |
+| band_step_min: adjacent step, no inversion | at least 5 MHz | 18.34 MHz | ff_hot | extracted | met |
+| band_step_max | at most 45 MHz | 43.12 MHz | ss_cold | extracted | met |
+| startup: settling within 10%, tail code 15 | at most 150 ns | 39.9 ns | ss_cold | extracted | met |
+| main_tt: calibrated swing, whole circuit with the FSM | 0.8 to 1.4 V | 1.060 V (code 10) | tt | extracted | met |
+| main_freq_tt: frequency after calibration, band code 8 | 2.30 to 2.60 GHz | 2.388 GHz | tt | extracted | met |
+| cal_swing: calibrated swing, every corner | 0.8 to 1.4 V | 1.023 to 1.074 V | ss_cold / ff_hot | extracted | met |
+| power_tt: total power after calibration | at most 12 mW | 4.97 mW | tt | extracted | met |
+| trip_3sigma: trip error, 3 sigma about the mean, 30 samples | at most 80 mV | -42.6 to +43.7 mV | tt | schematic (detector, comparator) | met |
 | model_freq: model against the extracted core | at most 1 % | not measured | | | pending: the model is not built |
-| fsm_bench: chosen code against an exhaustive sweep | 0 failures | 0 (281 calibrations) | no corner | RTL, Icarus | met |
+| fsm_bench: chosen code against an exhaustive sweep | 0 failures | 0 (281 calibrations, synthetic tables) | no corner | RTL, Icarus | met |
 | fsm_reset: unknown outputs after reset | 0 | 0 | no corner | RTL, Icarus | met |
 | flow_violations: routing, DRC, antenna, slew, cap, fanout | 0 | 0 | slow and fast | routed FSM | met |
 | flow_setup_slack, 5% derate, 50 MHz | at least 0 | 10.75 ns | slow and fast | routed FSM | met |
 | flow_hold_slack, 5% derate | at least 0 | 0.10 ns | slow and fast | routed FSM | met |
-| phase_noise (stretch): Leeson ESTIMATE from .noise, 1 MHz | at most -110 dBc/Hz | -123.9 dBc/Hz | tt | schematic, estimate | met |
-| pushing (stretch): band 8, tail 8 | at most 50 MHz/V | 70.5 MHz/V | tt | schematic | missed (stretch, gates nothing) |
-| edge_swing_b0: calibrated swing at band 0 | 0.8 to 1.4 V | 1.043 to 1.121 V | ss_cold / ff_hot | schematic | met |
-| edge_swing_b15: calibrated swing at band 15 | 0.8 to 1.4 V | 1.047 to 1.085 V | ss_cold / ff_hot | schematic | met |
-| edge_freq_b0: band 0 at the calibrated code | at least 2.60 GHz | 2.626 GHz | ff_hot | schematic | met |
-| edge_freq_b15: band 15 at the calibrated code | at most 2.30 GHz | 2.262 GHz | ff_hot | schematic | met |
-| recal_swing: swing after a band change and recalibration | 0.8 to 1.4 V | 1.057 V | tt | schematic | met |
-| cross_band_top (crossings) | at least 2.60 GHz | 2.6217 GHz | ff_caphigh | schematic | met |
-| cross_band_bottom (crossings) | at most 2.30 GHz | 2.2874 GHz | ss_caplow | schematic | met |
-| cross_band_step_min / max (crossings) | 5 to 45 MHz | 19.30 / 39.03 MHz | ss_caplow / ff_caphigh | schematic | met |
-| cross_startup (crossings) | at most 150 ns | 24.5 ns | ff_hot_lowv | schematic | met |
+| phase_noise (stretch): Leeson ESTIMATE from .noise, 1 MHz | at most -110 dBc/Hz | -124.0 dBc/Hz | tt | extracted, estimate | met |
+| pushing (stretch): band 8, tail 8 | at most 50 MHz/V | 58.7 MHz/V | tt | extracted | missed (stretch, gates nothing) |
+| edge_swing_b0: calibrated swing at band 0 | 0.8 to 1.4 V | 1.034 to 1.082 V | ss_cold / tt | extracted | met |
+| edge_swing_b15: calibrated swing at band 15 | 0.8 to 1.4 V | 1.017 to 1.108 V | ss_cold / ff_hot | extracted | met |
+| edge_freq_b0: band 0 at the calibrated code | at least 2.60 GHz | 2.626 GHz | ss_cold | extracted | met |
+| edge_freq_b15: band 15 at the calibrated code | at most 2.30 GHz | 2.260 GHz | ff_hot | extracted | met |
+| recal_swing: swing after a band change and recalibration | 0.8 to 1.4 V | 1.072 V | tt | extracted | met |
+| cross_band_top (crossings) | at least 2.60 GHz | 2.6245 GHz | ff_caphigh | extracted | met |
+| cross_band_bottom (crossings) | at most 2.30 GHz | 2.2819 GHz | ss_caplow | extracted | met |
+| cross_band_step_min / max (crossings) | 5 to 45 MHz | 18.08 / 40.84 MHz | ss_caplow / ff_caphigh | extracted | met |
+| cross_startup (crossings) | at most 150 ns | 27.2 ns | ff_hot_lowv | extracted | met |
+| xcp_gneg (pewlc_xcp alone): negative conductance against the coil's loss, 4 mA | at least 2.5 | 3.57 | ff_hot | extracted, per finger | met |
+| dac_full_scale (pewlc_dac alone) | 3.6 to 4.4 mA | 3.788 to 3.854 mA | ss_cold / ff_hot | extracted, per finger | met |
+| dac_step_min (pewlc_dac alone): smallest step, 30 mismatch samples | at least 133 uA | 237.0 uA | tt, sample 9 | extracted, per finger | met |
+| bank_dc_lsb (pewlc_bank alone): capacitance step per LSB | 35 to 65 fF | 43.3 to 57.8 fF | ff_hot / ss_cold | extracted, per finger | met |
 
-The rows edge_*, recal_swing and cross_* are the project's own (signoff/pewlc.toml,
-signoff/pewlc_crossings.toml), added from the plan's second review and the crossings; the others
-are the specification's, locked. Other figures of the same run, from the benches' logs:
+The rows edge_*, recal_swing, cross_* and the drawn blocks' rows are the project's own
+(signoff/pewlc.toml, pewlc_crossings.toml, pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml): from
+the plan's second review, the crossings and the architecture's budgets. The others are the
+specification's, locked. The band coverage was re-centred for the extracted blocks (design notes
+18), so the schematic of today's sizes no longer meets band_bottom (2.3156 GHz at tt) or
+band_step_max (49.5 MHz at ss_cold): the rows judge the extracted blocks.
+
+The drawn blocks (each `SIGNOFF PASS` in its own configuration: zero DRC errors in the kit's
+KLayout deck and Magic's rules, LVS matched, planted layout fault caught):
+
+| block | area (CELL.area_um2) | wiring (CELL.wiring_fF) | layout |
+|---|---|---|---|
+| pewlc_xcp | 3777.8 um2 | 583.6 fF | docs/layout/pewlc_xcp.png: 2 x 2 common-centroid PMOS and NMOS pairs with end dummies, OUTP/OUTN mirrored, the fixed capacitor split about the axis |
+| pewlc_dac | 6052.9 um2 | 731.4 fF | docs/layout/pewlc_dac.png: 15 units in one array, bits 3 and 2 common centroid, reference at the centre, dummy rows |
+| pewlc_bank | 9132.7 um2 | 601.8 fF | docs/layout/pewlc_bank.png: OUTP and OUTN halves mirrored about the switch column, bits grouped, a ring of dummy units |
+
+Other figures of the same run, from the benches' logs:
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| calibrated code, band 8 / band 0 / band 15 | 10 / 8 / 12 | 12 / 9 / 15 | 11 / 9 / 12 | schematic, whole benches |
+| calibrated code, band 8 / band 0 / band 15 | 10 / 8 / 12 | 12 / 9 / 15 | 10 / 8 / 12 | extracted, whole benches |
 | DONE after reset release | 885.5 ns | 885.5 ns | 885.5 ns | whole bench (43 clock cycles from EN and reset) |
-| power after calibration, band 8 | 4.97 mW | 5.13 mW | 6.04 mW | schematic, whole bench |
+| power after calibration, band 8 | 4.97 mW | 5.11 mW | 5.54 mW | extracted, whole bench |
 | logic power, an estimate | 0.059 mW | | | flow bench: OpenSTA on the routed FSM, tt Liberty, inputs toggling one cycle in ten |
-| swing at band 15 on band 0's code, before recalibration | 0.725 V | | | schematic, bandchange bench: why a band change needs a recalibration |
-| full-scale swing, band 15 (start-up bench) | 1.232 V | 1.051 V | 1.278 V | schematic |
-| phase noise estimate: noise factor, carrier | F 8.1 at 2.38 GHz, 1.17 V | | | schematic, pnoise bench |
+| swing at band 15 on band 0's code, before recalibration | 0.742 V | | | extracted, bandchange bench: why a band change needs a recalibration |
+| full-scale swing, band 15 (start-up bench) | 1.238 V | 1.018 V | 1.300 V | extracted |
+| phase noise estimate: noise factor, carrier | F 8.2 at 2.38 GHz, 1.18 V | | | extracted, pnoise bench |
+| comparator's inner nodes at the strobe, lowest (trip_cmp) | -0.147 V | -0.091 V | | schematic, `signoff sim ... trip_cmp` (design notes 14) |
 
 ## Commands
 
     make          # the whole circuit at typical: calibration from reset, then code, swing, frequency, power
-    make test     # CI: netlists, logic, the sizer's tests, `signoff run` on every configuration in signoff/,
-                  # then the open items of signoff/pending
+    make test     # CI: netlists, layouts, extracted netlists, logic, the Python tests, `signoff run` on
+                  # every configuration in signoff/ (each one's time printed), then signoff/pending
 
-Longer records, outside CI: `make size` (the Cuckoo Search on the core, records in runs/sizer/),
-`make sweep` (the band sweep at tail code 8 and the tail sweep at band code 8 at every corner, in
-runs/sweep/sweep.csv). One bench at one corner while designing:
+Steps on their own: `make netlists` (xschem), `make layout` (the Magic scripts, into build/layout),
+`make extracted` (`signoff extract` of each drawn block and its merged netlist, build/merged),
+`make layout-png` (the pictures in docs/layout). Longer records, outside CI: `make size` (the
+Cuckoo Search on the core, records in runs/sizer/), `make sizer-bench` (the search's benchmark in
+9 dimensions, sizer/README.md), `make sweep` (the band sweep at tail code 8 and the tail sweep at
+band code 8 at every corner on the extracted blocks, in runs/sweep/sweep.csv). One bench at one corner while designing:
 `signoff sim signoff/pewlc.toml BENCH --corner tt`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
