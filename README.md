@@ -164,13 +164,22 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 
 ## Performance
 
-- `bash .ci/run` in a fresh clone (its installs, then `make test`: netlists, the FSM's build, 44
-  sizer tests, both sign-off configurations with their planted faults) on this machine's 8 cores:
-  11.5 minutes wall, 57 core-minutes, on 2026-12-25. The sign-off run of signoff/pewlc.toml is
-  9.5 minutes of it (the three whole-circuit corners, the band-edge and band-change benches, 30
-  mismatch samples of the trip bench, the flow), the crossings 1.1.
+- `bash .ci/run` in a fresh clone with no HOME (its installs, then `make test`: netlists, the three
+  layouts and their extractions, the FSM's build, 56 Python tests, the five sign-off
+  configurations with their planted faults) on this machine's 8 cores: 15.2 minutes wall, 73
+  core-minutes, on 2026-12-25. Each configuration's `signoff run`: signoff/pewlc.toml 729 s (the
+  whole circuit at three corners and at the band edges, the band-change bench, 30 mismatch samples
+  of the trip bench, the flow, and two planted faults, one of them rerunning start-up at every
+  corner on a rebuilt, re-extracted pair), pewlc_crossings.toml 92 s, pewlc_dac.toml 44 s (30
+  mismatch samples of the DAC's DC bench), pewlc_bank.toml 11 s (with its layout fault),
+  pewlc_xcp.toml 6 s.
+- The extracted blocks as Magic writes them, a device a finger, make a bench about ten times slower
+  (the band bench at tt: 736 s against 77 s on the schematic); merged (design notes 19) they run
+  as fast as the schematic (77 to 85 s).
 - The sizer: 11.2 s (first run) and 12.5 s (second run) of one core per candidate and corner,
   so 34 to 38 s a candidate over the three corners; 6 workers ran a generation of about 57
-  candidates in 5 to 6 minutes (runs/sizer/README.md).
-- One whole-circuit run (1 us with the FSM in Icarus) takes 4 to 5 minutes of one core; the band
-  bench (16 bands, 380 ns) about 3.
+  candidates in 5 to 6 minutes (runs/sizer/README.md). Its benchmark (`make sizer-bench`, ten
+  searches in 9 dimensions, 300 generations) takes about a second of one core.
+- In the CI run above, on the extracted blocks: one whole-circuit run (1 us with the FSM in
+  Icarus) took 189 to 192 s of one core, the band bench (16 bands, 380 ns) 76 s, the start-up
+  bench 52 s, one trip sample 30 s.
