@@ -76,8 +76,8 @@ def test_shifted_sphere_9d_known_answer():
     # f = |x - C9|^2 on [-5, 5]^9 (the sizer has 9 variables), 30 nests, seed 1.
     # Budget: 500 generations; tolerance: fitness 1e-6 (each variable within 1e-3 of C9).
     # The search must not stall: the best fitness falls tenfold or more from generation 100
-    # to generation 200 (the old search, which let a cuckoo replace a random nest, moved from
-    # 0.53 to 0.48 there).
+    # to generation 200 (the earlier search, which let a cuckoo replace a random nest, moved
+    # from 0.53 to 0.48 there on sizer/benchmark.py's seed-1 sphere, design notes 13).
     r = cuckoo_search(lambda x: np.sum((x - C9) ** 2, axis=1), [-5] * 9, [5] * 9,
                       generations=500, seed=1)
     fits = [g.best_fitness for g in r.history]

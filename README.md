@@ -144,6 +144,9 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 - pewlc_cal (rtl/pewlc_cal.sv): clk (50 MHz), rst_n, en, cmp in; tail[3:0], strobe, done out. EN is
   the same enable as the macro's: while EN is low the FSM is held in reset (tail 0, done 0), and each
   rise of EN starts a calibration, done 43 or 44 clock cycles later.
+- pewlc_xcp, pewlc_dac and pewlc_bank are drawn (layout/*.tcl), each with its ports labelled on
+  metal in its top cell; the top level that joins the blocks, and pewlc_det and pewlc_cmp, are not
+  drawn yet, so spice/pewlc.spice carries estimated loads for the nets between blocks.
 - DONE and the tail code are valid only for the band code they were found at: after a band change,
   take EN low then high (or reset) so that the tail code is calibrated again.
 
