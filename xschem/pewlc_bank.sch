@@ -19,7 +19,7 @@ T {#3 Bit k is 2^k units: MIM multiplied by MF, switch and pulls scaled in width
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CA0 model=cap_mim_m3_1 W=7.43 L=7.43 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=OUTP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=A0}
-T {CA0: bit 0: 1 units of 7.43 um square, about 116 fF (the sizer's 6.84, widened for band 15 at ss with low passives, design notes 12, and for the extracted layout, design notes 17)} -60 45 0 0 0.15 0.15 {}
+T {CA0: bit 0: 1 units of 7.43 um square, about 116 fF (the sizer's 6.84, widened for band 15 at ss with low passives, design notes 12, and for the extracted layout, design notes 18)} -60 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CB0 model=cap_mim_m3_1 W=7.43 L=7.43 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=OUTN}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=K0}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 820 200 0 0 {name=l40 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CA1 model=cap_mim_m3_1 W=7.43 L=7.43 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 0 {name=l41 lab=OUTP}
 C {lab_pin.sym} 1000 230 0 0 {name=l42 lab=A1}
-T {CA1: bit 1: 2 units of 7.43 um square, about 116 fF (the sizer's 6.84, widened for band 15 at ss with low passives, design notes 12, and for the extracted layout, design notes 17)} 940 245 0 0 0.15 0.15 {}
+T {CA1: bit 1: 2 units of 7.43 um square, about 116 fF (the sizer's 6.84, widened for band 15 at ss with low passives, design notes 12, and for the extracted layout, design notes 18)} 940 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CB1 model=cap_mim_m3_1 W=7.43 L=7.43 MF=2 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l43 lab=OUTN}
 C {lab_pin.sym} 0 430 0 0 {name=l44 lab=K1}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 620 600 0 0 {name=l80 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=CA2 model=cap_mim_m3_1 W=7.43 L=7.43 MF=4 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 0 {name=l81 lab=OUTP}
 C {lab_pin.sym} 800 630 0 0 {name=l82 lab=A2}
-T {CA2: bit 2: 4 units of 7.43 um square, about 116 fF (the sizer's 6.84, widened for band 15 at ss with low passives, design notes 12, and for the extracted layout, design notes 17)} 740 645 0 0 0.15 0.15 {}
+T {CA2: bit 2: 4 units of 7.43 um square, about 116 fF (the sizer's 6.84, widened for band 15 at ss with low passives, design notes 12, and for the extracted layout, design notes 18)} 740 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=CB2 model=cap_mim_m3_1 W=7.43 L=7.43 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l83 lab=OUTN}
 C {lab_pin.sym} 1000 630 0 0 {name=l84 lab=K2}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 420 1000 0 0 {name=l120 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1000 0 0 {name=CA3 model=cap_mim_m3_1 W=7.43 L=7.43 MF=8 spiceprefix=X}
 C {lab_pin.sym} 600 970 0 0 {name=l121 lab=OUTP}
 C {lab_pin.sym} 600 1030 0 0 {name=l122 lab=A3}
-T {CA3: bit 3: 8 units of 7.43 um square, about 116 fF (the sizer's 6.84, widened for band 15 at ss with low passives, design notes 12, and for the extracted layout, design notes 17)} 540 1045 0 0 0.15 0.15 {}
+T {CA3: bit 3: 8 units of 7.43 um square, about 116 fF (the sizer's 6.84, widened for band 15 at ss with low passives, design notes 12, and for the extracted layout, design notes 18)} 540 1045 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1000 0 0 {name=CB3 model=cap_mim_m3_1 W=7.43 L=7.43 MF=8 spiceprefix=X}
 C {lab_pin.sym} 800 970 0 0 {name=l123 lab=OUTN}
 C {lab_pin.sym} 800 1030 0 0 {name=l124 lab=K3}

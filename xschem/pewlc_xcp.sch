@@ -62,7 +62,7 @@ C {lab_pin.sym} 420 230 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 380 200 0 0 {name=l28 lab=OUTP}
 C {lab_pin.sym} 420 170 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 420 200 0 0 {name=l30 lab=VSS}
-T {CF1: fixed tank capacitance, accumulation mode; 128 fingers of W 4.5 L 0.5 (width from the sizer, runs/sizer second run; 153 there, 151 for the crossings, design notes 12, 128 to give back what the extracted layout adds, design notes 17); Q above 100 at 2.4 GHz; the layout's cf_count (layout/pewlc_xcp.tcl) must equal this m} 340 245 0 0 0.15 0.15 {}
+T {CF1: fixed tank capacitance, accumulation mode; 128 fingers of W 4.5 L 0.5 (width from the sizer, runs/sizer second run; 153 there, 151 for the crossings, design notes 12, 128 to give back what the extracted layout adds, design notes 18); Q above 100 at 2.4 GHz; the layout's cf_count (layout/pewlc_xcp.tcl) must equal this m} 340 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=CF2 L=0.5 W=4.5 nf=1 mult=128 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {CF2: as CF1} 540 245 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 230 0 0 {name=l31 lab=VSS}

@@ -1,9 +1,11 @@
 # pewlc design notes
 
 Each design failure met so far, with its cause and its fix, in the order met. Figures name the run
-that made them and whether they come from the schematic, the extracted layout or the model; no
-block is drawn yet, so every figure here is from the schematic (xschem netlists of build/xschem with
-the kit's models from libs.tech/combined), unless it says otherwise.
+that made them and whether they come from the schematic, the extracted layout or the model. Notes 1
+to 16 were met before any block was drawn: their figures are from the schematic (xschem netlists of
+build/xschem with the kit's models from libs.tech/combined) unless they say otherwise. From note 17
+on, pewlc_xcp, pewlc_dac and pewlc_bank are drawn, and each figure says whether it is from their
+extracted layouts or from the schematic; the model is not built yet.
 
 ## 1. The complementary stack does not fit 1.62 V at -40 C (design review R7)
 

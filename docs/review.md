@@ -17,7 +17,7 @@ runs it (its table is in the README).
 | R3 | REP had no hold capacitor | closed | REP is a full replica of DET: same 2.4 pF hold, same one-unit sink (xschem/pewlc_det.sch). The trip bench prints the disturbance at the strobe: DET -0.01 / REP -0.16 mV (tt), -1.06 / -1.07 (ss_cold), 0.82 / 1.13 (ff_hot); each 2 mV or less. |
 | R4 | the trip budget referred offsets by 2, not 2n/a | closed | Separate instances for every matched device; followers nfet W 8 L 0.5, comparator inputs pfet W 16 L 0.5. The 200-sample run outside CI, `signoff sim signoff/pewlc.toml trip --corner tt --samples 200` (2026-12-25, the final core): sigma 13.3 mV, trip error -35.5 to +44.4 mV (mean -/+ 3 sigma), met against 80 mV; trip_vth_drift_uv 0 in all 200. trip_3sigma in CI, 30 samples at tt: trip error -34.5 to +36.9 mV (mean - 3 sigma to mean + 3 sigma) against at most 80 mV; the helper run that set the references gave sigma 11.7 mV (docs/notes-det-cmp.md) (sign-off run). |
 | R5 | the FSM's strobe drove the StrongARM's gates from the bridge | closed | Read in the whole bench's netlist (benches/whole_circuit.spice, spice/pewlc.spice, spice/pewlc_cal_cosim.spice): the bridge outputs T3..T0 drive only pewlc_dac's input inverters (MIN/MIP k), STROBE drives only pewlc_cmp's input inverter I1, DONE drives no cell; CMPQ comes from the comparator's output inverter into an input bridge. pewlc_cmp's strobe buffer has three inverters (input, buffer, and the inverted clock that its PMOS-input latch needs), where the plan had two. |
-| R6 | the frequency plan left out the MIM edge term | closed at the three corners and at the crossings, on the schematic | Band bench (16 codes in one run, tail code 8), sign-off run: band 0 at 2.6275 GHz or more (ff_hot), band 15 at 2.2619 GHz or less (ff_hot), steps 19.7 to 40.5 MHz, no inversion (tt, ss_cold, ff_hot). Crossings (runs/crossings/README.md): before the mend, band 15 at 2.3219 GHz at ss_caplow (over 2.30) and band 0 at 2.6092 GHz at ff_caphigh; mended (design notes 12) and kept as rows in signoff/pewlc_crossings.toml: band 0 at 2.6217 GHz or more, band 15 at 2.2874 GHz or less, steps 19.3 to 39.0 MHz (make test). |
+| R6 | the frequency plan left out the MIM edge term | closed at the three corners and at the crossings, on the schematic and again on the extracted blocks | Band bench (16 codes in one run, tail code 8), sign-off run: band 0 at 2.6275 GHz or more (ff_hot), band 15 at 2.2619 GHz or less (ff_hot), steps 19.7 to 40.5 MHz, no inversion (tt, ss_cold, ff_hot). Crossings (runs/crossings/README.md): before the mend, band 15 at 2.3219 GHz at ss_caplow (over 2.30) and band 0 at 2.6092 GHz at ff_caphigh; mended (design notes 12) and kept as rows in signoff/pewlc_crossings.toml: band 0 at 2.6217 GHz or more, band 15 at 2.2874 GHz or less, steps 19.3 to 39.0 MHz (make test). On the extracted blocks (pewlc_xcp, pewlc_dac, pewlc_bank drawn), the layout added about 217 fF to the tank and the coverage was re-centred (design notes 18): band 0 at 2.6343 GHz or more and band 15 at 2.2608 GHz or less at the three corners, 2.6245 and 2.2819 GHz at the crossings, steps 18.1 to 43.1 MHz (make test of 2026-12-25). |
 | R7 | the complementary stack may not fit 1.62 V at -40 C | closed | Measured first, `signoff sim signoff/pewlc.toml headroom --corner ss_cold,tt,ff_hot` (benches/headroom.sp, tail code 15): at ss_cold |Vgs,p| 1.131 V, Vgs,n 0.982 V, V_tail 0.342 V: a DC-coupled stack would need 2.45 V against 1.62 V; outputs at 0.489 V, Vds,n 0.147 V (the NMOS pair in triode at full code). At tt 0.979 + 0.919 + 0.377 = 2.27 V against 1.80 V; at ff_hot 2.06 V against 1.98 V. The stack did not fit (2.0 V needed at ss_cold already with the first hand sizes, design notes 1), so the NMOS pair's gates are AC-coupled and biased from a replica, as planned. startup row at ss_cold: 31.4 ns (sign-off run). |
 | R8 | the sizer's start-up transient was shorter than the figure it scores | closed | 200 ns from the EN edge at tail code 15 (sizer/candidate.control), scoring settle to 75 ns. The recorded run prints settle per corner for its best point (runs/sizer/best_figures.csv): 25, 31 and 23 ns at tt, ss_cold and ff_hot (second run, before the crossings' mend); the startup bench: 25.1, 31.4 and 22.2 ns (band 15, tail code 15, sign-off run, after the mend). They agree within 5% (within 20% asked). |
 | R9 | the sizer could not tell a dead candidate from a garbled log | closed | Three outcomes by positive markers (sizer/ngspice.py); one test case for each in tests/cases/sizer/logs (result, infeasible, and the errors: truncated, garbled, nan, error exit, missing), run by tests/test_sizer_outcomes.py in CI. |
