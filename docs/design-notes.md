@@ -309,3 +309,15 @@ Met while drawing, each found by the block's own configuration (`signoff run sig
   mismatch row (signoff/pewlc_dac.toml) runs per finger; the trip row's mismatch is in the
   detector and comparator, which are schematics, and sees the DAC only through NBIAS, common to
   DET and REP.
+
+## 20. The bank's LSB unit misses its Q budget at ss_cold (seen, not mended)
+
+- Seen: the bank_c bench (`signoff run signoff/pewlc_bank.toml`, extracted, 2026-12-25) gives the
+  LSB unit, switched on against off, a Q of 37.4 at 2.45 GHz at ss_cold, against the
+  architecture's 40 or more (49.8 at tt, 54.9 at ff_hot). No row holds it.
+- Cause: the switch's on-resistance is highest at ss_cold and 1.62 V, and the extracted
+  capacitance of its two sides adds loss current; the unit grew to 7.43 um (note 18) with the same
+  switch.
+- Not mended: the budget exists so that switch loss stays under a quarter of the coil's; at band 15
+  the calibrated swing at ss_cold is still 1.017 V (edge_swing_b15) and start-up 39.9 ns. A wider
+  switch would add off-state capacitance and take band-0 margin, which is the thinner figure.
