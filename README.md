@@ -169,8 +169,9 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 
 - `bash .ci/run` in a fresh clone with no HOME (its installs, then `make test`: netlists, the three
   layouts and their extractions, the FSM's build, 56 Python tests, the five sign-off
-  configurations with their planted faults) on this machine's 8 cores: 15.2 minutes wall, 73
-  core-minutes, on 2026-12-25. Each configuration's `signoff run`: signoff/pewlc.toml 729 s (the
+  configurations with their planted faults) on this machine's 8 cores: 16.4 minutes wall, 80
+  core-minutes, on 2026-12-25 (an earlier fresh-clone run of the same figures took 15.2 minutes,
+  pewlc.toml 729 s). Each configuration's `signoff run`: signoff/pewlc.toml 805 s (the
   whole circuit at three corners and at the band edges, the band-change bench, 30 mismatch samples
   of the trip bench, the flow, and two planted faults, one of them rerunning start-up at every
   corner on a rebuilt, re-extracted pair), pewlc_crossings.toml 92 s, pewlc_dac.toml 44 s (30
