@@ -11,7 +11,8 @@ every run without mismatch: N equal devices with equal terminal voltages carry N
 current and charge of one. Under mismatch the N fingers share one draw (ngspice's m), so mismatch
 runs of a drawn block (signoff/pewlc_dac.toml's) use the per-finger netlist instead.
 Every other line (capacitors of the wiring, resistors, subcircuit lines, comments) passes as it
-is. A device line that cannot be read stops the script with an error.
+is. A device line that cannot be read, or that carries a parameter the merge would drop (m, nf,
+mult, ...), stops the script with an error.
 
 usage: python3 spice/merge_parallel.py IN.spice OUT.spice
 """
@@ -53,6 +54,11 @@ def parse_device(line):
         raise MergeError(f"a device line with no model: {line!r}")
     model = plain[-1]
     nodes = plain[:-1]
+    known = {"w", "l", "ad", "as", "pd", "ps"} if "fet" in model else {"w", "l"}
+    if ("fet" in model or "cap_mim" in model) and set(params) - known:
+        # a multiplier or finger count (m, mult, nf, ...) would be lost in the merge
+        raise MergeError(f"a device with parameters the merge does not carry "
+                         f"({', '.join(sorted(set(params) - known))}): {line!r}")
     if "fet" in model:
         if len(nodes) != 4 or "w" not in params or "l" not in params:
             raise MergeError(f"a MOSFET needs four nodes, w and l: {line!r}")

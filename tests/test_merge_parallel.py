@@ -79,3 +79,11 @@ def test_merge_keeps_order_and_other_lines():
     assert merged == [".subckt c A B", "X1 A B sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2", "R1 A B 1k",
                       ".ends c"]
     assert (n_in, n_out) == (2, 1)
+
+
+def test_a_device_with_a_multiplier_fails_rather_than_losing_it():
+    # Magic writes no m or nf; a netlist that has one must not be merged into a wrong count
+    with pytest.raises(MergeError, match="m"):
+        merge([".subckt c A B G V", "X1 A G B V sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4", ".ends c"])
+    with pytest.raises(MergeError, match="nf"):
+        merge([".subckt c A B", "X1 A B sky130_fd_pr__cap_mim_m3_1 w=1 l=1 nf=2", ".ends c"])

@@ -108,7 +108,7 @@ C {lab_pin.sym} 620 370 0 0 {name=l61 lab=X1}
 C {lab_pin.sym} 580 400 0 0 {name=l62 lab=CKBD}
 C {lab_pin.sym} 620 430 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 620 400 0 0 {name=l64 lab=VSS}
-T {MR1: reset switch, minimum: resets in under 1 ns; gate on CKBD, released about 150 ps after the tail turns on, so that the channel charge M1 draws at the strobe comes from VSS, not from X1 (which dipped to -0.64 V and forward-biased this drain junction)} 540 445 0 0 0.15 0.15 {}
+T {MR1: reset switch, minimum: resets in under 1 ns; gate on CKBD, released 165 ps after CKB falls at tt (trip_cmp deck), so that the channel charge M1 draws at the strobe comes from VSS, not from X1 (which dipped to -0.64 V and forward-biased this drain junction)} 540 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MR2 L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l65 lab=X2}
 C {lab_pin.sym} 780 400 0 0 {name=l66 lab=CKBD}
@@ -213,7 +213,7 @@ C {lab_pin.sym} 20 1170 0 0 {name=l900 lab=CKBN}
 C {lab_pin.sym} -20 1200 0 0 {name=l901 lab=CKB}
 C {lab_pin.sym} 20 1230 0 0 {name=l902 lab=VSS}
 C {lab_pin.sym} 20 1200 0 0 {name=l903 lab=VSS}
-T {MND1, MPD1: delay inverter, L 0.5 for about 150 ps, on CKB; drives the reset switches of X1 and X2 only} -60 1245 0 0 0.15 0.15 {}
+T {MND1, MPD1: delay inverter, L 0.5 for the delay (CKBD falls 165 ps and rises 131 ps after CKB at tt), on CKB; drives the reset switches of X1 and X2 only} -60 1245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MPD1 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 0 {name=l904 lab=VDD}
 C {lab_pin.sym} 180 1200 0 0 {name=l905 lab=CKB}

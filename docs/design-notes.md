@@ -196,7 +196,7 @@ Met while designing the two blocks; results and commands in docs/notes-det-cmp.m
   charge from both ends, and the drains X1/X2 had just been released by the reset switches, which
   shared CKB with the tail. The reset switches' drain junctions clamped the dip near -0.6 V:
   forward bias, injecting into the substrate next to the detector's hold nodes.
-- Fix (xschem/pewlc_cmp.sch): MR1/MR2 take CKBD, CKB delayed by two inverters (about 150 ps), so
+- Fix (xschem/pewlc_cmp.sch): MR1/MR2 take CKBD, CKB delayed by two inverters (165 ps at its fall, 131 ps at its rise, tt, trip_cmp deck), so
   they still hold X1/X2 while the channel forms. cmp_x_min_v (printed by trip_cmp): -0.147 V at
   tt, -0.091 V at ss_cold. Decision 0.95 ns at tt, 1.75 ns at ss_cold at the DET/REP level; the
   trip point without mismatch at tt 1104.1 mV (1102.6 before), kick at the strobe -0.18 mV on DET,

@@ -121,7 +121,7 @@ The design failures met on these two blocks are in docs/design-notes.md (section
 - Mended: at the strobe the input pair's channel formed while X1/X2 floated, and drew its charge
   from them: they dipped to -0.636 V for about 100 ps at tt, which forward-biased the reset
   switches' drain junctions next to the detector's hold nodes. The reset switches MR1/MR2 now take
-  CKBD, CKB delayed by two inverters (about 150 ps, the first with L 0.5), so the channel charge
+  CKBD, CKB delayed by two inverters (165 ps at the fall at tt, the first with L 0.5), so the channel charge
   comes from VSS through them while the tail turns on. trip_cmp prints cmp_x_min_v, the lowest
   X1/X2 over all its runs (`signoff sim signoff/pewlc.toml trip_cmp --corner ss_cold,tt`,
   schematic, 2026-12-25): -0.147 V at tt, -0.091 V at ss_cold. The decision at the DET/REP level
