@@ -168,7 +168,7 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 ## Performance
 
 - `bash .ci/run` in a fresh clone with no HOME (its installs, then `make test`: netlists, the three
-  layouts and their extractions, the FSM's build, 56 Python tests, the five sign-off
+  layouts and their extractions, the FSM's build, 57 Python tests, the five sign-off
   configurations with their planted faults) on this machine's 8 cores: 16.4 minutes wall, 80
   core-minutes, on 2026-12-25 (an earlier fresh-clone run of the same figures took 15.2 minutes,
   pewlc.toml 729 s). Each configuration's `signoff run`: signoff/pewlc.toml 805 s (the
