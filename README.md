@@ -28,7 +28,7 @@ drives ngspice at the typical, slow and fast corners.
 
 ## Results
 
-Run: `bash .ci/run` (make test) in a fresh clone on 2026-12-25, which runs `signoff run` on
+Run: `bash .ci/run` (make test) in a fresh clone on 2026-12-25 at commit c9e6763, which runs `signoff run` on
 signoff/pewlc.toml, pewlc_crossings.toml, pewlc_xcp.toml, pewlc_dac.toml and pewlc_bank.toml. The
 worst value over the corners each row names (tt: tt, 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C,
 passives high; ff_hot: ff, 1.98 V, 85 C, passives low; the crossings: ss_caplow, ff_caphigh,
@@ -169,14 +169,14 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 
 - `bash .ci/run` in a fresh clone with no HOME (its installs, then `make test`: netlists, the three
   layouts and their extractions, the FSM's build, 57 Python tests, the five sign-off
-  configurations with their planted faults) on this machine's 8 cores: 16.4 minutes wall, 80
-  core-minutes, on 2026-12-25 (an earlier fresh-clone run of the same figures took 15.2 minutes,
-  pewlc.toml 729 s). Each configuration's `signoff run`: signoff/pewlc.toml 805 s (the
+  configurations with their planted faults) on this machine's 8 cores, at commit c9e6763: 15.0
+  minutes wall, 72 core-minutes, on 2026-12-25 (two earlier fresh-clone runs gave the same figures
+  in 15.2 and 16.4 minutes). Each configuration's `signoff run`: signoff/pewlc.toml 726 s (the
   whole circuit at three corners and at the band edges, the band-change bench, 30 mismatch samples
   of the trip bench, the flow, and two planted faults, one of them rerunning start-up at every
-  corner on a rebuilt, re-extracted pair), pewlc_crossings.toml 92 s, pewlc_dac.toml 44 s (30
-  mismatch samples of the DAC's DC bench), pewlc_bank.toml 11 s (with its layout fault),
-  pewlc_xcp.toml 6 s.
+  corner on a rebuilt, re-extracted pair), pewlc_crossings.toml 84 s, pewlc_dac.toml 45 s (30
+  mismatch samples of the DAC's DC bench), pewlc_bank.toml 10 s (with its layout fault),
+  pewlc_xcp.toml 7 s.
 - The extracted blocks as Magic writes them, a device a finger, make a bench about ten times slower
   (the band bench at tt: 736 s against 77 s on the schematic); merged (design notes 19) they run
   as fast as the schematic (77 to 85 s).
