@@ -9,13 +9,13 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all whole netlists layout layout-png extracted rtl test pytest signoff tools size sizer-bench sweep clean
+.PHONY: all whole netlists layout layout-png extracted rtl model test pytest signoff tools size sizer-bench sweep model-cal datasheet-png clean
 comma := ,
 
 all: whole
 
 # --- tools: a make target fails plainly when one is missing --------------------------------
-NEEDED := xschem ngspice magic netgen iverilog vvp signoff $(PYTHON)
+NEEDED := xschem ngspice magic netgen iverilog vvp openvaf signoff $(PYTHON)
 tools:
 	@for t in $(NEEDED); do command -v $$t >/dev/null || { echo "error: $$t is not installed (see README, Tools)"; exit 1; }; done
 
@@ -62,24 +62,34 @@ build/rtl/pewlc_cal_cosim.vvp: rtl/pewlc_cal.sv rtl/pewlc_cal_cosim.v | tools
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/pewlc_cal_cosim.v rtl/pewlc_cal.sv
 
+# --- the Verilog-A model of the VCO, compiled by OpenVAF for ngspice -------------------------
+model: build/model/pewlc_vco.osdi
+build/model/pewlc_vco.osdi: model/pewlc_vco.va | tools
+	@mkdir -p build/model
+	openvaf $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	@test -s $@ || { echo "error: openvaf wrote no $@ (see build/model/openvaf.log)"; exit 1; }
+
 # --- the whole circuit at typical ------------------------------------------------------------
-whole: netlists layout extracted rtl
+whole: netlists layout extracted rtl model
 	signoff sim signoff/pewlc.toml whole --corner tt
 
 # --- CI ---------------------------------------------------------------------------------------
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout extracted rtl
+signoff: netlists layout extracted rtl model
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; t0=$$SECONDS; signoff run $$c || rc=1; \
 	  echo "== signoff run $$c: $$((SECONDS - t0)) s"; done; exit $$rc
 
-test: tools netlists layout extracted rtl pytest signoff
+test: tools netlists layout extracted rtl model pytest signoff
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
 # --- longer records, outside CI ---------------------------------------------------------------
+# SIZER_OUT and SIZER_ARGS choose the record's folder and extra options (README, Sizer).
+SIZER_OUT  ?= $(CURDIR)/runs/sizer
+SIZER_ARGS ?=
 size: netlists
-	$(PYTHON) -m sizer --out $(CURDIR)/runs/sizer --workers $(JOBS)
+	$(PYTHON) -m sizer --out $(SIZER_OUT) --workers $(JOBS) $(SIZER_ARGS)
 
 # The search's benchmark in the sizer's dimension (a figure for the README, not a pass bar).
 sizer-bench:
@@ -97,6 +107,19 @@ sweep: netlists layout extracted
 	    awk -v c=$$c -v b=$$b '/^sweep:/ { f = ""; s = ""; for (i = 2; i < NF; i++) { if ($$i == "band") band = $$(i+1); if ($$i == "tail") tail = $$(i+1); if ($$i == "f_ghz") f = $$(i+1); if ($$i == "swing_v") s = $$(i+1) } print c "," b "," band "," tail "," f "," s }' build/sweep/spec/$$b/$$c/run.log; \
 	  done; done; } > runs/sweep/sweep.csv
 	@n=$$(grep -vc '^#' runs/sweep/sweep.csv); echo "runs/sweep/sweep.csv: $$n rows (96 expected)"; [ "$$n" -eq 96 ]
+
+# The model calibrated by the logic at every band code and corner, beside the whole circuit's
+# calibration on transistors at bands 8, 0 and 15 (whole, whole_b0, whole_b15), recorded in
+# runs/model/ by runs/model/record.py; a failed run is recorded as a failed row and fails the target.
+model-cal: netlists layout extracted rtl model
+	-signoff sim signoff/pewlc.toml model whole whole_b0 whole_b15 --corner tt,ss_cold,ff_hot --out build/modelcal -j $(JOBS)
+	$(PYTHON) runs/model/record.py build/modelcal/spec runs/model
+
+# The datasheet's plots (docs/datasheet/*.png) from a full sign-off run of signoff/pewlc.toml
+# (SIGNOFF_DIR, default build/signoff/pewlc) and the model's records in runs/model.
+SIGNOFF_DIR ?= build/signoff/pewlc
+datasheet-png:
+	$(PYTHON) docs/datasheet/plots.py --signoff $(SIGNOFF_DIR) --model runs/model --out docs/datasheet
 
 clean:
 	rm -rf build
