@@ -9,7 +9,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all whole netlists layout layout-png extracted rtl model test pytest signoff tools size sizer-bench sweep model-cal datasheet-png clean
+.PHONY: all whole netlists layout layout-png extracted rtl model test pytest signoff tools size sizer-bench sweep model-cal budget fault-model datasheet-png clean
 comma := ,
 
 all: whole
@@ -114,6 +114,26 @@ sweep: netlists layout extracted
 model-cal: netlists layout extracted rtl model
 	-signoff sim signoff/pewlc.toml model whole whole_b0 whole_b15 --corner tt,ss_cold,ff_hot --out build/modelcal -j $(JOBS)
 	$(PYTHON) runs/model/record.py build/modelcal/spec runs/model
+
+# The coverage budget: the band bench (tail code 8) moved one cause at a time from tt (supply,
+# temperature), at the process corners at 1.8 V and 27 C, at the passive crossings, and on the
+# schematic at tt; runs/budget/band.csv (runs/budget/record.py), failures recorded too.
+budget: netlists layout extracted model
+	-signoff sim signoff/pewlc.toml band --corner tt,ss_cold,ff_hot --out build/budget/corners -j $(JOBS)
+	-signoff sim signoff/pewlc.toml band --corner tt --at vdd=1.62,1.98 --out build/budget/vdd -j $(JOBS)
+	-signoff sim signoff/pewlc.toml band --corner tt --at temp=-40,85 --out build/budget/temp -j $(JOBS)
+	-signoff sim signoff/pewlc.toml band --corner ss_cold,ff_hot --at vdd=1.8 --at temp=27 --out build/budget/process -j $(JOBS)
+	-signoff sim signoff/pewlc_crossings.toml band --corner ss_caplow,ff_caphigh --out build/budget/passives -j $(JOBS)
+	-signoff sim signoff/pewlc.toml band --corner tt --schematic --out build/budget/schematic -j $(JOBS)
+	$(PYTHON) runs/budget/record.py build/budget runs/budget
+
+# The model bench at tt on a copy of the tracked files with the model-moving fault applied
+# (tests/faults/bank_bit1_one_unit.patch): the model's figures that the fault moves (docs/review.md).
+fault-model:
+	rm -rf build/fault-model && mkdir -p build/fault-model
+	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C build/fault-model
+	cd build/fault-model && patch -p1 < tests/faults/bank_bit1_one_unit.patch && \
+	  $(MAKE) netlists layout extracted model && signoff sim signoff/pewlc.toml model --corner tt --out build/model-tt
 
 # The datasheet's plots (docs/datasheet/*.png) from a full sign-off run of signoff/pewlc.toml
 # (SIGNOFF_DIR, default build/signoff/pewlc) and the model's records in runs/model.

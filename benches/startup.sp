@@ -53,5 +53,21 @@ end
 let noise_rms_uv = 10.1
 let noise_nv_rthz = 0.226
 print final_v settle_ns noise_rms_uv noise_nv_rthz
+* Record for the datasheet (docs/datasheet/plots.py), no figure: the swing envelope from the EN
+* edge (2 ns) to the end of the run, one plain line "envelope: t_ns T swing_v S" for each 2 ns
+* window ending at T (4 to 260 ns), S = (max - min)/2 of vd over the window. Every window lies
+* inside the run, so no measure fails; their own lines go to /dev/null. The names env* shadow no
+* node (t0..t3 and b0..b3 are nodes here).
+let envk = 1
+while envk <= 129
+  let envhi = 2n + 2n * envk
+  let envlo = envhi - 2n
+  meas tran envmx max vd from=$&envlo to=$&envhi > /dev/null
+  meas tran envmn min vd from=$&envlo to=$&envhi > /dev/null
+  let envsw = (envmx - envmn) / 2
+  let envns = envhi * 1e9
+  echo "envelope: t_ns $&envns swing_v $&envsw"
+  let envk = envk + 1
+end
 .endc
 .end

@@ -321,3 +321,43 @@ Met while drawing, each found by the block's own configuration (`signoff run sig
 - Not mended: the budget exists so that switch loss stays under a quarter of the coil's; at band 15
   the calibrated swing at ss_cold is still 1.017 V (edge_swing_b15) and start-up 39.9 ns. A wider
   switch would add off-state capacitance and take band-0 margin, which is the thinner figure.
+
+## 21. The model's swing at the band edges (design review R13)
+
+- Seen: with the model's swing written as the tail table (band code 8) times the band sweep's own
+  swing ratio, swing_band(b) / swing_band(8), the model bench at tt (`signoff sim
+  signoff/pewlc.toml model --corner tt`, extracted pewlc_xcp, pewlc_dac, pewlc_bank) put band 15
+  at tail code 13 at 1.062 V where the core, run apart at that code, swings 1.132 V (6.2 % off),
+  and the logic calibrated the model to code 13 at band 15 where the whole circuit on transistors
+  chooses 12 (whole_b15 at tt).
+- Cause: the ratio is taken at tail code 8, where the swing is still nearly linear in the current;
+  at the codes that calibration selects (1.0 to 1.1 V) the pair is running out of headroom and the
+  swing compresses. A band with less tank resistance sits lower on that curve and compresses less,
+  so a fixed ratio makes its swing too small at the top codes (and band 0's too large).
+- Fix: the swing at band b and tail code t is the reference band's table read at a scaled code,
+  a(r_b * t), with r_b found by reading the table backwards at the band sweep's swing
+  (model/pewlc_vco.va, benches/model.py). In the current-limited region the swing is about
+  (4/pi) I Rp, so a band with r_b times the reference band's Rp swings as the reference band does
+  at r_b times the current; the compression at large swing belongs to the swing, not to the band,
+  and the table carries it. Run again at the three corners (`signoff sim signoff/pewlc.toml model
+  --corner tt,ss_cold,ff_hot`, 2026-12-25): the model's swing at the calibrated codes lies within
+  0.8 % (tt), 2.3 % (ss_cold) and 1.2 % (ff_hot) of the core's; at tt the model calibrates to
+  codes 8, 10 and 12 at bands 0, 8 and 15, as the whole circuit does. model_freq: 0.23 %, 0.44 %,
+  0.06 %.
+- Left: below code 3 the scaled reading is an extrapolation (the core does not start there, and
+  band 0 at code 2 reads 0.13 V); the model is meant for the codes that calibration reaches.
+
+## 22. Writing the model for OpenVAF and ngspice
+
+- Seen while writing model/pewlc_vco.va (tests/test_model.py):
+  - a phase integrator has no DC solution; ngspice 45 sets analysis("static") for .op but not for
+    a transient's own operating point, which then reports a singular matrix at the phase node and
+    falls back to stepping or "Transient op";
+  - OpenVAF returned wrong values when an analog function was called in the arguments of a call
+    to the same function (a nested linear blend returned the value of code 14 or 15 for every
+    code);
+  - `table` is a keyword to OpenVAF and can't name a function;
+  - an unknown parameter on the .model card is only a warning to ngspice, and the run exits 0.
+- Fix: the phase node is tied to 0 through 1 S while $abstime is 0 (every operating point) and
+  integrates at every time step; the blend is written out as plain arithmetic; the table function
+  is swing_at; the model bench and the model's tests treat "unrecognized parameter" as an error.
