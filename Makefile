@@ -117,7 +117,8 @@ model-cal: netlists layout extracted rtl model
 
 # The coverage budget: the band bench (tail code 8) moved one cause at a time from tt (supply,
 # temperature), at the process corners at 1.8 V and 27 C, at the passive crossings, and on the
-# schematic at tt; runs/budget/band.csv (runs/budget/record.py), failures recorded too.
+# schematic at tt; and the trip bench without mismatch at the three corners; runs/budget/band.csv
+# and trip.csv (runs/budget/record.py), failures recorded too.
 budget: netlists layout extracted model
 	-signoff sim signoff/pewlc.toml band --corner tt,ss_cold,ff_hot --out build/budget/corners -j $(JOBS)
 	-signoff sim signoff/pewlc.toml band --corner tt --at vdd=1.62,1.98 --out build/budget/vdd -j $(JOBS)
@@ -125,6 +126,7 @@ budget: netlists layout extracted model
 	-signoff sim signoff/pewlc.toml band --corner ss_cold,ff_hot --at vdd=1.8 --at temp=27 --out build/budget/process -j $(JOBS)
 	-signoff sim signoff/pewlc_crossings.toml band --corner ss_caplow,ff_caphigh --out build/budget/passives -j $(JOBS)
 	-signoff sim signoff/pewlc.toml band --corner tt --schematic --out build/budget/schematic -j $(JOBS)
+	-signoff sim signoff/pewlc.toml trip --corner tt,ss_cold,ff_hot --samples 0 --out build/budget/trip -j $(JOBS)
 	$(PYTHON) runs/budget/record.py build/budget runs/budget
 
 # The model bench at tt on a copy of the tracked files with the model-moving fault applied
