@@ -115,16 +115,18 @@ model-cal: netlists layout extracted rtl model
 	-signoff sim signoff/pewlc.toml model whole whole_b0 whole_b15 --corner tt,ss_cold,ff_hot --out build/modelcal -j $(JOBS)
 	$(PYTHON) runs/model/record.py build/modelcal/spec runs/model
 
-# The coverage budget: the band bench (tail code 8) moved one cause at a time from tt (supply,
-# temperature), at the process corners at 1.8 V and 27 C, at the passive crossings, and on the
-# schematic at tt; and the trip bench without mismatch at the three corners; runs/budget/band.csv
-# and trip.csv (runs/budget/record.py), failures recorded too.
+# The coverage budget: the band bench (tail code 8) at the three corners, moved one cause at a time
+# from tt (supply, temperature; the transistors' and the passives' corners alone, from
+# runs/budget/pewlc_budget.toml), at the passive crossings, and on the schematic at tt; and the trip
+# bench without mismatch at the three corners; runs/budget/band.csv and trip.csv
+# (runs/budget/record.py), failures recorded too.
 budget: netlists layout extracted model
 	-signoff sim signoff/pewlc.toml band --corner tt,ss_cold,ff_hot --out build/budget/corners -j $(JOBS)
 	-signoff sim signoff/pewlc.toml band --corner tt --at vdd=1.62,1.98 --out build/budget/vdd -j $(JOBS)
 	-signoff sim signoff/pewlc.toml band --corner tt --at temp=-40,85 --out build/budget/temp -j $(JOBS)
-	-signoff sim signoff/pewlc.toml band --corner ss_cold,ff_hot --at vdd=1.8 --at temp=27 --out build/budget/process -j $(JOBS)
-	-signoff sim signoff/pewlc_crossings.toml band --corner ss_caplow,ff_caphigh --out build/budget/passives -j $(JOBS)
+	-signoff sim runs/budget/pewlc_budget.toml band --corner ss_only,ff_only --out build/budget/process -j $(JOBS)
+	-signoff sim runs/budget/pewlc_budget.toml band --corner tt_caphigh,tt_caplow --out build/budget/passives -j $(JOBS)
+	-signoff sim signoff/pewlc_crossings.toml band --corner ss_caplow,ff_caphigh --out build/budget/crossings -j $(JOBS)
 	-signoff sim signoff/pewlc.toml band --corner tt --schematic --out build/budget/schematic -j $(JOBS)
 	-signoff sim signoff/pewlc.toml trip --corner tt,ss_cold,ff_hot --samples 0 --out build/budget/trip -j $(JOBS)
 	$(PYTHON) runs/budget/record.py build/budget runs/budget

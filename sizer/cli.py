@@ -6,7 +6,9 @@ of each target (sizer/fitness.py). Records in --out: best.json (point, fitness, 
 corner, worst corner of each target), best_figures.csv, convergence.csv (fitness per generation),
 evaluations.csv (every candidate) and convergence.png. They are written to temporary files and
 renamed only when the search has ended well, so a bad input or a failed run overwrites nothing.
-Scratch files (decks, logs, waveforms) go to --out/work/.
+Scratch files (decks, logs, waveforms) go to --out/work/. The first nest is the spec's start point
+(its variables' `start` values) unless --random-start is given: then every first nest comes from
+the Latin hypercube in the bounds.
 """
 import argparse
 import csv
@@ -219,7 +221,13 @@ def plot_convergence(history, path):
     plt.close(fig)
 
 
-def main(argv=None):
+def search_start(spec, random_start):
+    """The point given to the search as its first nest: the variables' start values, or None
+    (--random-start: every first nest from the Latin hypercube in the bounds)."""
+    return None if random_start else [v.start for v in spec.variables]
+
+
+def parser():
     ap = argparse.ArgumentParser(prog="python3 -m sizer", description=__doc__.splitlines()[0])
     ap.add_argument("--out", required=True, help="folder for the records (runs/sizer)")
     ap.add_argument("--workers", type=int, required=True, help="ngspice workers (cores)")
@@ -228,7 +236,14 @@ def main(argv=None):
     ap.add_argument("--spec", default=os.path.join(HERE, "spec.toml"), help="sizer spec (TOML)")
     ap.add_argument("--batch", action="store_true",
                     help="one ngspice -b per candidate and corner instead of live processes")
-    args = ap.parse_args(argv)
+    ap.add_argument("--random-start", action="store_true",
+                    help="every first nest from the Latin hypercube in the bounds, none from the "
+                         "variables' start values")
+    return ap
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
     try:
         return run(args)
     except SizerError as exc:
@@ -263,7 +278,7 @@ def run(args):
     try:
         result = cuckoo_search(
             evaluator, [v.lower for v in spec.variables], [v.upper for v in spec.variables],
-            start=[v.start for v in spec.variables], nests=s["nests"], pa=s["pa"],
+            start=search_start(spec, args.random_start), nests=s["nests"], pa=s["pa"],
             beta=s["beta"], step_scale=s["step_scale"], generations=generations,
             fitness_stop=s.get("fitness_stop"), seed=seed, on_generation=progress)
     finally:
@@ -273,7 +288,8 @@ def run(args):
     runs = sum(w.runs for w in pool)
     busy = sum(w.seconds for w in pool)
     info = {"seed": seed, "generations": generations, "workers": args.workers,
-            "mode": "batch" if args.batch else "pipe", "corner_runs": runs,
+            "mode": "batch" if args.batch else "pipe", "random_start": args.random_start,
+            "corner_runs": runs,
             "seconds_per_corner_run": round(busy / runs, 3) if runs else None,
             "wall_seconds": round(time.monotonic() - t0, 1),
             "spec": os.path.relpath(spec.path)}

@@ -13,6 +13,7 @@ Reads:
                   benches/whole_measure.spice), and each run folder's cells.spice (which cells
                   were extracted, which schematic). Default: build/signoff/pewlc.
   --out DIR       where the PNGs go. Default: docs/datasheet.
+  --label TEXT    how the captions name the sign-off run (a run made in another clone, say).
   (Defaults are relative to the project's root; paths given are relative to the working folder.)
 
 Writes (800 x 500 px each):
@@ -73,9 +74,18 @@ class DataError(Exception):
     """An input that the plots can't rest on."""
 
 
+SIGNOFF_LABEL = []   # (the --signoff folder, its --label): how captions name a run made elsewhere
+
+
 def show(path):
-    """A path as the captions print it: relative to the project's root where it lies inside."""
+    """A path as the captions print it: under the --signoff folder, its --label and the rest;
+    else relative to the project's root where it lies inside."""
     path = Path(path).resolve()
+    for folder, label in SIGNOFF_LABEL:
+        try:
+            return f"{label}: {path.relative_to(folder)}"
+        except ValueError:
+            pass
     try:
         return str(path.relative_to(ROOT))
     except ValueError:
@@ -423,7 +433,10 @@ def main(argv=None):
     parser.add_argument("--signoff", type=Path, default=ROOT / "build/signoff/pewlc", help="sign-off folder (default build/signoff/pewlc)")
     parser.add_argument("--model", type=Path, default=ROOT / "runs/model", help="folder of parameters.csv (default runs/model)")
     parser.add_argument("--out", type=Path, default=ROOT / "docs/datasheet", help="where the PNGs go (default docs/datasheet)")
+    parser.add_argument("--label", help="how the captions name the sign-off run (default: its folder)")
     args = parser.parse_args(argv)
+    if args.label:
+        SIGNOFF_LABEL.append((args.signoff.resolve(), args.label))
     try:
         # Read and check everything first, so that a bad input leaves no plot half made.
         spec = args.signoff / "spec"

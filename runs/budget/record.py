@@ -4,7 +4,7 @@
     python3 runs/budget/record.py BUILD_DIR OUT_DIR
 
 BUILD_DIR holds one folder a case of `make budget` (corners, vdd, temp, process, passives,
-schematic), each the --out of a `signoff sim ... band` run; each run folder
+crossings, schematic), each the --out of a `signoff sim ... band` run; each run folder
 CASE/spec/band/WHERE/run.log holds the band bench's sixteen "sweep:" lines (band code, tail code
 8, frequency, swing). This writes every band's frequency and swing, a row per case, run and band.
 BUILD_DIR/trip is the trip bench without mismatch at the three corners (--samples 0): each run's
@@ -22,8 +22,9 @@ CASES = {
     "corners": "the three corners as CI runs them",
     "vdd": "tt with the supply at 1.62 and 1.98 V",
     "temp": "tt at -40 and 85 C",
-    "process": "the slow and fast corners (transistors and passives) at 1.8 V and 27 C",
-    "passives": "the crossings: ss with the passives low, ff with them high (signoff/pewlc_crossings.toml)",
+    "process": "the transistors alone at ss and ff, passives nominal, 1.8 V, 27 C (runs/budget/pewlc_budget.toml)",
+    "passives": "the passives alone, high and low, tt transistors, 1.8 V, 27 C (runs/budget/pewlc_budget.toml)",
+    "crossings": "ss with the passives low, ff with them high (signoff/pewlc_crossings.toml)",
     "schematic": "tt with pewlc_xcp, pewlc_dac and pewlc_bank as schematics (--schematic)",
 }
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

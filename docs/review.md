@@ -38,11 +38,12 @@ runs it (its table is in the README).
 |---|---|---|---|
 | start-up window | benches/startup.sp took its final value from 140 to 160 ns, inside the window it judged | fixed | The run lasts 260 ns and the final value comes from 220 to 260 ns; settling is still judged against 150 ns after EN (design notes 15). The startup row in CI, on the extracted blocks at every corner and at the crossings. |
 | comparator dip | pewlc_cmp's X1/X2 dipped to -0.64 V at the strobe, forward-biasing a drain junction | fixed at the cause | The reset switches of X1/X2 take CKB delayed by two inverters (design notes 14). benches/trip_cmp.sp prints cmp_x_min_v: -0.147 V at tt, -0.091 V at ss_cold (schematic, `signoff sim signoff/pewlc.toml trip_cmp --corner ss_cold,tt`); trip_3sigma in CI with the mended comparator. |
-| FSM on the model | the FSM bench compares with synthetic tables, not the model | listed | signoff/pending, row fsm-on-model, until the model bench exists. |
+| FSM on the model | the FSM bench compared with synthetic tables, not the model | fixed | The model bench's row model_fsm (R14). |
 | DAC matching | the binary search needs the swing not to fall as the code rises; nothing bounded the DAC's smallest step under mismatch | row added | Row dac_step_min (signoff/pewlc_dac.toml): the smallest current step of the extracted DAC (per finger), 30 fixed-seed mismatch samples at tt, each at least 133 uA (half an LSB); benches/dac_dc.sp prints step_7_8_ua, the 7-to-8 carry, too. `signoff run signoff/pewlc_dac.toml` (2026-12-25, make test): smallest step 237.0 uA at sample 9 of 30 (the 7-to-8 carry there too). Without mismatch, `signoff sim signoff/pewlc_dac.toml dac_dc --corner tt,ss_cold,ff_hot --samples 0`: 255.3, 252.5 and 257.0 uA, every step equal (the units are identical and only capacitance is extracted). |
 | R10 | the tail sweep read each code one slot early | fixed | benches/tailsweep.sp: code k from 20 + 60 (k - 1) ns, and each window reads T3..T0 back and stops the run when the code differs (design notes 16). tt, schematic: every code read back right, tail 8 at 0.855 V against the band bench's 0.846 V at tail 8. runs/sweep/sweep.csv made again by `make sweep` on the extracted blocks. |
 | R11 | a circuit fault on a drawn block must reach the simulated netlist | fixed | tests/faults/xcp_coupling_swapped.patch patches xschem/pewlc_xcp.sch and layout/pewlc_xcp.tcl alike (each coupling capacitor lands on the other gate bus), built by `make netlists layout extracted`; the layout still matches the schematic (signoff extract), and the startup row fails on the extracted netlist (the faults check of signoff/pewlc.toml in CI). |
-| R12 | model_freq would compare the model with its own parameters | open | Comes with the model bench (signoff/pending, model_freq). |
-| R13 | the model's swing would not depend on the band | open | Comes with the model bench. |
-| R14 | the FSM-on-model comparison had no per-corner tables | open | Comes with the model bench (signoff/pending, fsm-on-model). |
+| R12 | model_freq would compare the model with its own parameters | fixed | The model bench (benches/model.py, command bench `model` of signoff/pewlc.toml) takes the model's parameters from the band sweep (tail code 8) and the tail sweep (band code 8) on the extracted blocks, then runs the core again, apart (benches/model_core.sp), at bands 0, 8 and 15 at the codes the logic chose on the model, reading the codes back; model_freq compares the model with that run. Sign-off run: 0.226 % (tt), 0.436 % (ss_cold), 0.061 % (ff_hot), at most 1 %; the largest error is band 15 at ss_cold, where the calibrated code 15 pulls the core 0.44 % below its tail-8 frequency. The model bench prints its own figures (f_b0_ghz, f_b15_ghz, code_b0, code_b8, code_b15), and the circuit fault tests/faults/bank_bit1_one_unit.patch moves f_b15_ghz from 2.2222 to 2.2484 GHz at tt (`make fault-model`: the model bench on a patched copy at tt, run 2026-12-25; model_freq there 0.27 %, the model following the faulty core); in CI that fault is caught by band_step_min at every corner (-2.07 to -1.52 MHz, an inversion). |
+| R13 | the model's swing would not depend on the band | fixed | The model's swing at band b and tail code t is the tail table read at r_b t, r_b from the band sweep's swing (model/pewlc_vco.va; design notes 21, where the first form, the table times a swing ratio, put band 15 6 % low at tt and one code off). Sign-off run, the model against the core at the calibrated codes: swing within 0.77 % (tt), 2.34 % (ss_cold), 1.20 % (ff_hot). The model's calibrated codes beside the whole circuit's (runs/model/calibration.csv, from the same run): tt 8, 10, 12 at bands 0, 8, 15, as the transistors; ss_cold 9, 13, 15 against 9, 12, 15; ff_hot 8, 10, 11 against 8, 10, 12. The two differences are the detector's trip point, which the model leaves out: it calibrates to 1.10 V, the detector trips at 1073.8 mV at ss_cold and 1124.8 mV at ff_hot (runs/budget/trip.csv). |
+| R14 | the FSM-on-model comparison had no per-corner tables | fixed | Inside the model bench at each corner: the model is run at every band code and tail code (benches/model_va.sp), and pewlc_cal in Icarus (tb/pewlc_cal_model_tb.sv) calibrates it at every band code and at 0.95, 1.10 and 1.25 V, each against the exhaustive sweep of the model's own table: row model_fsm (signoff/pewlc.toml), 0 failures in 48 calibrations at each of tt, ss_cold and ff_hot (sign-off run). The synthetic tables stay for the locked fsm_bench and fsm_reset rows. |
+| model-moving fault | a circuit fault must move a figure of the model | added | tests/faults/bank_bit1_one_unit.patch: bit 1 of the band bank given one unit in the schematic and the layout script alike (LVS still matches); caught by band_step_min at every corner in CI; moves the model bench's f_b15_ghz by +26 MHz (R12). |
 | layout fault | none yet | added | tests/faults/bank_unit_left_as_dummy.patch: a slot of bit 3's group left among the bank's dummies in layout/pewlc_bank.tcl; caught by the LVS check of signoff/pewlc_bank.toml (its faults check in CI). |

@@ -1,7 +1,9 @@
 # sizer: PVT-aware Cuckoo Search for the pewlc core
 
-`python3 -m sizer --out runs/sizer --workers N [--generations G] [--seed S] [--spec FILE] [--batch]`
-(`make size` runs it with one worker per core). The algorithm follows section 2.3 of the thesis
+`python3 -m sizer --out runs/sizer --workers N [--generations G] [--seed S] [--spec FILE] [--batch] [--random-start]`
+(`make size` runs it with one worker per core). `--random-start` draws every first nest from the
+Latin hypercube in the bounds; without it the first nest is the variables' `start` values
+(runs/sizer/random/ is a run with it). The algorithm follows section 2.3 of the thesis
 on Cuckoo Search for automated CMOS analog design. The fitness follows its section 4.2. The
 corners follow its section 5.3.
 

@@ -53,4 +53,16 @@ so that the replica stays at the kit's smallest nfet width or above.
   about 290 fF: with the wider pair, whose gate is 96 fF at tt, the coupling ratio is about 0.75,
   below the plan's 5 times Cgs), the gate-bias resistors, the replica's current, the detector and the comparator.
 
+## A run from random nests (random/)
+
+    make size SIZER_OUT=$PWD/runs/sizer/random SIZER_ARGS="--random-start --generations 12 --seed 3" JOBS=4
+
+Every first nest from the Latin hypercube in the bounds, none from the start values; the spec and
+the search as they are now. It stopped by fitness 0 after generation 4 (of 12): 178 candidates,
+10.3 s of one core per candidate and corner, 23 minutes on 4 cores. Its best point meets every
+target at its worst corner but lies away from the schematics' sizes (bank switches 13.8 um a unit
+against 29.2, the replica's tail resistor 6.3 um long against 11.4); it was not taken, and no
+sign-off bench was run on it. random/README.md gives the point, its figures at each corner and the
+fitness per generation beside the two runs above.
+
 work/ is scratch and is not committed.
