@@ -125,7 +125,7 @@ def test_swing_is_the_table_at_the_scaled_code(osdi_dir):
 def test_enable_low_and_rising(osdi_dir):
     got = run(CASES / "en.sp", osdi_dir,
               ["pre1", "hi2", "lo2", "ten", "fin1", "t90", "envfin", "env90"])
-    # EN low: no swing, before EN rises (N1) and for the whole run (N2, whose swing would be 1.65 V)
+    # EN low: no swing, before EN rises (N1) and for the whole run (N2, whose swing would be 1.335 V)
     assert got["pre1"] < 1e-3
     assert max(got["hi2"], -got["lo2"]) < 1e-3
     # EN rising at ten: the swing settles to a(r3 * 12) and reaches 90 % after ln(10) * tau

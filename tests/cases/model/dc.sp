@@ -1,5 +1,5 @@
 * pewlc_vco model test 4: operating point, EN high (N1) and EN low (N2), VDD 1.62 V; phase at 100 ns
-* N1: band 10, tail 5 (swing 0.92 * 0.47 = 0.4324 V), EN high; N2: band 5, tail 10, EN low.
+* N1: band 10, tail 5 (swing a(0.92 * 5) = 0.548 V), EN high; N2: band 5, tail 10, EN low.
 * The log must show neither a singular matrix nor gmin or source stepping nor "Transient op".
 * Prints, from .op: p1op, m1op, p2op, m2op (the outputs), ph1op, amp1op, ph2op, amp2op (the
 * internal nodes); from the transient's own operating point (t = 0): p1tr, m1tr, p2tr, m2tr;

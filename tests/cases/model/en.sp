@@ -1,6 +1,6 @@
 * pewlc_vco model test 3: EN low keeps the swing off; EN rising at 5 ns starts the envelope
 * N1: band 3, tail 12, EN from a 20 ps ramp at 5 ns (mid-swing at 5.01 ns); N2: band 0, tail 15
-* (the card's largest swing, 1.65 V), EN tied low. d1, d2 are V(OUTP) - V(OUTN).
+* (the card's largest swing, a(1.25 * 15) = 1.335 V), EN tied low. d1, d2 are V(OUTP) - V(OUTN).
 * Prints: pre1 (largest |d1| before EN rises), hi2, lo2 (max and min of d2 over the run); ten (EN's
 * mid-swing); fin1 (final peak of d1, 40 to 45 ns) and t90 (first rise of d1 through 0.9 * fin1);
 * envfin and env90: the same for N1's envelope node n1#amp (no sampling of a cosine in it).

@@ -28,17 +28,18 @@ drives ngspice at the typical, slow and fast corners.
 
 ## Results
 
-Run: `bash .ci/run` (make test) in a fresh clone on 2026-12-25 at commit c9e6763, which runs `signoff run` on
+Run: `bash .ci/run` (make test) in a fresh clone on 2026-12-25 at commit @COMMIT@, which runs `signoff run` on
 signoff/pewlc.toml, pewlc_crossings.toml, pewlc_xcp.toml, pewlc_dac.toml and pewlc_bank.toml. The
 worst value over the corners each row names (tt: tt, 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C,
 passives high; ff_hot: ff, 1.98 V, 85 C, passives low; the crossings: ss_caplow, ff_caphigh,
 ff_hot_lowv). Source "extracted" means the benches simulate the drawn pewlc_xcp, pewlc_dac and
 pewlc_bank from their extracted layouts (Magic, capacitance only, parallel fingers merged: design
 notes 19) together with pewlc_det and pewlc_cmp, which are not drawn and stay schematics; signoff
-prints these rows as "met on the schematic" because a schematic block is in every such bench. The
-Verilog-A model is not built. The last line of the main configuration's run is `SIGNOFF OPEN`:
-every row is met but model_freq, whose part is not built (signoff/pending); the crossings' and the
-three drawn blocks' configurations end in `SIGNOFF PASS`. pewlc is not signed off.
+prints these rows as "met on the schematic" because a schematic block is in every such bench.
+"model" means the Verilog-A model (model/pewlc_vco.va) with the parameters that the model bench
+made at that corner. Every configuration's last line is `SIGNOFF PASS`; signoff/pending lists
+what stays open outside the rows (the stretch row pushing, missed). The datasheet
+(docs/datasheet.md) gives the same run's figures for a user of the core.
 
 | row | limit | worst | corner of the worst | source | status |
 |---|---|---|---|---|---|
@@ -52,9 +53,10 @@ three drawn blocks' configurations end in `SIGNOFF PASS`. pewlc is not signed of
 | cal_swing: calibrated swing, every corner | 0.8 to 1.4 V | 1.023 to 1.074 V | ss_cold / ff_hot | extracted | met |
 | power_tt: total power after calibration | at most 12 mW | 4.97 mW | tt | extracted | met |
 | trip_3sigma: trip error, 3 sigma about the mean, 30 samples | at most 80 mV | -42.6 to +43.7 mV | tt | schematic (detector, comparator) | met |
-| model_freq: model against the extracted core | at most 1 % | not measured | | | pending: the model is not built |
+| model_freq: model against a separate run of the extracted core, bands 0, 8, 15 at the calibrated code | at most 1 % | 0.436 % (0.226 tt, 0.061 ff_hot) | ss_cold | model against extracted | met |
 | fsm_bench: chosen code against an exhaustive sweep | 0 failures | 0 (281 calibrations, synthetic tables) | no corner | RTL, Icarus | met |
 | fsm_reset: unknown outputs after reset | 0 | 0 | no corner | RTL, Icarus | met |
+| model_fsm: the FSM on the model's tables, every band code, three thresholds, against the exhaustive sweep | 0 failures | 0 (48 calibrations a corner) | every corner | model, RTL, Icarus | met |
 | flow_violations: routing, DRC, antenna, slew, cap, fanout | 0 | 0 | slow and fast | routed FSM | met |
 | flow_setup_slack, 5% derate, 50 MHz | at least 0 | 10.75 ns | slow and fast | routed FSM | met |
 | flow_hold_slack, 5% derate | at least 0 | 0.10 ns | slow and fast | routed FSM | met |
@@ -74,7 +76,7 @@ three drawn blocks' configurations end in `SIGNOFF PASS`. pewlc is not signed of
 | dac_step_min (pewlc_dac alone): smallest step, 30 mismatch samples | at least 133 uA | 237.0 uA | tt, sample 9 | extracted, per finger | met |
 | bank_dc_lsb (pewlc_bank alone): capacitance step per LSB | 35 to 65 fF | 43.3 to 57.8 fF | ff_hot / ss_cold | extracted, per finger | met |
 
-The rows edge_*, recal_swing, cross_* and the drawn blocks' rows are the project's own
+The rows edge_*, recal_swing, model_fsm, cross_* and the drawn blocks' rows are the project's own
 (signoff/pewlc.toml, pewlc_crossings.toml, pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml): from
 the plan's second review, the crossings and the architecture's budgets. The others are the
 specification's, locked. The band coverage was re-centred for the extracted blocks (design notes
@@ -95,6 +97,9 @@ Other figures of the same run, from the benches' logs:
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
 | calibrated code, band 8 / band 0 / band 15 | 10 / 8 / 12 | 12 / 9 / 15 | 10 / 8 / 12 | extracted, whole benches |
+| calibrated code, band 8 / band 0 / band 15, the model at 1.10 V | 10 / 8 / 12 | 13 / 9 / 15 | 10 / 8 / 11 | model bench (the detector trips at 1.074 V at ss_cold, 1.125 V at ff_hot) |
+| the model's swing against the core's at those codes, largest | 0.77 % | 2.34 % | 1.20 % | model bench |
+| the model's frequency at band 0 / band 15 | 2.6456 / 2.2222 GHz | 2.6348 / 2.1646 GHz | 2.6343 / 2.2608 GHz | model bench (its own figures) |
 | DONE after reset release | 885.5 ns | 885.5 ns | 885.5 ns | whole bench (43 clock cycles from EN and reset) |
 | power after calibration, band 8 | 4.97 mW | 5.11 mW | 5.54 mW | extracted, whole bench |
 | logic power, an estimate | 0.059 mW | | | flow bench: OpenSTA on the routed FSM, tt Liberty, inputs toggling one cycle in ten |
@@ -111,11 +116,21 @@ Other figures of the same run, from the benches' logs:
 
 Steps on their own: `make netlists` (xschem), `make layout` (the Magic scripts, into build/layout),
 `make extracted` (`signoff extract` of each drawn block and its merged netlist, build/merged),
-`make layout-png` (the pictures in docs/layout). Longer records, outside CI: `make size` (the
-Cuckoo Search on the core, records in runs/sizer/), `make sizer-bench` (the search's benchmark in
-9 dimensions, sizer/README.md), `make sweep` (the band sweep at tail code 8 and the tail sweep at
-band code 8 at every corner on the extracted blocks, in runs/sweep/sweep.csv). One bench at one corner while designing:
-`signoff sim signoff/pewlc.toml BENCH --corner tt`.
+`make model` (OpenVAF: build/model/pewlc_vco.osdi), `make layout-png` (the pictures in
+docs/layout). Longer records, outside CI:
+- `make size` (the Cuckoo Search on the core, records in runs/sizer/; `SIZER_OUT` and
+  `SIZER_ARGS` choose the folder and options, e.g. `--random-start`: runs/sizer/random/),
+  `make sizer-bench` (the search's benchmark in 9 dimensions, sizer/README.md);
+- `make sweep` (the band sweep at tail code 8 and the tail sweep at band code 8 at every corner on
+  the extracted blocks, runs/sweep/sweep.csv);
+- `make model-cal` (the model bench and the whole circuit at bands 0, 8, 15 at every corner; the
+  model calibrated at every band code beside the transistors, runs/model/);
+- `make budget` (the band bench one cause at a time and the trip point at the corners,
+  runs/budget/), `make datasheet-png` (docs/datasheet/*.png from a sign-off run and runs/model),
+  and `python3 docs/datasheet/budget.py --signoff DIR` (docs/datasheet/budget.md);
+- `make fault-model` (the model bench at tt on a copy with the model-moving fault applied).
+
+One bench at one corner while designing: `signoff sim signoff/pewlc.toml BENCH --corner tt`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item is listed in signoff/pending with its reason; pewlc is not signed off while any row is.
@@ -128,7 +143,8 @@ failing item is listed in signoff/pending with its reason; pewlc is not signed o
 - ngspice 45 with XSPICE and d_cosim (the whole-circuit bench runs the FSM on Icarus inside it),
   xschem (netlists the leaf cells), Magic (draws the layouts, layout/*.tcl) and Netgen (signoff's
   LVS), Icarus Verilog 13 (iverilog, vvp), Yosys, OpenROAD and the stock OpenROAD flow in
-  $FLOW_HOME (the FSM's flow), the sky130A kit in $PDK_ROOT; KLayout's Python module
+  $FLOW_HOME (the FSM's flow), OpenVAF (compiles the Verilog-A model), the sky130A kit in
+  $PDK_ROOT; KLayout's Python module
   ($PYTHON_EXE) draws the layout pictures (`make layout-png`).
 - Python 3 with numpy, scipy, matplotlib and pytest (installed by .ci/run): the sizer imports numpy
   and scipy, its convergence plot matplotlib.
@@ -157,32 +173,36 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 | xschem/ | the leaf cells: pewlc_xcp, pewlc_dac, pewlc_bank, pewlc_det, pewlc_cmp |
 | layout/ | one Magic Tcl script a drawn block: pewlc_xcp, pewlc_dac, pewlc_bank (`make layout`, into build/layout) |
 | spice/ | pewlc.spice (the macro above the leaves), coil.spice (the coil model), pewlc_cal_cosim.spice (the FSM in ngspice), merge_parallel.py (the extracted netlists' parallel fingers as one instance with m, `make extracted`) |
-| benches/ | ngspice decks, one a bench: band, startup, whole (and whole_b0, whole_b15, bandchange), trip, pnoise, pushing; the drawn blocks' own: xcp_gm, dac_dc, bank_c; records: headroom, tailsweep, trip_cmp |
+| benches/ | ngspice decks, one a bench: band, startup, whole (and whole_b0, whole_b15, bandchange), trip, pnoise, pushing; the drawn blocks' own: xcp_gm, dac_dc, bank_c; records: headroom, tailsweep, trip_cmp; the model bench: model.py with its decks model_core.sp and model_va.sp |
+| model/ | the Verilog-A model of the VCO, pewlc_vco.va (OpenVAF), and its README |
 | rtl/, tb/, flow/ | the calibration FSM, its benches, its OpenROAD flow |
 | sizer/ | the Cuckoo Search sizer (python3 -m sizer) and its benchmark (python3 -m sizer.benchmark) |
 | signoff/ | the sign-off configurations (pewlc.toml, pewlc_crossings.toml, and the drawn blocks' pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml), the locked limits' copy, the pending list |
-| tests/ | the sizer's and the netlist merge's tests; tests/cases (inputs the project writes), tests/faults (planted faults) |
-| runs/ | recorded runs: the sizer's (runs/sizer), the sweeps (runs/sweep), the crossings (runs/crossings) |
-| docs/ | design notes, review table, the detector and comparator's notes, the layouts' pictures (docs/layout, drawn by docs/layout/render.py) |
+| tests/ | the sizer's, the netlist merge's, the model's and the model bench's tests; tests/cases (inputs the project writes), tests/faults (planted faults) |
+| runs/ | recorded runs: the sizer's (runs/sizer, runs/sizer/random), the sweeps (runs/sweep), the crossings (runs/crossings), the model's parameters and calibration (runs/model), the budget (runs/budget); each generated file names its generator |
+| docs/ | the datasheet (datasheet.md, with its plots and budget in docs/datasheet, drawn by plots.py and budget.py), design notes, review table, the detector and comparator's notes, the layouts' pictures (docs/layout, drawn by docs/layout/render.py) |
 
 ## Performance
 
 - `bash .ci/run` in a fresh clone with no HOME (its installs, then `make test`: netlists, the three
-  layouts and their extractions, the FSM's build, 57 Python tests, the five sign-off
-  configurations with their planted faults) on this machine's 8 cores, at commit c9e6763: 15.0
-  minutes wall, 72 core-minutes, on 2026-12-25 (two earlier fresh-clone runs gave the same figures
-  in 15.2 and 16.4 minutes). Each configuration's `signoff run`: signoff/pewlc.toml 726 s (the
-  whole circuit at three corners and at the band edges, the band-change bench, 30 mismatch samples
-  of the trip bench, the flow, and two planted faults, one of them rerunning start-up at every
-  corner on a rebuilt, re-extracted pair), pewlc_crossings.toml 84 s, pewlc_dac.toml 45 s (30
-  mismatch samples of the DAC's DC bench), pewlc_bank.toml 10 s (with its layout fault),
-  pewlc_xcp.toml 7 s.
+  layouts and their extractions, the FSM's build, the model's build, 85 Python tests, the five
+  sign-off configurations with their planted faults) on this machine's 8 cores, at commit
+  @COMMIT@: @WALL@ minutes wall, @CORE@ core-minutes, on 2026-12-25. Each configuration's
+  `signoff run`: signoff/pewlc.toml @T_MAIN@ s (the whole circuit at three corners and at the band
+  edges, the band-change bench, the model bench at three corners, 30 mismatch samples of the trip
+  bench, the flow, and three planted faults, two of them rebuilding and re-extracting a drawn
+  block), pewlc_crossings.toml @T_CROSS@ s, pewlc_dac.toml @T_DAC@ s (30 mismatch samples of the
+  DAC's DC bench), pewlc_bank.toml @T_BANK@ s (with its layout fault), pewlc_xcp.toml @T_XCP@ s.
+- The model bench: about 316 s a corner (the band sweep, 100 s, beside the tail sweep, 204 s;
+  then the model at 256 band and tail codes, 48 s; the FSM in Icarus, under a second; the core at
+  three codes, 64 s), about 7 core-minutes a corner, in the same run.
 - The extracted blocks as Magic writes them, a device a finger, make a bench about ten times slower
   (the band bench at tt: 736 s against 77 s on the schematic); merged (design notes 19) they run
   as fast as the schematic (77 to 85 s).
-- The sizer: 11.2 s (first run) and 12.5 s (second run) of one core per candidate and corner,
-  so 34 to 38 s a candidate over the three corners; 6 workers ran a generation of about 57
-  candidates in 5 to 6 minutes (runs/sizer/README.md). Its benchmark (`make sizer-bench`, ten
+- The sizer: 11.2 s (first run), 12.5 s (second run) and 10.3 s (the run from random nests) of one
+  core per candidate and corner, so 31 to 38 s a candidate over the three corners; 6 workers ran a
+  generation of about 57 candidates in 5 to 6 minutes with the earlier search, 4 workers a
+  generation of 37 in about 5 minutes with today's (runs/sizer/README.md, runs/sizer/random/). Its benchmark (`make sizer-bench`, ten
   searches in 9 dimensions, 300 generations) takes about a second of one core.
 - In the CI run above, on the extracted blocks: one whole-circuit run (1 us with the FSM in
   Icarus) took 189 to 192 s of one core, the band bench (16 bands, 380 ns) 76 s, the start-up

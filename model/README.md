@@ -14,7 +14,7 @@ ngspice: `make model` writes `build/model/pewlc_vco.osdi`.
 |---|---|---|---|
 | f0 .. f15 | Hz | the extracted core at tt, tail 8 (runs/sweep/sweep.csv): 2.6456 GHz at band 0 down to 2.2222 GHz at band 15 | frequency at band code b |
 | a0 .. a15 | V | the same sweep at band 8: 0 V for codes 0 to 2 (no start-up), then 0.211 up to 1.351 V | differential peak swing V(OUTP)-V(OUTN) at tail code t, at the reference band |
-| k0 .. k15 | 1 | 1 | swing scale at band code b: swing = k_b * a_t |
+| r0 .. r15 | 1 | 1 | tail-current scale of band code b: swing = a(r_b * t), the tail table read at the scaled code |
 | tau | s | 5e-9 | envelope time constant |
 | vcm_frac | 1 | 0.5 | output common mode as a fraction of V(VDD,VSS) |
 | vsmooth | V | 0.05 | width of the logistic input decode |
@@ -25,14 +25,16 @@ ngspice: `make model` writes `build/model/pewlc_vco.osdi`.
 ```
 s_x   = 1 / (1 + exp(-(V(x) - vdd/2) / vsmooth))          each input x; vdd = V(VDD,VSS)
 w_c   = prod over bits k of (bit k of c ? s_k : 1 - s_k)   c = 8*B3 + 4*B2 + 2*B1 + B0 (or T3..T0)
-f     = sum_c wB_c f_c,   k = sum_c wB_c k_c,   a = sum_c wT_c a_c
-A_tgt = s_EN * k * a
+f     = sum_c wB_c f_c,   rho = sum_c wB_c r_c             (band code c)
+t     = 8 s_T3 + 4 s_T2 + 2 s_T1 + s_T0                   tail code, continuous
+a(x)  = a_0..a_15 read at x, linear between codes, along the last segment beyond 15
+A_tgt = s_EN * a(rho * t)
 tau * dA/dt = A_tgt - A                                    internal node amp
 dphi/dt     = 2 * pi * f                                   internal node phi
 V(OUTP) = VCM + A/2 cos(phi),  V(OUTN) = VCM - A/2 cos(phi),  VCM = vcm_frac * vdd
 ```
 
-At clean logic levels each s is 0 or 1 to within 1.5e-8 (at 1.8 V), so f, k and a are the table
+At clean logic levels each s is 0 or 1 to within 1.5e-8 (at 1.8 V), so f, rho and t are the table
 entries of the code (in the tests the phase after 100 ns gives f to 5e-9). Between levels the blend is
 continuous: there are no events (no cross, above, timer, transition, idtmod, absdelay, @), so the
 model never forces a time step.
@@ -56,7 +58,7 @@ model never forces a time step.
 ## Using it in ngspice
 
 ```
-.model vco pewlc_vco f0=2.64e9 f1=2.61e9 ... a15=1.35 k0=1.02 ...
+.model vco pewlc_vco f0=2.64e9 f1=2.61e9 ... a15=1.35 r0=1.30 ...
 N1 outp outn b3 b2 b1 b0 t3 t2 t1 t0 en vdd 0 vco
 .control
 pre_osdi pewlc_vco.osdi
@@ -82,8 +84,8 @@ the circuit is read; a relative path is taken from ngspice's working folder, not
 
 `tests/test_model.py` (pytest, about 2 s) compiles the model into a temporary folder and runs the
 decks of `tests/cases/model` on the card `card.inc` (distinct, unequal tables, tau 4 ns, vcm_frac
-0.45): the frequency at band codes 0, 3, 5, 8, 15 within 0.05 % (25 periods); the swing k_b * a_t
-at (3, 12), (12, 3), (1, 13), (10, 5) within 1 % with the common mode; EN low below 1 mV and EN
+0.45): the frequency at band codes 0, 3, 5, 8, 15 within 0.05 % (25 periods); the swing a(r_b * t)
+at (3, 10), (12, 3), (1, 10), (10, 5) within 1 % with the common mode (a compressive table, so that r_b times the table would fail); EN low below 1 mV and EN
 rising reaching 90 % at ln(10) * tau within 10 % (output) and 2 % (envelope node); the operating
 point with EN high and low, in .op and in the transient, and the phase after 100 ns; and that an
 unknown parameter, a missing library and a missing measure each fail the run. Each case also

@@ -1,0 +1,263 @@
+# pewlc datasheet: self-calibrating 2.4 GHz LC VCO core, SKY130
+
+A user's guide to the pewlc VCO core: what it is, how to connect and start it, what it does at the
+corners, and how far to trust each figure. Every figure names its source (extracted: pewlc_xcp,
+pewlc_dac and pewlc_bank simulated from their extracted layouts, with pewlc_det and pewlc_cmp as
+schematics; schematic; model: the Verilog-A model) and the run that made it. "The sign-off run" is
+`bash .ci/run` (make test) in a fresh clone on 2026-12-25 at commit @COMMIT@, which runs
+`signoff run` on every configuration in signoff/; the README's results table comes from the same
+run.
+
+Sign-off: every configuration in signoff/ ends in SIGNOFF PASS in the sign-off run. What stays open
+(a stretch row missed, blocks not drawn) is under "Status and limits" at the end.
+
+## 1. The design
+
+pewlc is the LC VCO core of a 2.4 GHz ISM-band frequency synthesizer on sky130A, for 1.62 to
+1.98 V and -40 to 85 C. A complementary cross-coupled pair (pewlc_xcp) drives an off-chip 2 nH coil
+of Q 10. A 4-bit band bank of MIM capacitors (pewlc_bank) tunes it in sixteen bands from 2.30 GHz or
+below to 2.60 GHz or above. A 4-bit binary tail DAC (pewlc_dac, about 3.8 mA full scale) sets the
+current. At start-up a peak detector (pewlc_det), a StrongARM comparator (pewlc_cmp) and a
+calibration FSM (pewlc_cal) run a binary search on the tail code: the core settles on the largest
+code whose swing is at or below the detector's threshold (1.10 V differential peak), so it runs on
+the least current that gives a swing between 0.8 and 1.4 V.
+
+```
+ VDD ─────────────┬───────────────────────────┬──────────────
+            ┌─────┴─────┐  coil (off chip)       │
+            │ pewlc_xcp │  2 nH, Rs 3.08 ohm     │
+   OUTP ◄───┤ PMOS pair ├──────/\/\/\───────────┤──► OUTN
+     │      │ NMOS pair │◄ NBIAS                 │    │
+     │      └─────┬─────┘                        │    │
+     │           TAIL        ┌────────────┐     │    │
+     │      ┌─────┴─────┐    │ pewlc_bank │◄ B[3:0] (band code)
+     │      │ pewlc_dac │◄ T[3:0], EN, IBIAS 50 uA
+     │      └───────────┘──► NBIAS
+     └──► pewlc_det ── DET, REP ──► pewlc_cmp ── CMPQ ──► pewlc_cal ──► T[3:0], DONE
+                ▲ VREFP, VREFN         ▲ STROBE ◄──────────┘   ▲ CLK 50 MHz, RST_N, EN
+```
+
+The sizes of the pair, the DAC unit, the fixed capacitance and the bank's unit and switch come from
+a PVT-aware Cuckoo Search (sizer/, after the thesis on Cuckoo Search for automated CMOS analog
+design, sections 2.3, 4.2 and 5.3), then were re-centred by hand for the extracted layout
+(docs/design-notes.md, notes 12 and 18).
+
+## 2. Ports
+
+The analog macro (spice/pewlc.spice, subcircuit pewlc):
+
+| port | direction | what |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| OUTP, OUTN | analog out | the tank nodes; the coil joins them off chip; any load adds to the tank (about 1.8 pF differential at band 0) |
+| IBIAS | current in | 50 uA from the reference block (into the DAC's diode) |
+| VREFP, VREFN | analog in | the detector's references, VREFP - VREFN = 0.415 V (1.050 and 0.635 V) for a 1.10 V threshold; from a reference through about 1 kohm with 10 pF |
+| EN | logic in | enables the tail DAC (low: every bit off, no oscillation) and, at pewlc_cal, starts a calibration on each rise |
+| B3..B0 | logic in | band code; a high bit adds capacitance, so band 0 is the highest frequency |
+| T3..T0 | logic in | tail code, from pewlc_cal |
+| STROBE | logic in | comparator clock, from pewlc_cal |
+| CMPQ | logic out | comparator decision, high when the swing is above the threshold |
+
+Logic inputs have on-cell inverters; drive them with a logic gate (the benches use 100 ohm and
+66 ps edges). The calibration FSM (rtl/pewlc_cal.sv, synthesisable SystemVerilog):
+
+| port | direction | what |
+|---|---|---|
+| clk | in | 50 MHz |
+| rst_n | in | asynchronous assert, synchronous release |
+| en | in | the same EN as the macro's; low holds the FSM in reset (tail 0, done 0) |
+| cmp | in | CMPQ |
+| tail[3:0] | out | to T3..T0 |
+| strobe | out | to STROBE, high for the tenth clock cycle of each trial |
+| done | out | high after the fourth trial, 43 or 44 clock cycles after the later of rst_n and en rising |
+
+## 3. Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.62 | 1.80 | 1.98 | V |
+| temperature | -40 | 27 | 85 | C |
+| coil (off chip) | | 2 nH, Q 10 at 2.45 GHz (Rs 3.08 ohm) | | |
+| IBIAS | | 50 | | uA |
+| VREFP - VREFN | | 0.415 | | V |
+| calibration clock | | 50 | | MHz |
+
+The corners of every result: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high),
+ff_hot (ff, 1.98 V, 85 C, passives low); the crossings ss_caplow (ss, 1.62 V, -40 C, passives low),
+ff_caphigh (ff, 1.98 V, 85 C, passives high), ff_hot_lowv (ff, 1.62 V, 85 C).
+
+## 4. Using it
+
+1. Power up with EN low and RST_N low: no tail current, no oscillation.
+2. Set the band code B3..B0 and release RST_N.
+3. Raise EN. pewlc_cal tries tail code 8, then 12 or 4, and so on (MSB first), holding each code
+   for ten clock cycles (200 ns) and strobing the comparator in the tenth; the core starts from
+   noise at the first trial (at full tail code it settles within 40 ns, the startup row). DONE
+   rises after the fourth trial: in the whole bench, EN rises at 10 ns, RST_N at 30 ns, and DONE
+   at 885.5 ns, 43 clock cycles after RST_N's release.
+4. The tail code and DONE hold for that band only. After a band change, take EN low, then high,
+   to calibrate again (the bandchange bench: band 15 on band 0's code swings 0.742 V, below 0.8 V).
+
+## 5. Results
+
+### 5.1 The specification's rows (signoff/pewlc.toml), worst over the corners
+
+| quantity | condition | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|---|
+| band 0 frequency (band_top) | tail code 8 | at least 2.60 GHz | 2.6456 | 2.6347 | 2.6343 GHz | extracted |
+| band 15 frequency (band_bottom) | tail code 8 | at most 2.30 GHz | 2.2222 | 2.1646 | 2.2608 GHz | extracted |
+| smallest adjacent band step (band_step_min) | tail code 8, no inversion | at least 5 MHz | 20.38 | 21.58 | 18.34 MHz | extracted |
+| largest adjacent band step (band_step_max) | tail code 8 | at most 45 MHz | 37.63 | 43.12 | 32.55 MHz | extracted |
+| start-up, settled within 10 % (startup) | band 15, tail code 15, from EN | at most 150 ns | 25.5 | 39.9 | 24.3 ns | extracted |
+| calibrated swing, differential peak (cal_swing, main_tt) | band 8, whole circuit with the FSM | 0.8 to 1.4 V | 1.060 (code 10) | 1.023 (code 12) | 1.074 V (code 10) | extracted |
+| frequency after calibration (main_freq_tt) | band 8 | | 2.3881 | 2.3381 | 2.4117 GHz | extracted |
+| total power after calibration (power_tt) | band 8, supply and IBIAS, logic not in it | at most 12 mW at tt | 4.97 | 5.11 | 5.54 mW | extracted |
+| trip error, 3 sigma about the mean (trip_3sigma) | 30 fixed-seed mismatch samples, untrimmed | at most 80 mV | -42.6 to +43.7 mV | | | schematic (detector, comparator) |
+| model frequency error (model_freq) | bands 0, 8, 15 at the calibrated code | at most 1 % | 0.23 | 0.44 | 0.06 % | model against extracted |
+| logic bench (fsm_bench) and reset test (fsm_reset) | 281 calibrations; Icarus | 0 failures, 0 unknown | 0, 0 | | | RTL |
+| flow (flow_violations, setup and hold slack) | sky130hd, 50 MHz, 5 % derate, slow and fast | 0, at least 0 ns | 0 violations, setup 10.75 ns, hold 0.10 ns | | | routed FSM |
+| phase noise at 1 MHz (stretch), a Leeson ESTIMATE from .noise | band 8, tail 8 | at most -110 dBc/Hz | -124.0 dBc/Hz | | | extracted, estimate |
+| supply pushing (stretch) | band 8, tail 8 | at most 50 MHz/V | 58.7 (missed) | 14.1 | 52.7 MHz/V | extracted |
+
+### 5.2 The project's own rows
+
+| quantity | condition | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|---|
+| calibrated swing, band 0 (edge_swing_b0) | whole circuit | 0.8 to 1.4 V | 1.082 (code 8) | 1.034 (code 9) | 1.063 V (code 8) | extracted |
+| calibrated swing, band 15 (edge_swing_b15) | whole circuit | 0.8 to 1.4 V | 1.072 (code 12) | 1.017 (code 15) | 1.108 V (code 12) | extracted |
+| band 0 at the calibrated code (edge_freq_b0) | whole circuit | at least 2.60 GHz | 2.6451 | 2.6264 | 2.6345 GHz | extracted |
+| band 15 at the calibrated code (edge_freq_b15) | whole circuit | at most 2.30 GHz | 2.2172 | 2.1552 | 2.2598 GHz | extracted |
+| swing after a band change 0 to 15 and EN low-high (recal_swing) | whole circuit | 0.8 to 1.4 V | 1.072 V | | | extracted |
+| logic on the model's tables (model_fsm) | 48 calibrations: 16 bands, 3 thresholds | 0 failures | 0 | 0 | 0 | model, RTL |
+| power after calibration, band 0 / band 15 | whole circuit | | 4.05 / 5.89 | 3.92 / 6.27 | 4.51 / 6.57 mW | extracted |
+
+At the crossings (signoff/pewlc_crossings.toml, same run): band 0 at 2.6245 GHz or more
+(ff_caphigh), band 15 at 2.2819 GHz or less (ss_caplow), steps 18.08 to 40.84 MHz, start-up 27.2 ns
+or less (ff_hot_lowv); all met. The drawn blocks alone (their own configurations, per-finger
+extraction): the pair's negative conductance at 4 mA 3.57 to 3.99 times the coil's loss (at least
+2.5); the DAC's full scale 3.788 to 3.854 mA (3.6 to 4.4) and its smallest step 237.0 uA over 30
+mismatch samples (at least 133); the bank's LSB 43.3 to 57.8 fF (35 to 65).
+
+DONE rises at 885.5 ns at every corner (whole benches: EN at 10 ns, RST_N at 30 ns). The logic's
+own power is not in the figures above: the flow bench's OpenSTA estimate on the routed FSM at tt is
+0.059 mW (inputs toggling one cycle in ten).
+
+### 5.3 The model against the core (model bench, same run)
+
+| | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| calibrated code at bands 0 / 8 / 15, model (threshold 1.10 V) | 8 / 10 / 12 | 9 / 13 / 15 | 8 / 10 / 11 | model, RTL |
+| calibrated code at bands 0 / 8 / 15, whole circuit | 8 / 10 / 12 | 9 / 12 / 15 | 8 / 10 / 12 | extracted |
+| frequency error at those codes, largest | 0.23 % | 0.44 % | 0.06 % | model against a separate extracted run |
+| swing error at those codes, largest | 0.77 % | 2.34 % | 1.20 % | model against a separate extracted run |
+
+The two codes that differ come from the detector, which the model leaves out: the detector trips
+at 1073.8 mV at ss_cold and 1124.8 mV at ff_hot (runs/budget/trip.csv), not at 1.10 V. The model
+calibrated at every band code and corner is in runs/model/calibration.csv.
+
+## 6. Error budgets
+
+The budgets are generated by docs/datasheet/budget.py into docs/datasheet/budget.md from the
+records of `make budget` (runs/budget/), the model's calibration records (runs/model/) and the
+sign-off run's values.
+
+The full tables are in [datasheet/budget.md](datasheet/budget.md). In short:
+
+- **Coverage.** At tt, band 0 is 45.6 MHz above 2.60 GHz and band 15 77.8 MHz below 2.30 GHz.
+  One cause at a time from tt, the largest moves are the passives (MIM, junction and gate oxide:
+  -7.4 / +7.9 MHz at band 0, -54.8 / +54.1 MHz at band 15, as the MIM share of the tank grows
+  with the band code), then the supply (+9.0 / -8.4 MHz at band 0); the transistors' own corner
+  and the temperature move either end by 3.3 MHz or less. The adverse shifts add to 19.9 MHz at
+  band 0 and 63.5 MHz at band 15, inside both margins. The worst measured combinations are
+  2.6245 GHz at band 0 (ff_caphigh) and 2.2819 GHz at band 15 (ss_caplow): 24.5 and 18.1 MHz of
+  margin left.
+- **Extraction** moved band 0 by -164 MHz and band 15 by -93 MHz at tt (extracted against
+  schematic); the band was re-centred for the extracted blocks, so this is in the nominal. What
+  stays uncertain is the top level that joins the blocks, not drawn: OUTP and OUTN carry an
+  estimated 15 fF of wire each (spice/pewlc.spice). By f dC / 2C, each further 10 fF on each side
+  (5 fF differential against the 1.81 pF tank at band 0) lowers band 0 by about 3.7 MHz
+  (an estimate, computed, not simulated).
+- **Model.** The model's frequency lies within 0.44 % of the core at the calibrated codes: 11.5 MHz
+  at band 0. A user who takes the coverage from the model should keep that in the budget.
+- **Swing.** Calibration keeps the largest code whose swing is at or below the trip point, so the
+  swing sits between the trip point less one code step and the trip point. The design's threshold
+  is 1.10 V; the detector's trip point moves -26.2 / +24.8 mV over the corners and -42.6 / +43.7 mV
+  with mismatch (3 sigma); one code step is at most 105 mV (the model, ff_hot, band 1, code 8 to 9).
+  The sum puts the swing between 0.926 and 1.169 V, 126 mV above 0.8 V and 231 mV below 1.4 V.
+  Measured on the whole circuit at bands 0, 8 and 15 and the three corners: 1.017 to 1.108 V.
+
+## 7. Area
+
+Measured on the drawn blocks' layouts (CELL.area_um2 of each block's own sign-off configuration,
+signoff/pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml, in the sign-off run):
+
+| block | area | wiring capacitance | what is drawn |
+|---|---|---|---|
+| pewlc_xcp | 3777.8 um2 | 583.6 fF | 2 x 2 common-centroid PMOS and NMOS pairs with dummies, OUTP/OUTN mirrored, the fixed capacitor split about the axis |
+| pewlc_dac | 6052.9 um2 | 731.4 fF | 15 units in one array, bits 3 and 2 common centroid, the reference at the centre, dummy rows |
+| pewlc_bank | 9132.7 um2 | 601.8 fF | OUTP and OUTN halves mirrored about the switch column, bits grouped, a ring of dummy units |
+| the three drawn blocks | 18963.4 um2 | | |
+
+Each block: zero DRC errors (the kit's KLayout deck and Magic's rules) and an LVS match in its own
+configuration, SIGNOFF PASS in the same run.
+
+The detector, the comparator and the top level that joins the blocks are not drawn, so no area is
+given for the whole macro.
+
+## 8. Curves
+
+Drawn by docs/datasheet/plots.py (`make datasheet-png`) from the sign-off run's values and run logs
+and from runs/model/parameters.csv.
+
+| frequency per band code, each corner | swing per tail code, each corner |
+|---|---|
+| ![frequency per band code](datasheet/freq_per_band.png) | ![swing per tail code](datasheet/swing_per_tail.png) |
+| **start-up, band 15, tail code 15** | **calibration at tt, band 8** |
+| ![start-up](datasheet/startup.png) | ![calibration](datasheet/calibration.png) |
+
+The layouts (docs/layout/render.py, `make layout-png`):
+
+| pewlc_xcp | pewlc_dac | pewlc_bank |
+|---|---|---|
+| ![pewlc_xcp](layout/pewlc_xcp.png) | ![pewlc_dac](layout/pewlc_dac.png) | ![pewlc_bank](layout/pewlc_bank.png) |
+
+## 9. The Verilog-A model
+
+model/pewlc_vco.va (`make model` compiles it with OpenVAF into build/model/pewlc_vco.osdi; load it
+in ngspice with `pre_osdi` or an `osdi` line in .spiceinit, and instantiate it as
+`N1 OUTP OUTN B3 B2 B1 B0 T3 T2 T1 T0 EN VDD VSS pewlc_vco_m` with a `.model pewlc_vco_m pewlc_vco
+...` card). It stands for the pair, the DAC and the bank: a cosine whose phase accumulates on an
+internal ddt integrator at the band's frequency f_b, and whose differential peak swing is the tail
+table a_t at the reference band 8, read at the band's scaled code r_b t, behind a first-order
+envelope (tau 5 ns). It has no events. The detector, comparator and FSM are not in it.
+
+Its parameters at a corner come from the model bench (benches/model.py), which writes them into its
+run folder (model_params.spice); the three corners' sets of the sign-off run are in
+runs/model/parameters.csv.
+
+| parameter | unit | what | from |
+|---|---|---|---|
+| f0 .. f15 | Hz | frequency at band code b | the band sweep at tail code 8 (benches/band.sp) |
+| a0 .. a15 | V | differential peak swing at tail code t, band code 8 | the tail sweep (benches/tailsweep.sp) |
+| r0 .. r15 | 1 | tail-current scale of band code b: swing = a(r_b t) | the band sweep's swing at tail code 8, read back through the tail table |
+| tau | s | envelope time constant, default 5 ns | not fitted: the model's start-up is a first-order approach, not the core's growth from noise |
+| vcm_frac, vsmooth, rout | | output common mode (0.5 of the supply), input decode width (50 mV), output resistance (1 ohm) | defaults |
+
+What it does not model: phase noise, pushing (its frequency does not move with the supply), the
+frequency's dependence on the tail code (up to 0.44 % at ss_cold, the model_freq figure), the
+start-up's growth from noise, the detector's trip point (the logic on the model uses 1.10 V),
+and codes below 3, where the core does not start and the scaled table reads a small swing.
+Its tests: tests/test_model.py (known answers in ngspice) and the model bench at every corner.
+
+## 10. Status and limits
+
+- Every row of signoff/pewlc.toml is met in the sign-off run, and each configuration ends in
+  SIGNOFF PASS (pewlc, pewlc_crossings, pewlc_xcp, pewlc_dac, pewlc_bank). The stretch row pushing
+  is missed at tt and ff_hot (58.7 and 52.7 MHz/V against 50) and gates nothing.
+- Not drawn: pewlc_det, pewlc_cmp and the top level that joins the blocks. Every figure marked
+  extracted simulates the drawn blocks from their layouts with these two as schematics, and the
+  nets between blocks with estimated wire loads.
+- The bank's LSB unit has a Q of 37.4 at 2.45 GHz at ss_cold, under the architecture's 40
+  (docs/design-notes.md, note 20); no row holds it.
+- The band-0 margin is thin by nature: 24.5 MHz (0.94 %) at the worst crossing.
+- Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; see the README.
