@@ -28,7 +28,7 @@ drives ngspice at the typical, slow and fast corners.
 
 ## Results
 
-Run: `bash .ci/run` (make test) in a fresh clone on 2026-12-25 at commit @COMMIT@, which runs `signoff run` on
+Run: `bash .ci/run` (make test) in a fresh clone on 2026-12-25 at commit 138510c, which runs `signoff run` on
 signoff/pewlc.toml, pewlc_crossings.toml, pewlc_xcp.toml, pewlc_dac.toml and pewlc_bank.toml. The
 worst value over the corners each row names (tt: tt, 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C,
 passives high; ff_hot: ff, 1.98 V, 85 C, passives low; the crossings: ss_caplow, ff_caphigh,
@@ -165,6 +165,9 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
   drawn yet, so spice/pewlc.spice carries estimated loads for the nets between blocks.
 - DONE and the tail code are valid only for the band code they were found at: after a band change,
   take EN low then high (or reset) so that the tail code is calibrated again.
+- For system simulation, model/pewlc_vco.va stands for the pair, DAC and bank (`make model`; ports
+  OUTP OUTN B3..B0 T3..T0 EN VDD VSS): its parameters at each corner are in
+  runs/model/parameters.csv, and docs/datasheet.md (section 9) says what it leaves out.
 
 ## Repository
 
@@ -187,15 +190,15 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 - `bash .ci/run` in a fresh clone with no HOME (its installs, then `make test`: netlists, the three
   layouts and their extractions, the FSM's build, the model's build, 85 Python tests, the five
   sign-off configurations with their planted faults) on this machine's 8 cores, at commit
-  @COMMIT@: @WALL@ minutes wall, @CORE@ core-minutes, on 2026-12-25. Each configuration's
-  `signoff run`: signoff/pewlc.toml @T_MAIN@ s (the whole circuit at three corners and at the band
+  138510c: 18.7 minutes wall, 90 core-minutes, on 2026-12-25. Each configuration's
+  `signoff run`: signoff/pewlc.toml 978 s (the whole circuit at three corners and at the band
   edges, the band-change bench, the model bench at three corners, 30 mismatch samples of the trip
   bench, the flow, and three planted faults, two of them rebuilding and re-extracting a drawn
-  block), pewlc_crossings.toml @T_CROSS@ s, pewlc_dac.toml @T_DAC@ s (30 mismatch samples of the
-  DAC's DC bench), pewlc_bank.toml @T_BANK@ s (with its layout fault), pewlc_xcp.toml @T_XCP@ s.
-- The model bench: about 316 s a corner (the band sweep, 100 s, beside the tail sweep, 204 s;
-  then the model at 256 band and tail codes, 48 s; the FSM in Icarus, under a second; the core at
-  three codes, 64 s), about 7 core-minutes a corner, in the same run.
+  block), pewlc_crossings.toml 71 s, pewlc_dac.toml 36 s (30 mismatch samples of the
+  DAC's DC bench), pewlc_bank.toml 8 s (with its layout fault), pewlc_xcp.toml 5 s.
+- The model bench: 314 to 329 s a corner (at tt: the band sweep, 112 s, beside the tail sweep,
+  208 s; then the model at 256 band and tail codes, 49 s; the FSM in Icarus, under a second; the
+  core at three codes, 68 s), about 7 core-minutes a corner, in the same run.
 - The extracted blocks as Magic writes them, a device a finger, make a bench about ten times slower
   (the band bench at tt: 736 s against 77 s on the schematic); merged (design notes 19) they run
   as fast as the schematic (77 to 85 s).
@@ -205,5 +208,5 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
   generation of 37 in about 5 minutes with today's (runs/sizer/README.md, runs/sizer/random/). Its benchmark (`make sizer-bench`, ten
   searches in 9 dimensions, 300 generations) takes about a second of one core.
 - In the CI run above, on the extracted blocks: one whole-circuit run (1 us with the FSM in
-  Icarus) took 189 to 192 s of one core, the band bench (16 bands, 380 ns) 76 s, the start-up
-  bench 52 s, one trip sample 30 s.
+  Icarus) took 175 to 213 s of one core, the band-change bench 378 s, the band bench (16 bands,
+  380 ns) 71 to 74 s, the start-up bench 47 to 52 s, one trip sample about 28 s.
