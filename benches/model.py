@@ -213,7 +213,7 @@ def fsm_on_model(table, folder):
              for b in range(16) for thr in THRESHOLDS]
     (folder / "fsm_tables.txt").write_text("\n".join(lines) + "\n")
     vvp = folder / "fsm_model.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "tb/pewlc_cal_model_tb.sv"),
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(vvp), str(ROOT / "tb/pewlc_cal_model_tb.sv"),
                             str(ROOT / "rtl/pewlc_cal.sv")], capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"iverilog failed: {build.stderr.strip()[:300]}")

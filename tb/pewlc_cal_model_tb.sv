@@ -3,10 +3,9 @@
 // The model bench (benches/model.py) simulates the model at each band code and tail code of one
 // corner and writes the differential peak swing it measured into a table file, one calibration a
 // line:   BAND THRESHOLD S0 S1 ... S15   (volts). This bench reads the file named by +tables=FILE
-// and runs pewlc_cal once for each line: EN rises with RST_N high, and the comparator answers
-// cmp = (swing[tail] > threshold) 5 ns after STROBE rises and holds it until the next strobe, as
-// the StrongARM's SR latch does. The chosen code is compared with an exhaustive sweep of the same
-// line: the largest code whose swing is at or below the threshold, 0 if none.
+// and runs pewlc_cal once for each line, EN rising with RST_N high, in the behavioural loop of
+// pewlc_cal_loop.svh (the comparator's answer is swing[tail] > threshold); the chosen code is
+// compared with the exhaustive sweep of the same line.
 //
 // Prints one line a calibration, "cal: band B thr T code C sweep S swing V" (V the table's swing
 // at the chosen code), then "cases = M" and "failures = N" (a chosen code that differs from the
@@ -16,32 +15,10 @@
 
 module pewlc_cal_model_tb;
 
-    localparam real PERIOD     = 20.0;  // 50 MHz
-    localparam int  MAX_CYCLES = 45;    // DONE budget after EN rises
-    localparam real T_CMP      = 5.0;   // comparator decision after STROBE rises, ns
+    localparam int MAX_CYCLES = 45;    // DONE budget after EN rises
 
-    logic       clk = 1'b0, rst_n = 1'b0, en = 1'b0, cmp = 1'b0;
-    logic [3:0] tail;
-    logic       strobe, done;
-
-    pewlc_cal dut (.clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp),
-                   .tail(tail), .strobe(strobe), .done(done));
-
-    always #(PERIOD / 2) clk = ~clk;
-
-    real swing [16];  // the model's differential peak swing per tail code at this band, V
-    real thr;         // threshold referred to the swing, V
-
-    always @(posedge strobe) begin
-        #(T_CMP);
-        cmp = swing[tail] > thr;
-    end
-
-    function automatic int sweep_best();  // exhaustive: largest code with swing <= thr, else 0
-        int best = 0;
-        for (int c = 0; c < 16; c++) if (!(swing[c] > thr)) best = c;
-        return best;
-    endfunction
+    // the FSM in its behavioural loop: clock, comparator, table, exhaustive answer
+    `include "pewlc_cal_loop.svh"
 
     int failures = 0, cases = 0;
 

@@ -27,28 +27,11 @@
 
 module pewlc_cal_tb;
 
-    localparam real PERIOD     = 20.0;  // 50 MHz
     localparam int  MAX_CYCLES = 45;    // DONE budget from the later of RST_N and EN rising
     localparam int  HOLD       = 10;    // clk cycles a trial
-    localparam real T_CMP      = 5.0;   // comparator decision after STROBE rises, ns
 
-    logic       clk = 1'b0, rst_n = 1'b0, en = 1'b0, cmp = 1'b0;
-    logic [3:0] tail;
-    logic       strobe, done;
-
-    pewlc_cal dut (.clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp),
-                   .tail(tail), .strobe(strobe), .done(done));
-
-    always #(PERIOD / 2) clk = ~clk;
-
-    // ---- behavioural loop model ---------------------------------------------------------------
-    real swing [16];     // differential peak swing per tail code, V
-    real thr;            // comparator threshold referred to the swing, V
-
-    always @(posedge strobe) begin
-        #(T_CMP);
-        cmp = swing[tail] > thr;
-    end
+    // ---- the FSM in its behavioural loop: clock, comparator, table, exhaustive answer --------
+    `include "pewlc_cal_loop.svh"
 
     // ---- bookkeeping --------------------------------------------------------------------------
     int failures = 0;
@@ -73,13 +56,7 @@ module pewlc_cal_tb;
         end
     end
 
-    // ---- model answers ------------------------------------------------------------------------
-    function automatic int sweep_best();  // exhaustive: largest code with swing <= thr, else 0
-        int best = 0;
-        for (int c = 0; c < 16; c++) if (!(swing[c] > thr)) best = c;
-        return best;
-    endfunction
-
+    // ---- model answers (sweep_best is in pewlc_cal_loop.svh) ----------------------------------
     function automatic logic [3:0] trial_code(int k);  // reference binary search, trial k = 0..3
         logic [3:0] code = 4'd0;
         for (int j = 0; j <= k; j++) begin

@@ -20,7 +20,7 @@ done
 # run NAME TB FIGURE MARKER: build and run one bench; on success echo its figure's value
 run() {
     local name=$1 tb=$2 figure=$3 marker=$4 rc value
-    if ! iverilog -g2012 -o "$work/$name.vvp" "$root/$tb" "$root/rtl/pewlc_cal.sv" >"$work/$name.build.log" 2>&1; then
+    if ! iverilog -g2012 -I "$root/tb" -o "$work/$name.vvp" "$root/$tb" "$root/rtl/pewlc_cal.sv" >"$work/$name.build.log" 2>&1; then
         cat "$work/$name.build.log" >&2; echo "fsm: iverilog failed on $tb" >&2; return 1
     fi
     timeout 300 vvp -n "$work/$name.vvp" >"$work/$name.log" 2>&1
