@@ -28,7 +28,7 @@ drives ngspice at the typical, slow and fast corners.
 
 ## Results
 
-Run: `bash .ci/run` (make test) in a fresh clone on 2026-12-25 at commit 138510c, which runs `signoff run` on
+Run: `bash .ci/run` (make test) in a fresh clone on 2026-12-25 at commit e747d9f, which runs `signoff run` on
 signoff/pewlc.toml, pewlc_crossings.toml, pewlc_xcp.toml, pewlc_dac.toml and pewlc_bank.toml. The
 worst value over the corners each row names (tt: tt, 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C,
 passives high; ff_hot: ff, 1.98 V, 85 C, passives low; the crossings: ss_caplow, ff_caphigh,
@@ -190,14 +190,15 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 - `bash .ci/run` in a fresh clone with no HOME (its installs, then `make test`: netlists, the three
   layouts and their extractions, the FSM's build, the model's build, 85 Python tests, the five
   sign-off configurations with their planted faults) on this machine's 8 cores, at commit
-  138510c: 18.7 minutes wall, 90 core-minutes, on 2026-12-25. Each configuration's
-  `signoff run`: signoff/pewlc.toml 978 s (the whole circuit at three corners and at the band
+  e747d9f: 17.9 minutes wall, 85 core-minutes, on 2026-12-25 (18.7 minutes at 138510c, with the
+  same figures). Each configuration's
+  `signoff run`: signoff/pewlc.toml 930 s (the whole circuit at three corners and at the band
   edges, the band-change bench, the model bench at three corners, 30 mismatch samples of the trip
   bench, the flow, and three planted faults, two of them rebuilding and re-extracting a drawn
-  block), pewlc_crossings.toml 71 s, pewlc_dac.toml 36 s (30 mismatch samples of the
-  DAC's DC bench), pewlc_bank.toml 8 s (with its layout fault), pewlc_xcp.toml 5 s.
-- The model bench: 314 to 329 s a corner (at tt: the band sweep, 112 s, beside the tail sweep,
-  208 s; then the model at 256 band and tail codes, 49 s; the FSM in Icarus, under a second; the
+  block), pewlc_crossings.toml 68 s, pewlc_dac.toml 36 s (30 mismatch samples of the
+  DAC's DC bench), pewlc_bank.toml 8 s (with its layout fault), pewlc_xcp.toml 4 s.
+- The model bench: 294 to 299 s a corner (at tt: the band sweep, 95 s, beside the tail sweep,
+  185 s; then the model at 256 band and tail codes, 46 s; the FSM in Icarus, under a second; the
   core at three codes, 68 s), about 7 core-minutes a corner, in the same run.
 - The extracted blocks as Magic writes them, a device a finger, make a bench about ten times slower
   (the band bench at tt: 736 s against 77 s on the schematic); merged (design notes 19) they run
@@ -208,5 +209,5 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
   generation of 37 in about 5 minutes with today's (runs/sizer/README.md, runs/sizer/random/). Its benchmark (`make sizer-bench`, ten
   searches in 9 dimensions, 300 generations) takes about a second of one core.
 - In the CI run above, on the extracted blocks: one whole-circuit run (1 us with the FSM in
-  Icarus) took 175 to 213 s of one core, the band-change bench 378 s, the band bench (16 bands,
-  380 ns) 71 to 74 s, the start-up bench 47 to 52 s, one trip sample about 28 s.
+  Icarus) took 169 to 187 s of one core, the band-change bench 367 s, the band bench (16 bands,
+  380 ns) 70 to 72 s, the start-up bench 45 to 52 s, one trip sample about 28 s.

@@ -4,7 +4,7 @@ A user's guide to the pewlc VCO core: what it is, how to connect and start it, w
 corners, and how far to trust each figure. Every figure names its source (extracted: pewlc_xcp,
 pewlc_dac and pewlc_bank simulated from their extracted layouts, with pewlc_det and pewlc_cmp as
 schematics; schematic; model: the Verilog-A model) and the run that made it. "The sign-off run" is
-`bash .ci/run` (make test) in a fresh clone on 2026-12-25 at commit 138510c, which runs
+`bash .ci/run` (make test) in a fresh clone on 2026-12-25 at commit e747d9f, which runs
 `signoff run` on every configuration in signoff/; the README's results table comes from the same
 run.
 

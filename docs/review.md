@@ -46,4 +46,5 @@ runs it (its table is in the README).
 | R13 | the model's swing would not depend on the band | fixed | The model's swing at band b and tail code t is the tail table read at r_b t, r_b from the band sweep's swing (model/pewlc_vco.va; design notes 21, where the first form, the table times a swing ratio, put band 15 6 % low at tt and one code off). Sign-off run, the model against the core at the calibrated codes: swing within 0.77 % (tt), 2.34 % (ss_cold), 1.20 % (ff_hot). The model's calibrated codes beside the whole circuit's (runs/model/calibration.csv, from the same run): tt 8, 10, 12 at bands 0, 8, 15, as the transistors; ss_cold 9, 13, 15 against 9, 12, 15; ff_hot 8, 10, 11 against 8, 10, 12. The two differences are the detector's trip point, which the model leaves out: it calibrates to 1.10 V, the detector trips at 1073.8 mV at ss_cold and 1124.8 mV at ff_hot (runs/budget/trip.csv). |
 | R14 | the FSM-on-model comparison had no per-corner tables | fixed | Inside the model bench at each corner: the model is run at every band code and tail code (benches/model_va.sp), and pewlc_cal in Icarus (tb/pewlc_cal_model_tb.sv) calibrates it at every band code and at 0.95, 1.10 and 1.25 V, each against the exhaustive sweep of the model's own table: row model_fsm (signoff/pewlc.toml), 0 failures in 48 calibrations at each of tt, ss_cold and ff_hot (sign-off run). The synthetic tables stay for the locked fsm_bench and fsm_reset rows. |
 | model-moving fault | a circuit fault must move a figure of the model | added | tests/faults/bank_bit1_one_unit.patch: bit 1 of the band bank given one unit in the schematic and the layout script alike (LVS still matches); caught by band_step_min at every corner in CI; moves the model bench's f_b15_ghz by +26 MHz (R12). |
+| repeated bench code | the model bench's FSM run repeated the logic bench's loop model (clock, comparator, exhaustive answer); the budget's configuration copied signoff/pewlc.toml's cells | fixed | tb/pewlc_cal_loop.svh, included by tb/pewlc_cal_tb.sv and tb/pewlc_cal_model_tb.sv (the logic bench still runs 281 calibrations with 0 failures, and 1124 with the FSM fault); runs/budget/pewlc_budget.toml includes signoff/pewlc.toml and adds only its four corners (tt_caplow's band 15 the same 2.2763 GHz as recorded). The model bench runs the band and tail sweeps again at each corner although the band bench runs the band sweep too: benches share no results, so the model's parameters come from its own runs (about 5 core-minutes a corner). |
 | layout fault | none yet | added | tests/faults/bank_unit_left_as_dummy.patch: a slot of bit 3's group left among the bank's dummies in layout/pewlc_bank.tcl; caught by the LVS check of signoff/pewlc_bank.toml (its faults check in CI). |
