@@ -18,8 +18,10 @@
 # above OUTN where the NMOS block has OUTN above OUTP, so that both see the same surroundings.
 
 # ---- Numbers a designer may retune (keep the schematic's sizes equal) -------------------------
-set cf_count   128    ;# fixed accumulation capacitor: fingers of W 4.5 L 0.5 on each side (CF1, CF2 m)
-set cf_rows    8      ;# rows of the CF arrays; the last row is filled with shorted dummies
+set cf_count   600    ;# fixed capacitance: varactor fingers on each side (CF1, CF2 copies)
+set cf_rows    19     ;# rows of the CF arrays; the top row's outer end is filled with shorted dummies
+set cf_w       2      ;# varactor finger width (um)
+set cf_l       0.18   ;# varactor gate length (um)
 set p_fingers  40     ;# fingers of MP1 and of MP2 (each): a multiple of 4 for the 2 x 2 split
 set n_fingers  16     ;# fingers of MN1 and of MN2 (each): a multiple of 4
 set p_w        5.81   ;# PMOS pair finger width (um); W = p_fingers * p_w
@@ -75,7 +77,7 @@ proc place {name gen params x y {o 0}} {
 # y = +-(W/2 + gate_to_polycont); guard ring centre at x = +-gx, y = +-gy.
 proc mosgeo {type w l nf rows {y2g {}}} {
     set he [up5 [expr {max($l, 0.185) / 2.0}]]
-    set p [expr {2 * $he + 0.29}]
+    set p [expr {$type eq "v" ? $l + 0.68 : 2 * $he + 0.29}]
     set hw [up5 [expr {$w / 2.0}]]
     set gpc [expr {$type eq "p" ? 0.32 : 0.275}]
     set fh [expr {2 * ($hw + $gpc + 0.165)}]
@@ -300,8 +302,6 @@ foreach x $nrise n $nnet {
     v3 $x $yb($n); v3 [expr {-$x}] $yb($m)
 }
 # Trunks, and the buses' vias onto them.
-R m5 $trx2 [expr {$yPT + $pgy + 0.2}] $trx1 -48
-R m5 [expr {-$trx2}] [expr {$yPT + $pgy + 0.2}] [expr {-$trx1}] -48
 foreach y [list $yPT $yb(P)] {
     V4 [expr {$trc - 0.59}] [expr {$y - 0.59}] [expr {$trc + 0.59}] [expr {$y + 0.59}]
 }
@@ -416,68 +416,80 @@ R m4 -0.5 [expr {$ycd + 9.0}] 0.5 [expr {$yvgn + 0.25}]
 v3 0 $yvgn
 
 # =============================================================================================
-# Fixed accumulation capacitors CF1 (gate OUTP, left) and CF2 (gate OUTN, right), mirror images:
-# one generated pfet array a side, cf_rows rows of ceil(cf_count/cf_rows) fingers; S, D and the
-# n-well on VSS (this well is apart from the pair's VDD well). Positions left over in the bottom
-# row's outer end are dummies, gate tied to VSS.
+# Fixed capacitance: CF1 (gates on OUTP, left) and CF2 (gates on OUTN, right), the kit's varactor,
+# one generated array a side under the pair block, cf_rows rows of ceil(cf_count/cf_rows) fingers,
+# the two arrays' rings meeting on the axis. The generator gives every row a well of its own; the
+# rows are one net (VSS), so their wells are merged. Each row's VSS strap (m2, over the row's m1
+# shield) runs across both arrays: the differential current of the fixed capacitance turns back
+# inside its own row and never crosses the VSS rail. The gates are fed from the trunk, which
+# runs down over the array and drops onto every channel between rows, where the two rows' gate
+# pads are joined on m1 and m2. Positions left over in the top row's outer end are dummies, gate
+# tied to the ring.
 # =============================================================================================
 set cfc  [expr {int(ceil(double($cf_count) / $cf_rows))}]
 set cfd  [expr {$cfc * $cf_rows - $cf_count}]
-set CG   [mosgeo p 4.5 0.5 $cfc $cf_rows]
+set CG   [mosgeo v $cf_w $cf_l $cfc $cf_rows]
 set cgx  [dict get $CG gx]
 set cgy  [dict get $CG gy]
 set cdy  [dict get $CG dy]
 set cyp  [dict get $CG ypad]
 set chw  [dict get $CG hw]
-set cxin [expr {$trc - 0.9}]
-set cxc  [expr {$cxin - $cgx}]
-set cyc  [expr {$yPT + $pgy - $cgy}]
-set cparams [list w 4.5 l 0.5 nf $cfc m $cf_rows guard 1 viagl 100]
-place XCF1 sky130_fd_pr__pfet_01v8 $cparams $cxc $cyc
-place XCF2 sky130_fd_pr__pfet_01v8 $cparams [expr {-$cxc}] $cyc h
+set cp   [dict get $CG p]
+# (the two arrays' wells 1.4 um apart across the axis)
+set cxc  [expr {-$cgx - 0.945}]
+set yrail1 [expr {$ycd - 11.4}]
+set yrail2 [expr {$yrail1 - 1.0}]
+set cytop [expr {$yrail2 - 1.2}]
+set cyc  [expr {$cytop - $cgy}]
+set cytop [expr {$cyc + $cgy}]
+set cybot [expr {$cyc - $cgy}]
+set cparams [list w $cf_w l $cf_l nf $cfc m $cf_rows guard 1 dev_sub_dist 0 viagl 100 viagr 100]
+place XCF1 sky130_fd_pr__cap_var_hvt $cparams $cxc $cyc
+place XCF2 sky130_fd_pr__cap_var_hvt $cparams [expr {-$cxc}] $cyc h
 proc cfx {i} { global CG cfc cxc; return [expr {$cxc + [xg $CG $cfc $i]}] }
-proc cfcol {j} { global CG cfc cxc; return [expr {$cxc + [expr {($j - $cfc / 2.0) * [dict get $CG p]}]}] }
-set spx1 [expr {$trc - 0.3}]
-set spx2 [expr {$trc + 0.3}]
-set bright [expr {$spx2}]
+proc cfrow {k} { global cyc cf_rows cdy; return [expr {$cyc + ($k - ($cf_rows - 1) / 2.0) * $cdy}] }
+# one well for all rows
+set nwx [expr {$cfc * $cp / 2.0 + 0.325}]
+RM nwell [expr {$cxc - $nwx}] [expr {[cfrow 0] - $chw - 0.455}] [expr {$cxc + $nwx}] [expr {[cfrow [expr {$cf_rows - 1}]] + $chw + 0.455}]
+set shx [expr {$cfc * $cp / 2.0 - 0.1}]
 for {set k 0} {$k < $cf_rows} {incr k} {
-    set y [expr {$cyc + ($k - ($cf_rows - 1) / 2.0) * $cdy}]
-    set first [expr {$k == 0 ? $cfd : 0}]
-    # gate bars: below the row (bottom pads) and above it (top pads), out to the spine
-    RM m1 [expr {[cfx $first] - 0.23}] [expr {$y - $cyp - 0.115}] $bright [expr {$y - $cyp + 0.115}]
-    RM m1 [expr {[cfx $first] - 0.23}] [expr {$y + $cyp - 0.115}] $bright [expr {$y + $cyp + 0.115}]
+    set y [cfrow $k]
+    set first [expr {$k == $cf_rows - 1 ? $cfd : 0}]
+    set x1 [expr {[cfx $first] - 0.23}]
+    set x2 [expr {[cfx [expr {$cfc - 1}]] + 0.23}]
+    # gate bars over the bottom and the top pads
+    RM m1 $x1 [expr {$y - $cyp - 0.115}] $x2 [expr {$y - $cyp + 0.115}]
+    RM m1 $x1 [expr {$y + $cyp - 0.115}] $x2 [expr {$y + $cyp + 0.115}]
+    # channel above the row: one plate on m1 and m2 joins both rows' pads
     if {$k < $cf_rows - 1} {
-        RM m1 [expr {[cfx $first] - 0.23}] [expr {$y + $cyp}] $bright [expr {$y + $cdy - $cyp}]
+        set x1c [expr {[cfx [expr {$k + 1 == $cf_rows - 1 ? $cfd : 0}]] - 0.23}]
+        set yc1 [expr {$y + $cyp - 0.115}]
+        set yc2 [expr {$y + $cdy - $cyp + 0.115}]
+        RM m1 $x1c $yc1 $x2 $yc2
+        RM m2 $x1c $yc1 $x2 $yc2
+        set ym [expr {($yc1 + $yc2) / 2.0}]
+        V1M [expr {$x1c + 0.1}] [expr {$ym - 0.2}] [expr {$x2 - 0.1}] [expr {$ym + 0.2}]
     }
-    # VSS strap over the row: a via on every column, and onto the ring's outer side. It is kept
-    # 1 um high: it crosses every gate, and a full-height strap added 9 fF per side to OUTP.
-    set s1 [expr {$y - 0.5}]; set s2 [expr {$y + 0.5}]
-    RM m2 [expr {$cxc - $cgx - 0.3}] $s1 [expr {[cfcol $cfc] + 0.2}] $s2
-    for {set j 0} {$j <= $cfc} {incr j} {
-        set x [cfcol $j]
-        V1M [expr {$x - 0.13}] [expr {$s1 + 0.05}] [expr {$x + 0.13}] [expr {$s2 - 0.05}]
+    # VSS: vias from the row's m1 shield to a strap across both arrays, onto both ring sides
+    R m2 [expr {$cxc - $cgx - 0.3}] [expr {$y - 0.8}] [expr {-$cxc + $cgx + 0.3}] [expr {$y + 0.8}]
+    V1M [expr {$cxc - $shx}] [expr {$y - 0.5}] [expr {$cxc + $shx}] [expr {$y + 0.5}]
+    foreach xr [list [expr {$cxc - $cgx}] [expr {$cxc + $cgx}]] {
+        V1M [expr {$xr - 0.13}] [expr {$y - 0.5}] [expr {$xr + 0.13}] [expr {$y + 0.5}]
     }
-    V1M [expr {$cxc - $cgx - 0.13}] [expr {$s1 + 0.05}] [expr {$cxc - $cgx + 0.13}] [expr {$s2 - 0.05}]
-    V2M [expr {$cxc - $cgx - 0.14}] [expr {$s1 + 0.05}] [expr {$cxc - $cgx + 0.14}] [expr {$s2 - 0.05}]
-    if {$k == 0 && $cfd > 0} {
-        # dummies' gate pads to the ring (li), top and bottom
+    if {$first > 0} {
+        # dummies' gate pads to the ring (li), top and bottom, each pad row on an m1 bar of its own
         foreach yy [list [expr {$y + $cyp}] [expr {$y - $cyp}]] {
-            RM li [expr {$cxc - $cgx}] [expr {$yy - 0.085}] [expr {[cfx [expr {$cfd - 1}]] + 0.25}] [expr {$yy + 0.085}]
+            RM li [expr {$cxc - $cgx}] [expr {$yy - 0.085}] [expr {[cfx [expr {$first - 1}]] + 0.25}] [expr {$yy + 0.085}]
+            RM m1 [expr {[cfx 0] - 0.23}] [expr {$yy - 0.115}] [expr {[cfx [expr {$first - 1}]] + 0.23}] [expr {$yy + 0.115}]
         }
     }
 }
-set cytop [expr {$cyc + $cgy}]
-set cybot [expr {$cyc - $cgy}]
-# spine (m1) joining the bars, and its stacks onto the trunk
-RM m1 $spx1 [expr {$cybot + 0.3}] $spx2 [expr {$cytop - 0.3}]
-set sx [expr {($spx1 + $spx2) / 2}]
-# (at the channels between rows, except where a bus already lands on the trunk)
+# trunks down over the arrays, and their drops: a stack from m1 to m5 on every channel
+RM m5 $trx2 [expr {$yPT + $pgy + 0.2}] $trx1 $cybot
 for {set k 0} {$k < $cf_rows - 1} {incr k} {
-    set y [expr {$cyc + ($k - ($cf_rows - 1) / 2.0) * $cdy + $cdy / 2}]
-    set near 0
-    foreach yy [list $yPT $yPB $yb(P) $yb(N) $yb(GP) $yb(GN)] { if {abs($y - $yy) < 2.2} { set near 1 } }
-    if {!$near} { stack15m $sx $y }
+    stack15m $trc [expr {[cfrow $k] + $cdy / 2.0}]
 }
+
 
 # =============================================================================================
 # Coupling capacitors CC2 (top OUTP, bottom GN, left) and CC1 (top OUTN, bottom GP, right),
@@ -485,7 +497,8 @@ for {set k 0} {$k < $cf_rows - 1} {incr k} {
 # beside the NMOS pair, the top plate reaches the trunk through an m5 plate.
 # =============================================================================================
 set xcc [expr {$gvx1 - 6.93 + 0.3}]
-set ycc [expr {$cybot - 0.9 - 6.2}]
+# (at the height where the first side arrays left them, under the NMOS pair's level)
+set ycc [expr {$yPT + $pgy - 45.92 - 0.9 - 6.2}]
 place XCC2 sky130_fd_pr__cap_mim_m3_1 [list w 12 l 12] $xcc $ycc
 place XCC1 sky130_fd_pr__cap_mim_m3_1 [list w 12 l 12] [expr {-$xcc}] $ycc h
 RM m3 [expr {$xcc + 6.5}] [expr {$ycc - 1.0}] $gvx2 [expr {$ycc + 1.0}]
@@ -500,19 +513,20 @@ foreach dx {-4.0 -1.5 1.0 3.0} {
 }
 
 # =============================================================================================
-# VSS: a spine (m3) on each array's outer ring side, down to the rail (m3) along the bottom,
-# which CD's bottom plate joins. Below the array the spine keeps 1.34 um from CC2's MIM (it jogs
-# outwards if the array is ever narrower than that allows).
+# VSS: the rail (m3) under the pair block, which CD's bottom plate joins, and three risers (m3)
+# from it down through the fixed capacitance: its outer ring sides and the axis, each with a via
+# onto every row's VSS strap.
 # =============================================================================================
-set vsx  [expr {$cxc - $cgx}]
-set vsx2 [expr {min($vsx, $xcc - 6.73 - 1.34 - 0.3)}]
-set yrail1 [expr {$ycd - 11.4}]
-set yrail2 [expr {$yrail1 - 1.0}]
-RM m3 [expr {$vsx - 0.3}] [expr {$cybot + 0.3}] [expr {$vsx + 0.3}] [expr {$cytop - 0.5}]
-RM m3 [expr {$vsx2 - 0.3}] [expr {$cybot + 0.3}] [expr {$vsx + 0.3}] [expr {$cybot + 0.9}]
-RM m3 [expr {$vsx2 - 0.3}] $yrail2 [expr {$vsx2 + 0.3}] [expr {$cybot + 0.9}]
-R m3 [expr {$vsx2 - 0.3}] $yrail2 [expr {-$vsx2 + 0.3}] $yrail1
+set vsx [expr {$cxc - $cgx}]
+R m3 [expr {$vsx - 0.3}] $yrail2 [expr {-$vsx + 0.3}] $yrail1
 R m3 -2.0 $yrail1 2.0 [expr {$ycd - 10.0}]
+foreach xr [list $vsx 0] {
+    RM m3 [expr {$xr - 0.3}] [expr {$cybot + 0.3}] [expr {$xr + 0.3}] $yrail1
+    for {set k 0} {$k < $cf_rows} {incr k} {
+        set y [cfrow $k]
+        V2M [expr {$xr - 0.14}] [expr {$y - 0.5}] [expr {$xr + 0.14}] [expr {$y + 0.5}]
+    }
+}
 
 # =============================================================================================
 # Ports, on metal in the top cell.

@@ -3,8 +3,9 @@ instance with m = N (the count), so that the whole-circuit benches simulate abou
 instead of about 1,100 fingers. Used by `make extracted` on build/extracted/CELL.spice (written by
 `signoff extract`); the result, build/merged/CELL.spice, is what signoff/pewlc.toml simulates.
 
-Devices merge when they are the same model with the same w and l (or, for a capacitor, the same
-w and l), on the same gate and bulk, between the same two nets in either order. A merged MOSFET
+Devices merge when they are the same model with the same w and l, on the same gate and bulk,
+between the same two nets in either order; a capacitor (MIM unit, or the kit's varactor with its
+gate, well and substrate) merges with another on exactly the same nets. A merged MOSFET
 keeps the total junction area and perimeter on each net: ad, as, pd, ps become the group's sums
 on its drain and source nets divided by N, since ngspice multiplies them by m. This is exact for
 every run without mismatch: N equal devices with equal terminal voltages carry N times the
@@ -37,8 +38,8 @@ def spice_number(text):
 
 
 def parse_device(line):
-    """(name, nodes, model, params) of an X line whose model is a MOSFET or a MIM capacitor,
-    or None for any other line."""
+    """(name, nodes, model, params) of an X line whose model is a MOSFET, a MIM capacitor or a
+    varactor, or None for any other line."""
     if not line[:1] in "Xx":
         return None
     words = line.split()
@@ -55,7 +56,7 @@ def parse_device(line):
     model = plain[-1]
     nodes = plain[:-1]
     known = {"w", "l", "ad", "as", "pd", "ps"} if "fet" in model else {"w", "l"}
-    if ("fet" in model or "cap_mim" in model) and set(params) - known:
+    if ("fet" in model or "cap_mim" in model or "cap_var" in model) and set(params) - known:
         # a multiplier or finger count (m, mult, nf, ...) would be lost in the merge
         raise MergeError(f"a device with parameters the merge does not carry "
                          f"({', '.join(sorted(set(params) - known))}): {line!r}")
@@ -66,6 +67,10 @@ def parse_device(line):
     if "cap_mim" in model:
         if len(nodes) != 2 or "w" not in params or "l" not in params:
             raise MergeError(f"a MIM capacitor needs two nodes, w and l: {line!r}")
+        return words[0], nodes, model, params
+    if "cap_var" in model:
+        if len(nodes) != 3 or "w" not in params or "l" not in params:
+            raise MergeError(f"a varactor needs three nodes, w and l: {line!r}")
         return words[0], nodes, model, params
     return None
 
@@ -103,7 +108,7 @@ def merge(lines):
         name, nodes, model, params = members[0]
         n = len(members)
         if item[0] == "cap":
-            merged.append(f"{name} {nodes[0]} {nodes[1]} {model} w={params['w']} l={params['l']} m={n}")
+            merged.append(f"{name} {' '.join(nodes)} {model} w={params['w']} l={params['l']} m={n}")
             continue
         d_net, s_net = item[2]
         area = {d_net: 0.0, s_net: 0.0}

@@ -55,12 +55,21 @@ def test_fingers_merge_with_their_totals_on_each_net(tmp_path):
     assert d["X7"][1]["m"] == "2" and "X8" not in d
     text = out.read_text()
     assert "X9 A VSS VSS sky130_fd_pr__res_high_po_0p35 l=18" in text and "C1 A VSS 1.5f" in text
-    assert "8 devices as 4" in p.stdout    # MOSFETs and MIMs; the resistor is not counted
+    # varactors merge by their three nets in order: three on gate A, one on gate B
+    assert d["X10"][0][:3] == ["A", "VSS", "VSS"] and d["X10"][1]["m"] == "3"
+    assert d["X11"][0][:3] == ["B", "VSS", "VSS"] and d["X11"][1]["m"] == "1"
+    assert "X12" not in d and "X13" not in d
+    assert "12 devices as 6" in p.stdout    # MOSFETs, MIMs, varactors; the resistor is not counted
 
 
 def test_a_garbled_device_line_fails(tmp_path):
     p, out = run(CASES / "garbled.spice", tmp_path)
     assert p.returncode != 0 and "four nodes" in p.stderr and not out.exists()
+
+
+def test_a_varactor_with_a_missing_node_fails():
+    with pytest.raises(MergeError, match="three nodes"):
+        merge([".subckt c A V", "X1 A V sky130_fd_pr__cap_var_hvt w=2 l=0.18", ".ends c"])
 
 
 def test_a_missing_or_empty_netlist_fails(tmp_path):
