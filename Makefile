@@ -9,7 +9,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all whole netlists layout layout-png extracted rtl model test pytest signoff tools size sizer-bench sweep model-cal budget fault-model datasheet-png clean
+.PHONY: all whole netlists layout layout-png extracted rtl model test pytest signoff tools size sizer-bench sweep model-cal budget fault-model datasheet-png clean rc
 comma := ,
 
 all: whole
@@ -147,3 +147,9 @@ datasheet-png:
 
 clean:
 	rm -rf build
+
+# The drawn pair and bank with resistance extraction beside capacitance only, the resistance paths
+# of their rc netlists, the fixed capacitor's geometry figures and the one-row bench, into build/rc
+# (runs/rc/README.md); each step's end is in build/rc/status.txt, and a failed step fails the target.
+rc: netlists layout
+	bash runs/rc/record.sh build/rc

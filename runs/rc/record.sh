@@ -1,0 +1,86 @@
+#!/usr/bin/env bash
+# Rerun the rc records into one folder
+# Usage: runs/rc/record.sh OUTDIR   (make rc: build/rc)
+set -uo pipefail
+out=${1:-build/rc}
+corners=tt,ss_cold,ff_hot
+mkdir -p "$out"
+status="$out/status.txt"
+: > "$status"
+failed=0
+
+# run one step, and record how it ended
+step() {
+    local name=$1; shift
+    local t0=$SECONDS
+    echo "== rc: $name"
+    if "$@" > "$out/$name.log" 2>&1; then
+        echo "$name ok $((SECONDS - t0)) s" | tee -a "$status"
+    else
+        echo "$name FAILED $((SECONDS - t0)) s (see $out/$name.log)" | tee -a "$status"
+        failed=1
+    fi
+}
+
+# Simulate one bench at every corner. signoff sim exits 1 when a row is missed, which the rc
+# netlist is expected to do: the step passes when every corner printed its figure.
+simulate() {
+    local config=$1 bench=$2 figure=$3 folder=$4 corner missing=0
+    signoff sim "$config" "$bench" --corner $corners --out "$folder" -j 2 || echo "rc: signoff sim exited $?"
+    for corner in ${corners//,/ }; do
+        grep -q "^$figure = " "$folder/spec/$bench/$corner/run.log" 2>/dev/null || { echo "rc: no $figure at $corner"; missing=1; }
+    done
+    return $missing
+}
+
+# simulate the drawn blocks, capacitance only and with resistance
+step xcp_c   simulate signoff/pewlc_xcp.toml xcp_gm gneg_ratio "$out/xcp_c"
+step xcp_rc  simulate runs/rc/pewlc_xcp_rc.toml xcp_gm gneg_ratio "$out/xcp_rc"
+step bank_c  simulate signoff/pewlc_bank.toml bank_c q_lsb "$out/bank_c"
+step bank_rc simulate runs/rc/pewlc_bank_rc.toml bank_c q_lsb "$out/bank_rc"
+
+# trace the rc netlists' resistance paths
+step paths_xcp  python3 runs/rc/paths.py "$out/xcp_rc/spec/xcp_gm/tt/cells.spice"
+step paths_bank python3 runs/rc/paths.py "$out/bank_rc/spec/bank_c/tt/cells.spice"
+
+# Rerun xcp_gm at tt on the rc netlist with the fixed capacitor's bodies, gates or both on their
+# pins: which path takes the capacitance and which the conductance.
+tied() {
+    local name=$1 terminals=$2 run="$out/xcp_rc/spec/xcp_gm/tt" folder="$out/tied/$1"
+    mkdir -p "$folder"
+    python3 runs/rc/tie.py "$run/cells.spice" "$folder/cells.spice" --size "w=4.5 l=0.5" --tie "$terminals" &&
+        cp "$run/run.sp" "$folder/run.sp" &&
+        (cd "$folder" && ngspice -b run.sp > run.log 2>&1) &&
+        grep -E '^(gdiff_ms|cdiff_ff|gneg_ratio) = ' "$folder/run.log"
+}
+step tied_body tied body body
+step tied_gate tied gate gate
+step tied_both tied both body,gate
+
+# compute the geometry figures
+step geometry python3 runs/rc/geometry.py
+
+# run the one-row bench
+for corner in tt ss_cold ff_hot; do
+    step cf_group_$corner runs/rc/cf_group.sh $corner "$out/cf_group/$corner"
+done
+
+# gather the blocks' figures
+{
+    echo "block,parasitics,corner,figure,value"
+    for run in xcp_c xcp_rc bank_c bank_rc; do
+        bench=$([ "${run%_*}" = xcp ] && echo xcp_gm || echo bank_c)
+        for corner in ${corners//,/ }; do
+            log="$out/$run/spec/$bench/$corner/run.log"
+            [ -f "$log" ] || { echo "${run%_*},${run#*_},$corner,missing,"; continue; }
+            grep -E '^(gneg_ratio|cdiff_ff|gdiff_ms|q_lsb|dc_lsb_ff|c0_ff|c15_ff) = ' "$log" |
+                sed -E "s/^([a-z0-9_]+) = ([^,]+).*/${run%_*},${run#*_},$corner,\1,\2/"
+        done
+    done
+    for name in body gate both; do
+        grep -E '^(gneg_ratio|cdiff_ff|gdiff_ms) = ' "$out/tied/$name/run.log" 2>/dev/null |
+            sed -E "s/^([a-z0-9_]+) = ([^,]+).*/xcp,rc cf $name tied,tt,\1,\2/"
+    done
+} > "$out/figures.csv"
+echo "== rc: figures in $out/figures.csv, steps in $status"
+exit $failed
