@@ -18,10 +18,10 @@
 # above OUTN where the NMOS block has OUTN above OUTP, so that both see the same surroundings.
 
 # ---- Numbers a designer may retune (keep the schematic's sizes equal) -------------------------
-set cf_count   600    ;# fixed capacitance: varactor fingers on each side (CF1, CF2 copies)
-set cf_rows    19     ;# rows of the CF arrays; the top row's outer end is filled with shorted dummies
-set cf_w       2      ;# varactor finger width (um)
-set cf_l       0.18   ;# varactor gate length (um)
+set cf_cols    16     ;# fixed capacitance: columns of one-finger pfets a side (CF1, CF2 m = cols x rows)
+set cf_rows    18     ;# rows of the fixed capacitance
+set cf_w       1.85   ;# finger width (um): the gate and well paths grow as its square; sets C(0)
+set cf_l       0.5    ;# finger length (um)
 set p_fingers  40     ;# fingers of MP1 and of MP2 (each): a multiple of 4 for the 2 x 2 split
 set n_fingers  16     ;# fingers of MN1 and of MN2 (each): a multiple of 4
 set p_w        5.81   ;# PMOS pair finger width (um); W = p_fingers * p_w
@@ -416,79 +416,87 @@ R m4 -0.5 [expr {$ycd + 9.0}] 0.5 [expr {$yvgn + 0.25}]
 v3 0 $yvgn
 
 # =============================================================================================
-# Fixed capacitance: CF1 (gates on OUTP, left) and CF2 (gates on OUTN, right), the kit's varactor,
-# one generated array a side under the pair block, cf_rows rows of ceil(cf_count/cf_rows) fingers,
-# the two arrays' rings meeting on the axis. The generator gives every row a well of its own; the
-# rows are one net (VSS), so their wells are merged. Each row's VSS strap (m2, over the row's m1
-# shield) runs across both arrays: the differential current of the fixed capacitance turns back
-# inside its own row and never crosses the VSS rail. The gates are fed from the trunk, which
-# runs down over the array and drops onto every channel between rows, where the two rows' gate
-# pads are joined on m1 and m2. Positions left over in the top row's outer end are dummies, gate
-# tied to the ring.
+# Fixed capacitance: CF1 (gates on OUTP, left) and CF2 (gates on OUTN, right), accumulation pfets
+# with source, drain and well on VSS, under the pair block. Each array is cf_cols columns of one
+# generated pfet of one finger in cf_rows rows, each column in its own tap ring; neighbouring
+# columns share a ring side, so every gate has n+ well taps on both sides, about 0.6 um from its
+# channel, and the accumulation charge never crosses more well than that. CF1's and CF2's inner
+# columns share the ring side on the axis. Every ring side between columns carries m1 and vias.
+# Each row's VSS strap (m2) runs across both arrays: the differential current of the fixed
+# capacitance turns back inside its own row and never crosses the VSS rail. In every channel
+# between rows the two rows' gate pads are joined on m1 in each column and on an m2 plate across
+# the half; the trunk drops onto every plate.
 # =============================================================================================
-set cfc  [expr {int(ceil(double($cf_count) / $cf_rows))}]
-set cfd  [expr {$cfc * $cf_rows - $cf_count}]
-set CG   [mosgeo v $cf_w $cf_l $cfc $cf_rows]
+set CG   [mosgeo p $cf_w $cf_l 1 $cf_rows]
 set cgx  [dict get $CG gx]
 set cgy  [dict get $CG gy]
 set cdy  [dict get $CG dy]
 set cyp  [dict get $CG ypad]
 set chw  [dict get $CG hw]
 set cp   [dict get $CG p]
-# (the two arrays' wells 1.4 um apart across the axis)
-set cxc  [expr {-$cgx - 0.945}]
+set cpx  [expr {2 * $cgx}]
 set yrail1 [expr {$ycd - 11.4}]
 set yrail2 [expr {$yrail1 - 1.0}]
 set cytop [expr {$yrail2 - 1.2}]
 set cyc  [expr {$cytop - $cgy}]
-set cytop [expr {$cyc + $cgy}]
 set cybot [expr {$cyc - $cgy}]
-set cparams [list w $cf_w l $cf_l nf $cfc m $cf_rows guard 1 dev_sub_dist 0 viagl 100 viagr 100]
-place XCF1 sky130_fd_pr__cap_var_hvt $cparams $cxc $cyc
-place XCF2 sky130_fd_pr__cap_var_hvt $cparams [expr {-$cxc}] $cyc h
-proc cfx {i} { global CG cfc cxc; return [expr {$cxc + [xg $CG $cfc $i]}] }
+# (column j counted from the axis; x of its centre on the OUTP side)
+proc cfcol {j} { global cgx cpx; return [expr {-$cgx - $j * $cpx}] }
 proc cfrow {k} { global cyc cf_rows cdy; return [expr {$cyc + ($k - ($cf_rows - 1) / 2.0) * $cdy}] }
-# one well for all rows
-set nwx [expr {$cfc * $cp / 2.0 + 0.325}]
-RM nwell [expr {$cxc - $nwx}] [expr {[cfrow 0] - $chw - 0.455}] [expr {$cxc + $nwx}] [expr {[cfrow [expr {$cf_rows - 1}]] + $chw + 0.455}]
-set shx [expr {$cfc * $cp / 2.0 - 0.1}]
+set cxout [expr {[cfcol [expr {$cf_cols - 1}]] - $cgx}]
+# (the rings' top and bottom sides, which only the array's ends have, keep their li alone: with
+# metal there the corners that neighbouring columns share break the contact and m1 rules)
+set cparams [list w $cf_w l $cf_l nf 1 m $cf_rows guard 1 viagl 100 viagr 100]
+for {set j 0} {$j < $cf_cols} {incr j} {
+    place XCF1c$j sky130_fd_pr__pfet_01v8 $cparams [cfcol $j] $cyc
+    place XCF2c$j sky130_fd_pr__pfet_01v8 $cparams [expr {-[cfcol $j]}] $cyc h
+}
+# gate pads of one column joined on m1 between (y1, y2), with vias up to m2
+proc cfpads {x y1 y2} {
+    RM m1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    V1M [expr {$x - 0.13}] [expr {($y1 + $y2) / 2.0 - 0.15}] [expr {$x + 0.13}] [expr {($y1 + $y2) / 2.0 + 0.15}]
+}
 for {set k 0} {$k < $cf_rows} {incr k} {
     set y [cfrow $k]
-    set first [expr {$k == $cf_rows - 1 ? $cfd : 0}]
-    set x1 [expr {[cfx $first] - 0.23}]
-    set x2 [expr {[cfx [expr {$cfc - 1}]] + 0.23}]
-    # gate bars over the bottom and the top pads
-    RM m1 $x1 [expr {$y - $cyp - 0.115}] $x2 [expr {$y - $cyp + 0.115}]
-    RM m1 $x1 [expr {$y + $cyp - 0.115}] $x2 [expr {$y + $cyp + 0.115}]
-    # channel above the row: one plate on m1 and m2 joins both rows' pads
+    # VSS: a strap across both arrays, with vias onto every ring side
+    R m2 [expr {$cxout - 0.3}] [expr {$y - 0.5}] [expr {-$cxout + 0.3}] [expr {$y + 0.5}]
+    for {set j 0} {$j <= $cf_cols} {incr j} {
+        set xr [expr {-$j * $cpx}]
+        V1M [expr {$xr - 0.13}] [expr {$y - 0.35}] [expr {$xr + 0.13}] [expr {$y + 0.35}]
+    }
+    # source and drain of every finger onto the strap
+    for {set j 0} {$j < $cf_cols} {incr j} {
+        foreach dx [list [expr {-$cp / 2.0}] [expr {$cp / 2.0}]] {
+            set xs [expr {[cfcol $j] + $dx}]
+            V1M [expr {$xs - 0.13}] [expr {$y - 0.35}] [expr {$xs + 0.13}] [expr {$y + 0.35}]
+        }
+    }
+    # gate: the channel above the row (or the top pads of the last row), and the bottom pads
+    # of the first row, on m1 in each column and an m2 plate across the half
+    set plates {}
     if {$k < $cf_rows - 1} {
-        set x1c [expr {[cfx [expr {$k + 1 == $cf_rows - 1 ? $cfd : 0}]] - 0.23}]
-        set yc1 [expr {$y + $cyp - 0.115}]
-        set yc2 [expr {$y + $cdy - $cyp + 0.115}]
-        RM m1 $x1c $yc1 $x2 $yc2
-        RM m2 $x1c $yc1 $x2 $yc2
-        set ym [expr {($yc1 + $yc2) / 2.0}]
-        V1M [expr {$x1c + 0.1}] [expr {$ym - 0.2}] [expr {$x2 - 0.1}] [expr {$ym + 0.2}]
+        lappend plates [list [expr {$y + $cyp - 0.115}] [expr {$y + $cdy - $cyp + 0.115}]]
+    } else {
+        lappend plates [list [expr {$y + $cyp - 0.115}] [expr {$y + $cyp + 0.115}]]
     }
-    # VSS: vias from the row's m1 shield to a strap across both arrays, onto both ring sides
-    R m2 [expr {$cxc - $cgx - 0.3}] [expr {$y - 0.8}] [expr {-$cxc + $cgx + 0.3}] [expr {$y + 0.8}]
-    V1M [expr {$cxc - $shx}] [expr {$y - 0.5}] [expr {$cxc + $shx}] [expr {$y + 0.5}]
-    foreach xr [list [expr {$cxc - $cgx}] [expr {$cxc + $cgx}]] {
-        V1M [expr {$xr - 0.13}] [expr {$y - 0.5}] [expr {$xr + 0.13}] [expr {$y + 0.5}]
-    }
-    if {$first > 0} {
-        # dummies' gate pads to the ring (li), top and bottom, each pad row on an m1 bar of its own
-        foreach yy [list [expr {$y + $cyp}] [expr {$y - $cyp}]] {
-            RM li [expr {$cxc - $cgx}] [expr {$yy - 0.085}] [expr {[cfx [expr {$first - 1}]] + 0.25}] [expr {$yy + 0.085}]
-            RM m1 [expr {[cfx 0] - 0.23}] [expr {$yy - 0.115}] [expr {[cfx [expr {$first - 1}]] + 0.23}] [expr {$yy + 0.115}]
+    if {$k == 0} { lappend plates [list [expr {$y - $cyp - 0.115}] [expr {$y - $cyp + 0.115}]] }
+    foreach pl $plates {
+        lassign $pl y1 y2
+        for {set j 0} {$j < $cf_cols} {incr j} { cfpads [cfcol $j] $y1 $y2 }
+        set ym [expr {($y1 + $y2) / 2.0}]
+        RM m2 [expr {$cxout + 0.2}] [expr {min($y1, $ym - 0.3)}] -0.35 [expr {max($y2, $ym + 0.3)}]
+        # trunk drop (m2 to m5)
+        foreach x [list $trc [expr {-$trc}]] {
+            R m3 [expr {$x - 0.3}] [expr {$ym - 0.3}] [expr {$x + 0.3}] [expr {$ym + 0.3}]
+            R m4 [expr {$x - 0.8}] [expr {$ym - 0.8}] [expr {$x + 0.8}] [expr {$ym + 0.8}]
+            v2 $x $ym; v3 $x $ym
+            V4 [expr {$x - 0.59}] [expr {$ym - 0.59}] [expr {$x + 0.59}] [expr {$ym + 0.59}]
         }
     }
 }
-# trunks down over the arrays, and their drops: a stack from m1 to m5 on every channel
-RM m5 $trx2 [expr {$yPT + $pgy + 0.2}] $trx1 $cybot
-for {set k 0} {$k < $cf_rows - 1} {incr k} {
-    stack15m $trc [expr {[cfrow $k] + $cdy / 2.0}]
-}
+# trunks down over the arrays
+RM m5 $trx2 [expr {$yPT + $pgy + 0.2}] $trx1 [expr {$cybot - 0.6}]
+
 
 
 # =============================================================================================
@@ -517,7 +525,7 @@ foreach dx {-4.0 -1.5 1.0 3.0} {
 # from it down through the fixed capacitance: its outer ring sides and the axis, each with a via
 # onto every row's VSS strap.
 # =============================================================================================
-set vsx [expr {$cxc - $cgx}]
+set vsx $cxout
 R m3 [expr {$vsx - 0.3}] $yrail2 [expr {-$vsx + 0.3}] $yrail1
 R m3 -2.0 $yrail1 2.0 [expr {$ycd - 10.0}]
 foreach xr [list $vsx 0] {

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pewlc_xcp: complementary cross-coupled pair, NMOS gates AC-coupled, fixed accumulation varactors} -400 -900 0 0 0.4 0.4 {}
+T {pewlc_xcp: complementary cross-coupled pair, NMOS gates AC-coupled, fixed accumulation MOS capacitance} -400 -900 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -600 0 0 {name=p0 lab=OUTP}
 C {iopin.sym} -400 -580 0 0 {name=p1 lab=OUTN}
 C {iopin.sym} -400 -560 0 0 {name=p2 lab=TAIL}
@@ -13,7 +13,7 @@ C {iopin.sym} -400 -520 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -400 -500 0 0 {name=p5 lab=VSS}
 T {#1 Headroom: at ss_cold and 1.62 V, |Vgs,p| + Vgs,n + V_tail is 2.0 to 2.5 V (benches/headroom.sp), so the NMOS gates are AC-coupled and biased from a replica.} -400 -800 0 0 0.25 0.25 {}
 T {#2 The PMOS pair is DC cross-coupled and sets the output common mode at VDD - |Vgs,p|; the NMOS drains need only Vds,sat above the tail.} -400 -830 0 0 0.25 0.25 {}
-T {#3 Fixed tank capacitance: accumulation varactors, gate on the output, n+ well contacts and well on VSS: the charge enters beside each gate.} -400 -860 0 0 0.25 0.25 {}
+T {#3 Fixed tank capacitance: pfet gate on the output, S/D/well on VSS: accumulation, at least 87% of Cox for a gate at 0.5 V or more; n+ well taps beside every finger.} -400 -860 0 0 0.25 0.25 {}
 T {#4 Gate bias: 33 uA replica from NBIAS through a PMOS mirror into a 1/60 copy of the NMOS pair device over 12.5 kohm: tail node 0.34 to 0.38 V at full code (headroom bench).} -400 -890 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.17 W=232.4 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=OUTP}
@@ -57,16 +57,18 @@ T {RB2: as RB1, to GN} 140 245 0 0 0.15 0.15 {}
 C {lab_pin.sym} 200 170 0 0 {name=l24 lab=VGN}
 C {lab_pin.sym} 200 230 0 0 {name=l25 lab=GN}
 C {lab_pin.sym} 180 200 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/cap_var_hvt.sym} 400 200 0 0 {name=CF1[599:0] model=cap_var_hvt W=2 L=0.18 VM=1 spiceprefix=X}
-C {lab_pin.sym} 400 170 0 0 {name=l27 lab=OUTP}
-C {lab_pin.sym} 400 230 0 0 {name=l28 lab=VSS}
-C {lab_pin.sym} 360 220 0 0 {name=l29 lab=VSS}
-T {CF1: fixed tank capacitance, the kit's accumulation varactor with n+ well contacts beside every gate, so that its charge does not cross the well (design notes 23); W 2 L 0.18: the shortest gate for the least well path, 2 um wide for area (Q 35 to 44 at 2.45 GHz in the kit's model, tt); 600 copies a side as an instance array (the symbol's VM also scales the model, so it stays 1); the layout's cf_count (layout/pewlc_xcp.tcl) must equal the copies} 340 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_var_hvt.sym} 600 200 0 0 {name=CF2[599:0] model=cap_var_hvt W=2 L=0.18 VM=1 spiceprefix=X}
-C {lab_pin.sym} 600 170 0 0 {name=l31 lab=OUTN}
-C {lab_pin.sym} 600 230 0 0 {name=l32 lab=VSS}
-C {lab_pin.sym} 560 220 0 0 {name=l33 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=CF1 L=0.5 W=1.85 nf=1 mult=288 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 230 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 380 200 0 0 {name=l28 lab=OUTP}
+C {lab_pin.sym} 420 170 0 0 {name=l29 lab=VSS}
+C {lab_pin.sym} 420 200 0 0 {name=l30 lab=VSS}
+T {CF1: fixed tank capacitance, accumulation mode; 288 fingers of W 1.85 L 0.5, each in a tap ring of its own, so that the well's charge enters beside every gate (design notes 23): gate and well paths grow as W squared, and W sets C(0) (the extracted re-centre, design notes 23); the layout's cf_cols x cf_rows and cf_w (layout/pewlc_xcp.tcl) must equal this m and W} 340 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=CF2 L=0.5 W=1.85 nf=1 mult=288 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {CF2: as CF1} 540 245 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 230 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 580 200 0 0 {name=l32 lab=OUTN}
+C {lab_pin.sym} 620 170 0 0 {name=l33 lab=VSS}
+C {lab_pin.sym} 620 200 0 0 {name=l34 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MRS L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l35 lab=PB}
 C {lab_pin.sym} 780 200 0 0 {name=l36 lab=NBIAS}
