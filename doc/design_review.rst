@@ -1,0 +1,146 @@
+pewlc design review
+===================
+
+The findings of the plan's reviews (R1 to R20, and the five cases of the second review of the plan),
+each with the case that fails, its severity, the fix or the reason for none, and the test or run
+that covers it. Severity is *high* where a row of the specification fails or the circuit does not
+work, *medium* where a figure or a margin is wrong without failing a row, and *low* where only a
+record or a check is missing. "Open" names the part that the finding waits for. The evidence and
+the figures are in docs/design-notes.md (numbered notes, and the section on the review's evidence
+at its end); "the sign-off run" is ``bash .ci/run`` in a fresh clone, whose table is in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - nothing starts the oscillator: a symmetric tank with silent devices stays at 0 V
+     - high
+     - the coil model carries its resistor's seeded thermal noise in every transient (40 tones)
+     - startup bench prints the noise it used; whole bench oscillates from reset at every corner
+   * - R2
+     - the threshold is 2[(VREFP - VREFN) + dc]/a, not 2(VREFP - VREFN): 1.34 V at tt
+     - high
+     - VREFP - VREFN = 0.415 V, set from the trip bench's mean at tt for 1.10 V
+     - trip bench at the three corners without mismatch: spread -28.8 / +22.2 mV
+   * - R3
+     - REP had no hold capacitor, so kickback biased every decision
+     - high
+     - REP is a full replica of DET (same hold, same sink)
+     - trip bench prints the kick on DET and REP at the strobe (2 mV or less)
+   * - R4
+     - trip budget referred offsets by 2, not 2n/a: trip_3sigma near 80 mV
+     - high
+     - separate instances for matched devices; a of 0.98; larger followers and inputs
+     - row trip_3sigma (30 samples) in CI; a 200-sample run recorded
+   * - R5
+     - the strobe drove the StrongARM's gates straight from the bridge
+     - medium
+     - a strobe buffer on pewlc_cmp; every bridge meets a cell's own inverter
+     - the whole bench's netlist, read (design notes, review evidence)
+   * - R6
+     - the frequency plan left out the MIM edge term and counted metal fingers as stable
+     - high
+     - C(0) mostly gate oxide, no vpp; bank re-centred at the crossings
+     - band rows at the three corners and at the crossings (signoff/pewlc_crossings.toml)
+   * - R7
+     - the complementary stack does not fit 1.62 V at -40 C
+     - high
+     - NMOS pair's gates AC-coupled and biased from a replica
+     - headroom bench recorded; startup and cal_swing rows at ss_cold
+   * - R8
+     - the sizer's start-up transient was shorter than the figure it scores
+     - medium
+     - 200 ns transient from the EN edge, settle scored to 75 ns
+     - runs/sizer/best_figures.csv against the startup bench (within 5 %)
+   * - R9
+     - the sizer could not tell a dead candidate from a garbled log
+     - medium
+     - three outcomes by positive markers
+     - tests/test_sizer_outcomes.py with one case each in tests/cases/sizer/logs
+   * - case 1
+     - calibration could run on a disabled oscillator and lock in code 15
+     - high
+     - pewlc_cal's en is the macro's EN; each rise starts a calibration
+     - row fsm_bench (EN orders in tb/pewlc_cal_tb.sv); whole benches
+   * - case 2
+     - calibrated swing checked only at band 8
+     - medium
+     - whole benches at bands 0 and 15
+     - rows edge_swing_b0, edge_swing_b15
+   * - case 3
+     - a band change after calibration takes the swing out of range
+     - medium
+     - rule: EN low then high (or reset) after a band change
+     - bandchange bench, row recal_swing
+   * - case 4
+     - band coverage proved at a tail code calibration never selects
+     - medium
+     - band edges checked at the calibrated code
+     - rows edge_freq_b0, edge_freq_b15
+   * - case 5
+     - the trip search could redraw mismatch at each amplitude
+     - medium
+     - none needed: one draw a run, checked
+     - trip bench prints trip_vth_drift_uv (0 in every sample)
+   * - R10
+     - the tail sweep read each code one slot early
+     - medium
+     - edges moved; each window reads the code back and stops on a mismatch
+     - tailsweep bench's read-back; make sweep
+   * - R11
+     - a circuit fault on a drawn block stopped reaching the simulated netlist
+     - medium
+     - circuit faults patch the schematic and the layout script alike
+     - the faults check of signoff/pewlc.toml (xcp_coupling_swapped, bank_bit1_one_unit)
+   * - R12
+     - model_freq compared the model with its own parameters
+     - high
+     - the core run apart at bands 0, 8, 15 at the codes the logic chose
+     - row model_freq; make fault-model moves the model's f_b15_ghz
+   * - R13
+     - the model's swing did not depend on the band
+     - medium
+     - swing at band b read from the tail table at a scaled code
+     - runs/model/calibration.csv beside whole_b0 and whole_b15
+   * - R14
+     - the FSM-on-model comparison had no per-corner tables
+     - medium
+     - the comparison runs inside the model bench at each corner
+     - row model_fsm at the three corners
+   * - R15
+     - nothing drives tail code 12 during band selection, and pewlc_cal cannot wait for it
+     - high
+     - open: waits for the band-select counter (pewlc_afc)
+     - none yet (signoff/pending)
+   * - R16
+     - OUTP and OUTN trunks budgeted by capacitance only: 0.94 ohm a side costs the swing at ss_cold
+     - high
+     - open: waits for the drawn top cell, whose trunks are held to 0.1 ohm a side
+     - none yet for the top cell (signoff/pending); pewlc_xcp's own resistance in runs/rc
+   * - R17
+     - band selection in every whole run would not fit CI's time
+     - medium
+     - open: waits for pewlc_afc (W and S as parameters, auto-low benches)
+     - none yet (signoff/pending)
+   * - R18
+     - the band bench read unsettled steps: a bit that turns off settles eight times slower at bit 3
+     - medium
+     - BAND_FIX
+     - BAND_RUN
+   * - R19
+     - DIVOUT keeps clocking the counter after band selection
+     - low
+     - open: waits for the CML divider (pewlc_div) and pewlc_afc
+     - none yet (signoff/pending)
+   * - R20
+     - the drawn pair's fixed capacitance lost its Q through its well and gate feed, which
+       capacitance-only extraction cannot see: start-up ratio 1.51 at ss_cold with resistance
+     - high
+     - RC_FIX
+     - RC_RUN

@@ -361,3 +361,67 @@ Met while drawing, each found by the block's own configuration (`signoff run sig
 - Fix: the phase node is tied to 0 through 1 S while $abstime is 0 (every operating point) and
   integrates at every time step; the blend is written out as plain arithmetic; the table function
   is swing_at; the model bench and the model's tests treat "unrecognized parameter" as an error.
+
+## 23. The fixed capacitance lost its charge path at 2.45 GHz (design review R20)
+
+- Seen: with resistance extraction (`make rc`, runs/rc/README.md, layout of commit 2968a19), the
+  xcp_gm bench on the drawn pewlc_xcp gave a negative-conductance ratio of 2.12, 1.51 and 1.71 at
+  tt, ss_cold and ff_hot, against 3.99, 3.68 and 3.57 with capacitance only, and its differential
+  capacitance at tt fell from 1613 to 865 fF. In the rc netlist the fixed capacitor's gates were
+  9.2 ohm a side from the pins and its well bodies 68.7 ohm a side (equal-share figures). With the
+  bodies tied to VSS the capacitance came back (1595 fF) but the ratio fell to 1.82; with bodies and
+  gates tied it was 3.63.
+- Cause: the layout, not the tool. The capacitors were pfets with p+ source and drain in a VSS
+  n-well, held in accumulation, so their electrons came only through the well, and the generated
+  tap ring had metal on its outer side only: each row of 16 fingers was fed from one end. From the
+  drawn geometry that path was 181 ohm a side at the kit's 1700 ohm a square (102 ohm at Magic's
+  950), a Q of 0.16 to 0.28. The gate spine reached the trunk through two stacks of one cut each
+  (8.6 ohm a side, Q 3.3). One row on benches/cf_group.sp at tt kept 80 of its 294 fF at 2.45 GHz
+  (Q 2.1). Magic's n-well sheet is the optimistic one, so the tool understated the loss, if
+  anything.
+- Fix: notes 24 and 25.
+
+## 24. The kit's varactor keeps its Q but not the coverage (first attempt at the fixed capacitance)
+
+- Tried: the kit's accumulation varactor, sky130_fd_pr__cap_var_hvt, which has n+ contacts beside
+  every gate and a model that carries its gate, contact and well resistance. A one-finger scan
+  (runs/fixedcap/, schematic) put its Q at 35 to 44 at 2.45 GHz (W 2 L 0.18, tt), with hvt at
+  L 0.18 the best and lvt worse (Q 11 to 19 between 0.2 and 0.5 V of gate). Drawn as two arrays of
+  600 fingers under the pair (W 2 L 0.18; DRC and LVS clean), the band bench on the extracted
+  blocks put band 0 at 2.5411 GHz at tt, 2.6469 GHz at ss_cold and 2.4322 GHz at ff_hot
+  (`signoff sim signoff/pewlc.toml band --corner tt,ss_cold,ff_hot`).
+- Cause: the kit's varactor model moves its capacitance by -14 % at ss and +15 % at ff at a fixed
+  gate bias (tox by 6 %, the gate length by 0.02 um on 0.18, the width by 0.04 um), against -4 to
+  +3 % for the pfet's gate in the kit's models (runs/fixedcap, large signal at 0.82 V), and the low
+  common mode at ss_cold takes another 13 %. The fixed capacitance is 60 % of the tank at band 0, so band 0 moves by 8 % between the
+  corners, where the coverage has margins under 1 %. No re-centring holds both band edges, and the
+  largest step grows past 45 MHz with a bank that could.
+- Also met: the kit's xschem symbol writes VM and m together, so ngspice simulates VM squared
+  fingers; and the model's log(cosh()) overflows in the first Newton step of an operating point
+  ("-12207 out of range for cosh"), which voids a signoff run, unless the operating point starts
+  with gmin stepping (.options noopiter).
+- Result: not kept. The fixed capacitance stays on the pfet's gate oxide, drawn so that the well's
+  charge enters beside every gate (note 25). On the varactor, the supply pushing at tt was
+  3.5 MHz/V (schematic pair), because its capacitance no longer follows the common mode.
+
+## 25. The fixed capacitance redrawn: one-finger pfets with well taps on both sides
+
+- Fix: each side of the fixed capacitance is 16 columns of 18 one-finger pfet_01v8 (W 1.85 L 0.5),
+  every finger in a generated n-tap ring of its own, with neighbouring columns sharing a ring side
+  with m1 and vias. Every gate thus has n+ well taps on both sides, about 0.6 um from its channel,
+  where the first layout fed 16 fingers from one ring side. The gates are contacted at both ends;
+  in every channel between rows the pads are joined on m1 in each column and on an m2 plate across
+  the half, and the m5 trunk drops onto every plate. Source and drain go onto a VSS strap (m2) over
+  every row, which runs across CF1 and CF2, so that the differential current of the fixed
+  capacitance turns back inside its row instead of crossing the VSS rail. The arrays sit under the
+  pair block (layout/pewlc_xcp.tcl; 7811 um2 against 3778).
+- Re-centred on the extracted blocks by the finger width (the gate and well paths grow as its
+  square, and the pfet's capacitance stays put over the corners): W 2.0 put band 0 at 2.569 to
+  2.580 GHz (`signoff sim signoff/pewlc.toml band --corner tt,ss_cold,ff_hot`); W 1.85 puts it at
+  2.6428 (tt), 2.6315 (ss_cold), 2.6328 (ff_hot), 2.6545 (ss_caplow), 2.6227 (ff_caphigh) and
+  2.6530 GHz (ff_hot_lowv), band 15 at 2.1556 to 2.2801 GHz, the largest step 43.0 MHz (ss_cold),
+  and the startup bench's full-scale swing at band 15 at 1.250, 1.030 and 1.312 V (tt, ss_cold,
+  ff_hot), all with 20 ns slots before the bank's settling was mended (note 26).
+- Supply pushing (stretch, band 8, tail 8, extracted): 53.8 MHz/V at tt, 11.1 at ss_cold,
+  50.5 at ff_hot (`signoff sim signoff/pewlc.toml pushing --corner tt,ss_cold,ff_hot`), against
+  58.7 and 52.7 before: still over 50.
