@@ -89,13 +89,17 @@ ff_caphigh (ff, 1.98 V, 85 C, passives high), ff_hot_lowv (ff, 1.62 V, 85 C).
 ## 4. Using it
 
 1. Power up with EN low and RST_N low: no tail current, no oscillation.
-2. Set the band code B3..B0 and release RST_N.
-3. Raise EN. pewlc_cal tries tail code 8, then 12 or 4, and so on (MSB first), holding each code
+2. Wait until VDD, IBIAS and the references VREFP and VREFN have settled. The calibration compares
+   the swing with VREFP - VREFN at every trial, so a calibration that starts while the references
+   still ramp with the supply keeps codes that were judged against a wrong threshold, and can end
+   below 0.8 V. Raise EN or release RST_N only after that.
+3. Set the band code B3..B0 and release RST_N.
+4. Raise EN. pewlc_cal tries tail code 8, then 12 or 4, and so on (MSB first), holding each code
    for ten clock cycles (200 ns) and strobing the comparator in the tenth; the core starts from
    noise at the first trial (at full tail code it settles within 40 ns, the startup row). DONE
    rises after the fourth trial: in the whole bench, EN rises at 10 ns, RST_N at 30 ns, and DONE
    at 885.5 ns, 43 clock cycles after RST_N's release.
-4. The tail code and DONE hold for that band only. After a band change, take EN low, then high,
+5. The tail code and DONE hold for that band only. After a band change, take EN low, then high,
    to calibrate again (the bandchange bench: band 15 on band 0's code swings 0.742 V, below 0.8 V).
 
 ## 5. Results
