@@ -132,7 +132,7 @@ budget: netlists layout extracted model
 	$(PYTHON) runs/budget/record.py build/budget runs/budget
 
 # The model bench at tt on a copy of the tracked files with the model-moving fault applied
-# (tests/faults/bank_bit1_one_unit.patch): the model's figures that the fault moves (docs/review.md).
+# (tests/faults/bank_bit1_one_unit.patch): the model's figures that the fault moves (docs/design-notes.md, review evidence).
 fault-model:
 	rm -rf build/fault-model && mkdir -p build/fault-model
 	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C build/fault-model

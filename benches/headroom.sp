@@ -4,7 +4,7 @@
 * Prints, at the pair's full-scale current: vsg_p (the PMOS pair's |Vgs|), vgs_n (the NMOS pair's
 * Vgs, its gate on the replica bias), vtail, vds_n, and stack_dc_v = vsg_p + vgs_n + vtail (what
 * a DC-coupled NMOS pair would need) against the supply, and the outputs' common mode.
-* A record with no row (docs/review.md, R7).
+* A record with no row (doc/design_review.rst, R7).
 .include ../spice/pewlc.spice
 .param vdd=1.8
 .include fixture.spice

@@ -182,7 +182,7 @@ def main():
         "",
         "| term | low side | high side | source |",
         "|---|---|---|---|",
-        f"| design threshold, 2 (VREFP - VREFN + dc) / a | {THRESHOLD:.3f} V | {THRESHOLD:.3f} V | benches/fixture.spice, docs/review.md R2 |",
+        f"| design threshold, 2 (VREFP - VREFN + dc) / a | {THRESHOLD:.3f} V | {THRESHOLD:.3f} V | benches/fixture.spice, doc/design_review.rst R2 |",
         f"| trip point over the corners, no mismatch | {min(trip.values()):+.1f} mV | {max(trip.values()):+.1f} mV | runs/budget/trip.csv (schematic) |",
         f"| trip point, mismatch, 3 sigma about the mean (30 samples, tt) | {min(trip_rand):+.1f} mV | {max(trip_rand):+.1f} mV | trip_3sigma (schematic) |",
         f"| one tail-code step below the trip point, largest over every band code and corner | {-1e3 * step_max[0]:+.1f} mV | 0 | the model at {step_max[1]}, band {step_max[2]}, code {step_max[3]} to {step_max[3] + 1} |",

@@ -155,7 +155,7 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 
 - Ports of the analog macro (spice/pewlc.spice): VDD VSS OUTP OUTN IBIAS VREFP VREFN EN B3..B0
   T3..T0 STROBE CMPQ. IBIAS takes 50 uA from a reference; VREFP and VREFN come from the reference
-  block (their difference sets the threshold, see docs/review.md, R2); T3..T0 and STROBE come from
+  block (their difference sets the threshold, see doc/design_review.rst, R2); T3..T0 and STROBE come from
   pewlc_cal; B3..B0 is the band code (a high bit adds capacitance: band 0 is the highest frequency).
 - pewlc_cal (rtl/pewlc_cal.sv): clk (50 MHz), rst_n, en, cmp in; tail[3:0], strobe, done out. EN is
   the same enable as the macro's: while EN is low the FSM is held in reset (tail 0, done 0), and each

@@ -29,7 +29,7 @@ swing lies between the trip point less one code step and the trip point.
 
 | term | low side | high side | source |
 |---|---|---|---|
-| design threshold, 2 (VREFP - VREFN + dc) / a | 1.100 V | 1.100 V | benches/fixture.spice, docs/review.md R2 |
+| design threshold, 2 (VREFP - VREFN + dc) / a | 1.100 V | 1.100 V | benches/fixture.spice, doc/design_review.rst R2 |
 | trip point over the corners, no mismatch | -26.2 mV | +24.8 mV | runs/budget/trip.csv (schematic) |
 | trip point, mismatch, 3 sigma about the mean (30 samples, tt) | -42.6 mV | +43.7 mV | trip_3sigma (schematic) |
 | one tail-code step below the trip point, largest over every band code and corner | -105.1 mV | 0 | the model at ff_hot, band 1, code 8 to 9 |
