@@ -181,10 +181,12 @@ foreach s {-1 1} {
 # ---------------------------------------------------------------- switch rows
 # Row r sits at the height of grid row r, so its bars run straight to the plates; bit 0 uses grid
 # row 0 (beside the dummy row) and climbs under the dummy column into row 1.
-# row: bit, switch fingers (4.875 um each, the sizer's unit), pull-down width, weak pull-ups here
-set rows {0 {0 6 0.42 1} 1 {1 12 0.84 1} 2 {2 24 1.68 1} 3 {3 24 1.68 0} 4 {3 24 1.68 1}}
-set XU [expr {$XVDD - [rgx 1]}]   ;# weak pull-ups: outer ring side under the VDD track
-set XD [expr {$XU - 2.755}]       ;# pull-downs: 0.4 um of clearance to the pull-ups' n-well
+# row: bit, switch fingers (4.875 um each, the sizer's unit), pull-down and pull-up width
+# (0.42 um a unit, so each bit's nodes settle as bit 0's do; bit 3 split over its two rows)
+set rows {0 {0 6 0.42} 1 {1 12 0.84} 2 {2 24 1.68} 3 {3 24 1.68} 4 {3 24 1.68}}
+set LU 0.5                        ;# pull-up length, as in the schematic
+set XU [expr {$XVDD - [rgx $LU]}] ;# weak pull-ups: outer ring side under the VDD track
+set XD [expr {$XU - 2.755}]       ;# pull-downs: 0.4 um or more of clearance to the pull-ups' n-well
 set WSW 4.875
 set hw [expr {$WSW / 2.0}]
 set ygate [expr {$hw + 0.2875}]  ;# gate bar and ON bar centre above a row centre
@@ -193,7 +195,7 @@ proc xslot {j} { global xsl; return $xsl($j) }
 array set xon [list 3 [expr {[xslot 1]+.22}] 2 [expr {[xslot 6]+.22}] 1 [expr {[xslot 9]+.22}] 0 [expr {[xslot 11]+.22}]]
 
 foreach {r spec} $rows {
-    lassign $spec bit nf wd pu
+    lassign $spec bit nf wd
     set yc [expr {[YU $r] + $E / 2.0}]
     # switch at the row centre: odd strips A (vias in the upper half, bar to the left), even strips
     # K (lower half, to the right); each strip's metal1 only on its own half (viasrc/viadrn), which
@@ -230,19 +232,17 @@ foreach {r spec} $rows {
         # ring side down to the row's VSS rail
         set xr [expr {$x + $s*[rgx 0.15]}]
         R m1 [expr {$xr-.115}] [expr {$yc-$hw-.935}] [expr {$xr+.115}] [expr {$y-[rgy n $wd]+.2}]
-        if {$pu} {
-            set x [expr {$s*$XU}]
-            dev MU${r}$sd pfet_01v8 $x $y "" w 0.42 l 1 nf 1 [expr {$s < 0 ? "viagl" : "viagr"}] 100
-            stie $x $y 1 $s
-            V1 [expr {$x - $s*[sdx 1]}] $y
-            gate p $x $y 0.42 [expr {$yc+$ygate}] [expr {$s*0.45}]
-            # weak pull-up at the row end, under the VDD track; gate via pushed outward, clear of the
-            # ON track; n-well ring to the VDD track below (A side) or above (K side) its node bar
-            set xr [expr {$s*$XVDD}]; set yv [expr {$yc + 0.6*$s}]
-            R m1 [expr {$xr-.115}] [expr {$yv+$s*.16}] [expr {$xr+.115}] [expr {$y+$s*([rgy p 0.42]-.2)}]
-            V1 $xr $yv
-            V2 $xr $yv
-        }
+        set x [expr {$s*$XU}]
+        dev MU${r}$sd pfet_01v8 $x $y "" w $wd l $LU nf 1 [expr {$s < 0 ? "viagl" : "viagr"}] 100
+        stie $x $y $LU $s
+        V1 [expr {$x - $s*[sdx $LU]}] $y
+        gate p $x $y $wd [expr {$yc+$ygate}] [expr {$s*0.45}]
+        # weak pull-up at the row end, under the VDD track; gate via pushed outward, clear of the
+        # ON track; n-well ring to the VDD track below (A side) or above (K side) its node bar
+        set xr [expr {$s*$XVDD}]; set yv [expr {$yc + 0.6*$s}]
+        R m1 [expr {$xr-.115}] [expr {$yv+$s*.16}] [expr {$xr+.115}] [expr {$y+$s*([rgy p $wd]-.2)}]
+        V1 $xr $yv
+        V2 $xr $yv
     }
     # VSS rail along the row under the rings, to both VSS tracks
     set yr [expr {$yc - 3.2225}]

@@ -15,7 +15,7 @@ C {iopin.sym} -400 -480 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -460 0 0 {name=p7 lab=VSS}
 T {#1 Unit: two MIM caps in series with an NMOS switch; on, about Cu/2 = 52 fF differential; off, the switch junctions leave about 6 fF.} -400 -800 0 0 0.25 0.25 {}
 T {#2 Off: the inner nodes are pulled to VDD by weak PMOS, so no junction forward-biases under the swing; on: pulled to VSS with the switch.} -400 -830 0 0 0.25 0.25 {}
-T {#3 Bit k is 2^k units: MIM multiplied by MF, switch and pulls scaled in width.} -400 -860 0 0 0.25 0.25 {}
+T {#3 Bit k is 2^k units: MIM multiplied by MF, switch, pull-downs and pull-ups scaled in width.} -400 -860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CA0 model=cap_mim_m3_1 W=7.43 L=7.43 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=OUTP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=A0}
@@ -40,13 +40,13 @@ C {lab_pin.sym} 820 -30 0 0 {name=l13 lab=K0}
 C {lab_pin.sym} 780 0 0 0 {name=l14 lab=ON0}
 C {lab_pin.sym} 820 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MUA0 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MUA0 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 0 {name=l17 lab=A0}
 C {lab_pin.sym} 980 0 0 0 {name=l18 lab=ON0}
 C {lab_pin.sym} 1020 -30 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 1020 0 0 0 {name=l20 lab=VDD}
-T {MUA0: weak pull-up when off: junctions reverse-biased} 940 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MUB0 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MUA0, MUB0: pull-ups when off, junctions reverse-biased; W 0.42 L 0.5 a unit, so every bit settles as bit 0 does, to 0.2 MHz within 25 ns at ss_cold; stronger ones add off-state loss} 940 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MUB0 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l21 lab=K0}
 C {lab_pin.sym} -20 200 0 0 {name=l22 lab=ON0}
 C {lab_pin.sym} 20 170 0 0 {name=l23 lab=VDD}
@@ -97,13 +97,13 @@ C {lab_pin.sym} 620 370 0 0 {name=l53 lab=K1}
 C {lab_pin.sym} 580 400 0 0 {name=l54 lab=ON1}
 C {lab_pin.sym} 620 430 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 620 400 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MUA1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MUA1 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 430 0 0 {name=l57 lab=A1}
 C {lab_pin.sym} 780 400 0 0 {name=l58 lab=ON1}
 C {lab_pin.sym} 820 370 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 820 400 0 0 {name=l60 lab=VDD}
-T {MUA1: weak pull-up when off: junctions reverse-biased} 740 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MUB1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MUA1, MUB1: pull-ups when off, junctions reverse-biased; W 0.42 L 0.5 a unit, so every bit settles as bit 0 does, to 0.2 MHz within 25 ns at ss_cold; stronger ones add off-state loss} 740 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MUB1 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 430 0 0 {name=l61 lab=K1}
 C {lab_pin.sym} 980 400 0 0 {name=l62 lab=ON1}
 C {lab_pin.sym} 1020 370 0 0 {name=l63 lab=VDD}
@@ -154,13 +154,13 @@ C {lab_pin.sym} 420 770 0 0 {name=l93 lab=K2}
 C {lab_pin.sym} 380 800 0 0 {name=l94 lab=ON2}
 C {lab_pin.sym} 420 830 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 420 800 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MUA2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MUA2 L=0.5 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 830 0 0 {name=l97 lab=A2}
 C {lab_pin.sym} 580 800 0 0 {name=l98 lab=ON2}
 C {lab_pin.sym} 620 770 0 0 {name=l99 lab=VDD}
 C {lab_pin.sym} 620 800 0 0 {name=l100 lab=VDD}
-T {MUA2: weak pull-up when off: junctions reverse-biased} 540 845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MUB2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MUA2, MUB2: pull-ups when off, junctions reverse-biased; W 0.42 L 0.5 a unit, so every bit settles as bit 0 does, to 0.2 MHz within 25 ns at ss_cold; stronger ones add off-state loss} 540 845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MUB2 L=0.5 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 830 0 0 {name=l101 lab=K2}
 C {lab_pin.sym} 780 800 0 0 {name=l102 lab=ON2}
 C {lab_pin.sym} 820 770 0 0 {name=l103 lab=VDD}
@@ -211,13 +211,13 @@ C {lab_pin.sym} 220 1170 0 0 {name=l133 lab=K3}
 C {lab_pin.sym} 180 1200 0 0 {name=l134 lab=ON3}
 C {lab_pin.sym} 220 1230 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 220 1200 0 0 {name=l136 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MUA3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MUA3 L=0.5 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1230 0 0 {name=l137 lab=A3}
 C {lab_pin.sym} 380 1200 0 0 {name=l138 lab=ON3}
 C {lab_pin.sym} 420 1170 0 0 {name=l139 lab=VDD}
 C {lab_pin.sym} 420 1200 0 0 {name=l140 lab=VDD}
-T {MUA3: weak pull-up when off: junctions reverse-biased} 340 1245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MUB3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MUA3, MUB3: pull-ups when off, junctions reverse-biased; W 0.42 L 0.5 a unit, so every bit settles as bit 0 does, to 0.2 MHz within 25 ns at ss_cold; stronger ones add off-state loss} 340 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MUB3 L=0.5 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1230 0 0 {name=l141 lab=K3}
 C {lab_pin.sym} 580 1200 0 0 {name=l142 lab=ON3}
 C {lab_pin.sym} 620 1170 0 0 {name=l143 lab=VDD}
