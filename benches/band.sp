@@ -1,10 +1,13 @@
 * band: the sixteen band frequencies of the core at tail code 8, stepped in one run
 * Holds the analog macro (pewlc_xcp, pewlc_dac, pewlc_bank, with the detector and comparator
 * as its load) and the coil model; tail code 8, comparator idle (STROBE low).
-* The oscillator starts from the coil's noise in band 0 (60 ns), then the band code steps every
-* 20 ns as a running VCO's would; each band's frequency is counted over the last 10 ns of its slot.
+* The oscillator starts from the coil's noise in band 0, which it holds until 170 ns; then the band
+* code steps every 44 ns as a running VCO's would. Each band is counted in two successive windows
+* of 20 periods that end before the next code edge: the band's frequency is the later window's,
+* its drift the later less the earlier.
 * Prints f_top_ghz (band 0), f_bottom_ghz (band 15), step_min_mhz and step_max_mhz
-* (adjacent steps f(b) - f(b+1); a negative step is an inversion), and each band's frequency.
+* (adjacent steps f(b) - f(b+1); a negative step is an inversion), drift_max_mhz (the largest
+* |drift| over the sixteen bands), and each band's frequency and drift.
 .include ../spice/pewlc.spice
 .include ../spice/coil.spice
 .param vdd=1.8
@@ -18,12 +21,12 @@ vt3 t3 0 {vdd}
 vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
-* Band code steps 0, 1, ..., 15 in one run: band b from 60 + 20 b ns, through 100 ohm.
+* Band code steps 0, 1, ..., 15 in one run: band b from 170 + 44 (b - 1) ns, through 100 ohm.
 * Each bit is a sum of its tanh edges.
-bb3 b3a 0 v = {vdd}*(0.5+0.5*(+tanh((time-220.05n)/30p)))
-bb2 b2a 0 v = {vdd}*(0.5+0.5*(+tanh((time-140.05n)/30p)-tanh((time-220.05n)/30p)+tanh((time-300.05n)/30p)))
-bb1 b1a 0 v = {vdd}*(0.5+0.5*(+tanh((time-100.05n)/30p)-tanh((time-140.05n)/30p)+tanh((time-180.05n)/30p)-tanh((time-220.05n)/30p)+tanh((time-260.05n)/30p)-tanh((time-300.05n)/30p)+tanh((time-340.05n)/30p)))
-bb0 b0a 0 v = {vdd}*(0.5+0.5*(+tanh((time-80.05n)/30p)-tanh((time-100.05n)/30p)+tanh((time-120.05n)/30p)-tanh((time-140.05n)/30p)+tanh((time-160.05n)/30p)-tanh((time-180.05n)/30p)+tanh((time-200.05n)/30p)-tanh((time-220.05n)/30p)+tanh((time-240.05n)/30p)-tanh((time-260.05n)/30p)+tanh((time-280.05n)/30p)-tanh((time-300.05n)/30p)+tanh((time-320.05n)/30p)-tanh((time-340.05n)/30p)+tanh((time-360.05n)/30p)))
+bb3 b3a 0 v = {vdd}*(0.5+0.5*(+tanh((time-478.05n)/30p)))
+bb2 b2a 0 v = {vdd}*(0.5+0.5*(+tanh((time-302.05n)/30p)-tanh((time-478.05n)/30p)+tanh((time-654.05n)/30p)))
+bb1 b1a 0 v = {vdd}*(0.5+0.5*(+tanh((time-214.05n)/30p)-tanh((time-302.05n)/30p)+tanh((time-390.05n)/30p)-tanh((time-478.05n)/30p)+tanh((time-566.05n)/30p)-tanh((time-654.05n)/30p)+tanh((time-742.05n)/30p)))
+bb0 b0a 0 v = {vdd}*(0.5+0.5*(+tanh((time-170.05n)/30p)-tanh((time-214.05n)/30p)+tanh((time-258.05n)/30p)-tanh((time-302.05n)/30p)+tanh((time-346.05n)/30p)-tanh((time-390.05n)/30p)+tanh((time-434.05n)/30p)-tanh((time-478.05n)/30p)+tanh((time-522.05n)/30p)-tanh((time-566.05n)/30p)+tanh((time-610.05n)/30p)-tanh((time-654.05n)/30p)+tanh((time-698.05n)/30p)-tanh((time-742.05n)/30p)+tanh((time-786.05n)/30p)))
 rb3 b3a b3 100
 rb2 b2a b2 100
 rb1 b1a b1 100
@@ -35,20 +38,35 @@ xcoil outp outn pewlc_coil
 .save v(outp) v(outn)
 .control
 let f = vector(16)
-tran 5p 380n 0 5p
+let drift = vector(16)
+tran 5p 830n 0 5p
 let vd = v(outp) - v(outn)
 let b = 0
 while b < 16
-  let t1 = 70n + b * 20n
-  let t2 = t1 + 10n
-  meas tran ta when vd=0 rise=1 from=$&t1
-  meas tran tb when vd=0 rise=21 from=$&t1
-  meas tran vhi max vd from=$&t1 to=$&t2
-  meas tran vlo min vd from=$&t1 to=$&t2
-  let f[b] = 20 / (tb - ta)
-  let fb = 20 / (tb - ta) / 1e9
+  * windows: 40 periods from 20 ns before the slot's end (at least 2.1 GHz fits)
+  let tend = 170n + b * 44n
+  let tw = tend - 20n
+  meas tran ta when vd=0 rise=1 from=$&tw
+  meas tran tc when vd=0 rise=41 from=$&tw
+  * A failed measure keeps its last value: check that both windows lie inside the slot.
+  if ta < tw or tc < ta or tc > tend
+    echo "Error: band $&b: the two windows do not fit between $&tw and $&tend s"
+    quit 1
+  end
+  * period counts as trig-targ differences, which keep their digits late in the run
+  meas tran p1 trig vd val=0 rise=1 td=$&tw targ vd val=0 rise=21 td=$&tw
+  meas tran p2 trig vd val=0 rise=21 td=$&tw targ vd val=0 rise=41 td=$&tw
+  meas tran tb when vd=0 rise=21 from=$&tw
+  meas tran vhi max vd from=$&tb to=$&tc
+  meas tran vlo min vd from=$&tb to=$&tc
+  let f[b] = 20 / p2
+  let drift[b] = 20 / p2 - 20 / p1
+  let fb = 20 / p2 / 1e9
+  let f1b = 20 / p1 / 1e9
+  let db = drift[b] / 1e6
   let ab = (vhi - vlo) / 2
   echo "sweep: band $&b tail 8 f_ghz $&fb swing_v $&ab"
+  echo "drift: band $&b f1_ghz $&f1b f2_ghz $&fb drift_mhz $&db"
   let b = b + 1
 end
 let steps = f[0,14] - f[1,15]
@@ -56,6 +74,7 @@ let f_top_ghz = f[0] / 1e9
 let f_bottom_ghz = f[15] / 1e9
 let step_min_mhz = vecmin(steps) / 1e6
 let step_max_mhz = vecmax(steps) / 1e6
-print f_top_ghz f_bottom_ghz step_min_mhz step_max_mhz
+let drift_max_mhz = vecmax(abs(drift)) / 1e6
+print f_top_ghz f_bottom_ghz step_min_mhz step_max_mhz drift_max_mhz
 .endc
 .end
