@@ -426,6 +426,38 @@ Met while drawing, each found by the block's own configuration (`signoff run sig
   50.5 at ff_hot (`signoff sim signoff/pewlc.toml pushing --corner tt,ss_cold,ff_hot`), against
   58.7 and 52.7 before: still over 50.
 
+## 26. The band bench counted bands before the bank had settled (design review R18)
+
+- Seen: the band bench held each band 20 ns and counted it 10 ns into its slot. A run with 120 ns
+  slots, counted every 20 periods (ss_cold, extracted blocks, a copy of benches/band.sp), showed
+  bits that turn off still moving the frequency long after the edge: the step from band 7 to 8
+  (bits 0 to 2 off) read 6.0 MHz low 14 ns after the edge and 3.0 MHz low after 40 ns, and a return
+  from band 15 to 7 (bit 3 off) read 8.7 MHz low after 5 ns.
+- Cause: the pull-ups MUA and MUB. After a bit turns off they raise its inner nodes from VSS to
+  VDD, and the switch's junction capacitance falls as the nodes rise. They were W 0.42 L 1 for
+  every bit, so bit k's 2^k units slewed 2^k times slower than bit 0.
+- Fix: the pull-ups scale with the bit, W 0.42 L 0.5 a unit (0.42, 0.84, 1.68, 3.36), in the
+  schematic and the layout alike. Scaling W alone at L 1 still left a drift of 0.88 MHz 31 to 40 ns
+  after the 7-to-8 edge, and no pull-up short of a lossy one settles a 20 ns slot, so the slots are
+  longer too: the band bench holds band 0 until 170 ns (the core itself drifts about 5 MHz over its
+  first 100 ns at ss_cold), then each band 44 ns, and counts it in two successive windows of
+  20 periods that end before the next edge. The later window gives the band; the bench prints each
+  band's drift and drift_max_mhz, which the row band_settled holds to 0.2 MHz at every corner and
+  crossing. Periods are taken as trig/targ differences: ngspice keeps a measured time to seven
+  digits, which after 1 us quantises a 20-period count by about 0.27 MHz.
+- Figures, on the earlier pair (`signoff sim signoff/pewlc.toml band` and the same of
+  signoff/pewlc_crossings.toml, extracted): the largest drift fell from 0.61 to 0.86 MHz to 0.009 to
+  0.115 MHz at the six corners (worst at ss_caplow); the largest step at ss_cold reads 39.98 MHz
+  settled, against 43.1 MHz in 20 ns slots. The figures on today's pair are in the README.
+- Cost: the stronger pull-ups load the inner nodes of the bits that are off. The bank's loss at
+  code 0 rises from 37 to 223 uS at tt (31 to 181 uS at ss_cold, 43 to 249 uS at ff_hot; a copy of
+  benches/bank_c.sp printing Re Y, merged netlist), about 7 % of the coil's 3.25 mS, so band 0
+  swings 4 to 6 % less at tail code 8 (1.082 to 1.035 V at tt). Band 15, where every bit is on and
+  the swing is thinnest, is unchanged, and the on-state Q at code 15 is unchanged (41.6, 36.8, 40.1
+  at tt, ss_cold, ff_hot). C(0) grows by 4 fF in the bank_c bench. The bank_c bench's q_lsb (the
+  LSB on against off) now reads 94.2, 48.2 and 197.5: it rises only because the off state got
+  lossier, so it overstates the LSB's own Q and note 20's figure can no longer be read from it.
+
 ## Review findings: the evidence
 
 The review table is doc/design_review.rst. What follows is the evidence behind each finding that
