@@ -6,8 +6,10 @@
 * switch gate on its rail as the code says), then an AC point at 2.45 GHz.
 * Y = I / V into OUTP; C = Im(Y) / w. The bias resistors are real and cancel in every step.
 * Prints c0_ff and c15_ff (codes 0 and 15), dc_lsb_ff = (C(15) - C(0)) / 15, dc_bit0_ff ..
-* dc_bit3_ff = C(2^k) - C(0), and q_lsb = Im / Re of Y(1) - Y(0), the LSB unit switched on
-* against off. A failed operating point, AC point or gate check stops the run with exit 1.
+* dc_bit3_ff = C(2^k) - C(0), q_lsb = Im / Re of Y(1) - Y(0), the LSB unit switched on against off,
+* q_code15 = Im / Re of Y(15), every unit on (the switches' loss as the tank sees it at band 15),
+* and g_off_us, the bank's loss at code 0 (every bit off: the pull-ups' load). A failed operating
+* point, AC point or gate check stops the run with exit 1.
 .param vdd=1.8
 .param s3=0 s2=0 s1=0 s0=0
 vsup vdd 0 {vdd}
@@ -76,6 +78,10 @@ let dc_bit1_ff = ($yi2 - $yi0) / w * 1e15
 let dc_bit2_ff = ($yi4 - $yi0) / w * 1e15
 let dc_bit3_ff = ($yi8 - $yi0) / w * 1e15
 let q_lsb = ($yi1 - $yi0) / ($yr1 - $yr0)
-print c0_ff c15_ff dc_lsb_ff dc_bit0_ff dc_bit1_ff dc_bit2_ff dc_bit3_ff q_lsb
+* the bias resistors' 200 kohm across the probe taken out of the losses
+let g_bias = 1 / 200e3
+let q_code15 = $yi15 / ($yr15 - g_bias)
+let g_off_us = ($yr0 - g_bias) * 1e6
+print c0_ff c15_ff dc_lsb_ff dc_bit0_ff dc_bit1_ff dc_bit2_ff dc_bit3_ff q_lsb q_code15 g_off_us
 .endc
 .end

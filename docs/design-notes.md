@@ -318,6 +318,10 @@ Met while drawing, each found by the block's own configuration (`signoff run sig
 - Cause: the switch's on-resistance is highest at ss_cold and 1.62 V, and the extracted
   capacitance of its two sides adds loss current; the unit grew to 7.43 um (note 18) with the same
   switch.
+- Later (note 26): with the pull-ups scaled, q_lsb no longer shows the unit's own Q; the bank_c
+  bench prints q_code15 (every unit on) instead: 41.6, 36.8 and 40.1 at tt, ss_cold and ff_hot
+  (`signoff sim signoff/pewlc_bank.toml bank_c --corner tt,ss_cold,ff_hot`, extracted). The miss at
+  ss_cold stands.
 - Not mended: the budget exists so that switch loss stays under a quarter of the coil's; at band 15
   the calibrated swing at ss_cold is still 1.017 V (edge_swing_b15) and start-up 39.9 ns. A wider
   switch would add off-state capacitance and take band-0 margin, which is the thinner figure.
