@@ -494,8 +494,9 @@ for {set k 0} {$k < $cf_rows} {incr k} {
         }
     }
 }
-# trunks down over the arrays
+# trunks down to the arrays, twice as wide over them; the ports sit where the two meet
 RM m5 $trx2 [expr {$yPT + $pgy + 0.2}] $trx1 [expr {$cybot - 0.6}]
+RM m5 [expr {$trx1 - 4.8}] [expr {$cybot - 0.6}] $trx1 [expr {$cytop + 1.0}]
 
 
 
@@ -544,8 +545,9 @@ proc mkport {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
-mkport OUTP  m5 $trx2 [expr {$yPT}] $trx1 [expr {$yPT + 1.0}]
-mkport OUTN  m5 [expr {-$trx1}] [expr {$yPT}] [expr {-$trx2}] [expr {$yPT + 1.0}]
+# (OUTP and OUTN at the top of the fixed capacitance, which carries most of the tank's current)
+mkport OUTP  m5 $trx2 [expr {$cytop}] $trx1 [expr {$cytop + 1.0}]
+mkport OUTN  m5 [expr {-$trx1}] [expr {$cytop}] [expr {-$trx2}] [expr {$cytop + 1.0}]
 mkport TAIL  m2 -$tailx [expr {($yNT + $yNB) / 2}] [expr {-$tailx - 0.5}] [expr {($yNT + $yNB) / 2 + 0.5}]
 mkport NBIAS m1 3.6 [expr {$yr + [dict get $RSG ypad] - 0.1}] 4.4 [expr {$yr + [dict get $RSG ypad] + 0.1}]
 mkport VDD   m2 -2.0 $PTs1 -1.0 $PTs2
