@@ -131,8 +131,9 @@ at its end); "the sign-off run" is ``bash .ci/run`` in a fresh clone, whose tabl
    * - R18
      - the band bench read unsettled steps: a bit that turns off settles eight times slower at bit 3
      - medium
-     - BAND_FIX
-     - BAND_RUN
+     - the bank's pull-ups scale with each bit (W 0.42 L 0.5 a unit); the band bench holds each band
+       44 ns and counts it in two windows, the later one giving the band (design notes 26)
+     - row band_settled (drift 0.2 MHz at most) at the three corners and the three crossings
    * - R19
      - DIVOUT keeps clocking the counter after band selection
      - low
@@ -142,5 +143,9 @@ at its end); "the sign-off run" is ``bash .ci/run`` in a fresh clone, whose tabl
      - the drawn pair's fixed capacitance lost its Q through its well and gate feed, which
        capacitance-only extraction cannot see: start-up ratio 1.51 at ss_cold with resistance
      - high
-     - RC_FIX
-     - RC_RUN
+     - the fixed capacitance redrawn: one-finger pfets, each in a tap ring of its own, so the
+       well's charge enters beside every gate; gates contacted at both ends and joined on every
+       channel; VSS straps across both halves (design notes 23 to 25); the kit's varactor was tried
+       and rejected for its corner spread
+     - ``make rc`` (runs/rc/README.md): xcp_gm on the rc extraction and the geometry, the startup
+       bench with the rc-extracted pair
