@@ -18,10 +18,10 @@
 # above OUTN where the NMOS block has OUTN above OUTP, so that both see the same surroundings.
 
 # ---- Numbers a designer may retune (keep the schematic's sizes equal) -------------------------
-set cf_cols    16     ;# fixed capacitance: columns of one-finger pfets a side (CF1, CF2 m = cols x rows)
-set cf_rows    18     ;# rows of the fixed capacitance
-set cf_w       1.85   ;# finger width (um): the gate and well paths grow as its square; sets C(0)
-set cf_l       0.5    ;# finger length (um)
+set cf_cols    22     ;# fixed capacitance: columns of one-finger pfets a side (CF1, CF2 m = cols x rows)
+set cf_rows    22     ;# rows of the fixed capacitance
+set cf_w       1.85   ;# finger width (um): sets C(0); the gate path grows as its square
+set cf_l       0.25   ;# finger length (um): the well path's Q falls with it as L (0.57 + L / 6)
 set p_fingers  40     ;# fingers of MP1 and of MP2 (each): a multiple of 4 for the 2 x 2 split
 set n_fingers  16     ;# fingers of MN1 and of MN2 (each): a multiple of 4
 set p_w        5.81   ;# PMOS pair finger width (um); W = p_fingers * p_w
@@ -74,10 +74,11 @@ proc place {name gen params x y {o 0}} {
 
 # Geometry of a generated MOS (sky130A.tcl, mos_device and mos_draw): finger pitch p, gate i at
 # x = (i - (nf-1)/2) p, source/drain column j at x = (j - nf/2) p, gate contact pads at
-# y = +-(W/2 + gate_to_polycont); guard ring centre at x = +-gx, y = +-gy.
-proc mosgeo {type w l nf rows {y2g {}}} {
+# y = +-(W/2 + gate_to_polycont); guard ring centre at x = +-gx, y = +-gy (tapgap: the ring's
+# tap to the outer source/drain, the generator's diff_tap_space).
+proc mosgeo {type w l nf rows {y2g {}} {tapgap 0.28}} {
     set he [up5 [expr {max($l, 0.185) / 2.0}]]
-    set p [expr {$type eq "v" ? $l + 0.68 : 2 * $he + 0.29}]
+    set p [expr {2 * $he + 0.29}]
     set hw [up5 [expr {$w / 2.0}]]
     set gpc [expr {$type eq "p" ? 0.32 : 0.275}]
     set fh [expr {2 * ($hw + $gpc + 0.165)}]
@@ -85,7 +86,7 @@ proc mosgeo {type w l nf rows {y2g {}}} {
     set corey [expr {($rows - 1) * $dy + $fh}]
     if {$y2g eq {}} { set y2g 0.345 }
     return [dict create p $p hw $hw ypad [expr {$hw + $gpc}] dy $dy \
-                gx [expr {($nf * $p + 0.29) / 2.0 + 0.425}] gy [expr {$corey / 2.0 + $y2g}]]
+                gx [expr {($nf * $p + 0.29) / 2.0 + 0.145 + $tapgap}] gy [expr {$corey / 2.0 + $y2g}]]
 }
 proc xg {geo nf i} { return [expr {($i - ($nf - 1) / 2.0) * [dict get $geo p]}] }
 proc xc {geo nf j} { return [expr {($j - $nf / 2.0) * [dict get $geo p]}] }
@@ -419,9 +420,11 @@ v3 0 $yvgn
 # Fixed capacitance: CF1 (gates on OUTP, left) and CF2 (gates on OUTN, right), accumulation pfets
 # with source, drain and well on VSS, under the pair block. Each array is cf_cols columns of one
 # generated pfet of one finger in cf_rows rows, each column in its own tap ring; neighbouring
-# columns share a ring side, so every gate has n+ well taps on both sides, about 0.6 um from its
+# columns share a ring side, so every gate has n+ well taps on both sides, 0.57 um of well from its
 # channel, and the accumulation charge never crosses more well than that. CF1's and CF2's inner
-# columns share the ring side on the axis. Every ring side between columns carries m1 and vias.
+# columns share the ring side on the axis. Every ring side carries m1 and vias, joined to the
+# source and drain on m1. (A ring butted against the source and drain would halve the well path,
+# but the generator then puts its contacts within 0.12 um of the source's: design notes 25.)
 # Each row's VSS strap (m2) runs across both arrays: the differential current of the fixed
 # capacitance turns back inside its own row and never crosses the VSS rail. In every channel
 # between rows the two rows' gate pads are joined on m1 in each column and on an m2 plate across
@@ -464,11 +467,12 @@ for {set k 0} {$k < $cf_rows} {incr k} {
         set xr [expr {-$j * $cpx}]
         V1M [expr {$xr - 0.13}] [expr {$y - 0.35}] [expr {$xr + 0.13}] [expr {$y + 0.35}]
     }
-    # source and drain of every finger onto the strap
+    # source and drain of every finger onto the strap, and onto the ring sides beside them (m1)
     for {set j 0} {$j < $cf_cols} {incr j} {
-        foreach dx [list [expr {-$cp / 2.0}] [expr {$cp / 2.0}]] {
-            set xs [expr {[cfcol $j] + $dx}]
+        foreach sgn {-1 1} {
+            set xs [expr {[cfcol $j] + $sgn * $cp / 2.0}]
             V1M [expr {$xs - 0.13}] [expr {$y - 0.35}] [expr {$xs + 0.13}] [expr {$y + 0.35}]
+            RM m1 $xs [expr {$y - $chw}] [expr {[cfcol $j] + $sgn * $cgx}] [expr {$y + $chw}]
         }
     }
     # gate: the channel above the row (or the top pads of the last row), and the bottom pads
@@ -487,9 +491,10 @@ for {set k 0} {$k < $cf_rows} {incr k} {
         RM m2 [expr {$cxout + 0.2}] [expr {min($y1, $ym - 0.3)}] -0.35 [expr {max($y2, $ym + 0.3)}]
         # trunk drop (m2 to m5)
         foreach x [list $trc [expr {-$trc}]] {
-            R m3 [expr {$x - 0.3}] [expr {$ym - 0.3}] [expr {$x + 0.3}] [expr {$ym + 0.3}]
-            R m4 [expr {$x - 0.8}] [expr {$ym - 0.8}] [expr {$x + 0.8}] [expr {$ym + 0.8}]
-            v2 $x $ym; v3 $x $ym
+            R m3 [expr {$x - 0.9}] [expr {$ym - 0.3}] [expr {$x + 0.9}] [expr {$ym + 0.3}]
+            R m4 [expr {$x - 0.9}] [expr {$ym - 0.8}] [expr {$x + 0.9}] [expr {$ym + 0.8}]
+            V2 [expr {$x - 0.8}] [expr {$ym - 0.2}] [expr {$x + 0.8}] [expr {$ym + 0.2}]
+            V3 [expr {$x - 0.8}] [expr {$ym - 0.2}] [expr {$x + 0.8}] [expr {$ym + 0.2}]
             V4 [expr {$x - 0.59}] [expr {$ym - 0.59}] [expr {$x + 0.59}] [expr {$ym + 0.59}]
         }
     }
