@@ -149,7 +149,8 @@ clean:
 	rm -rf build
 
 # The drawn pair and bank with resistance extraction beside capacitance only, the resistance paths
-# of their rc netlists, the fixed capacitor's geometry figures and the one-row bench, into build/rc
+# of their rc netlists, the fixed capacitance's geometry figures and the one-row bench, and the
+# start-up bench with the rc pair (STARTUP_CORNERS, ss_cold unless set), into build/rc
 # (runs/rc/README.md); each step's end is in build/rc/status.txt, and a failed step fails the target.
-rc: netlists layout
-	bash runs/rc/record.sh build/rc
+rc: netlists layout extracted rtl model
+	PYTHON_EXE=$(PYTHON_EXE) bash runs/rc/record.sh build/rc

@@ -16,8 +16,11 @@ case $corner in
     *) echo "error: unknown corner $corner"; exit 2 ;;
 esac
 
-# write the deck with the corner's models
+# read the drawn dimensions from the GDS
 mkdir -p "$out"
+"${PYTHON_EXE:-python3}" runs/rc/geometry.py --params "$out/cf_geometry.param" > "$out/geometry.log"
+
+# write the deck with the corner's models
 {
     head -1 benches/cf_group.sp
     printf '.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n'

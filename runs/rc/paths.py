@@ -143,11 +143,13 @@ def main():
                   if net_of(node) == name]
         references[name] = plates[0] if plates else mesh.nodes[0]
 
-    # group the device terminals by net, model, size and terminal
+    # group the device terminals by net, model, size, terminal and the gate's net
     groups = collections.defaultdict(list)
     for _, model, size, terminals in devices:
+        gate = net_of(terminals["gate"]) if "gate" in terminals else ""
         for role, node in terminals.items():
-            groups[(net_of(node), model.replace("sky130_fd_pr__", ""), size, role)].append(node)
+            side = f" (gate {gate})" if gate and role != "gate" else ""
+            groups[(net_of(node), model.replace("sky130_fd_pr__", ""), size, role + side)].append(node)
 
     print("paths: net | reference | devices, terminal | count | ohm min / median / max | equal share | count x share")
     for (name, model, size, role), nodes in sorted(groups.items()):
@@ -160,6 +162,28 @@ def main():
         each = sorted(each)
         print(f"path: {name} | {reference} | {model} {size} {role} | {len(nodes)} | "
               f"{each[0]:.4g} / {each[len(each) // 2]:.4g} / {each[-1]:.4g} | {share:.4g} | {share * len(nodes):.4g}")
+
+    # Drive the groups that differ only by their gate's net against each other, as the tank's
+    # differential current does: the loss over the two groups' current, a side.
+    print("paths: net | devices, terminal | gate nets | count a side | differential share a side | count x share")
+    pairs = collections.defaultdict(list)
+    for (name, model, size, role), nodes in sorted(groups.items()):
+        if " (gate " in role:
+            pairs[(name, model, size, role.split(" (gate ")[0])].append((role.split(" (gate ")[1].rstrip(")"), nodes))
+    for (name, model, size, role), sides in pairs.items():
+        mesh = meshes.get(name)
+        if len(sides) != 2 or mesh is None or len(sides[0][1]) != len(sides[1][1]):
+            continue
+        keep, inverse = mesh.impedance(references.get(name, name))
+        position = {mesh.nodes[k]: p for p, k in enumerate(keep)}
+        drive = numpy.zeros(len(keep))
+        for sign, (_, nodes) in zip((1.0, -1.0), sides):
+            for node in nodes:
+                if node in position:
+                    drive[position[node]] += sign / len(nodes)
+        share = float(drive @ inverse @ drive) / 2
+        count = len(sides[0][1])
+        print(f"path diff: {name} | {model} {size} {role} | {sides[0][0]}, {sides[1][0]} | {count} | {share:.4g} | {share * count:.4g}")
 
 
 if __name__ == "__main__":

@@ -43,12 +43,13 @@ step bank_rc simulate runs/rc/pewlc_bank_rc.toml bank_c q_lsb "$out/bank_rc"
 step paths_xcp  python3 runs/rc/paths.py "$out/xcp_rc/spec/xcp_gm/tt/cells.spice"
 step paths_bank python3 runs/rc/paths.py "$out/bank_rc/spec/bank_c/tt/cells.spice"
 
-# Rerun xcp_gm at tt on the rc netlist with the fixed capacitor's bodies, gates or both on their
+# Rerun xcp_gm at tt on the rc netlist with the fixed capacitance's bodies, gates or both on their
 # pins: which path takes the capacitance and which the conductance.
+cf_size=$(awk '/^set cf_w /{w=$3} /^set cf_l /{l=$3} END{print "w=" w " l=" l}' layout/pewlc_xcp.tcl)
 tied() {
     local name=$1 terminals=$2 run="$out/xcp_rc/spec/xcp_gm/tt" folder="$out/tied/$1"
     mkdir -p "$folder"
-    python3 runs/rc/tie.py "$run/cells.spice" "$folder/cells.spice" --size "w=4.5 l=0.5" --tie "$terminals" &&
+    python3 runs/rc/tie.py "$run/cells.spice" "$folder/cells.spice" --size "$cf_size" --tie "$terminals" &&
         cp "$run/run.sp" "$folder/run.sp" &&
         (cd "$folder" && ngspice -b run.sp > run.log 2>&1) &&
         grep -E '^(gdiff_ms|cdiff_ff|gneg_ratio) = ' "$folder/run.log"
@@ -56,14 +57,30 @@ tied() {
 step tied_body tied body body
 step tied_gate tied gate gate
 step tied_both tied both body,gate
+step tied_all tied all body,gate,source,drain
 
-# compute the geometry figures
-step geometry python3 runs/rc/geometry.py
+# compute the geometry figures (KLayout's Python reads the GDS)
+step geometry "${PYTHON_EXE:-python3}" runs/rc/geometry.py
 
 # run the one-row bench
 for corner in tt ss_cold ff_hot; do
     step cf_group_$corner runs/rc/cf_group.sh $corner "$out/cf_group/$corner"
 done
+
+# Run the start-up bench with the pair from its rc extraction, beside the signed-off "c"
+# configuration. signoff extracts the pair itself (no merged netlist), so each corner takes
+# minutes: STARTUP_CORNERS chooses them.
+startup_corners=${STARTUP_CORNERS:-ss_cold}
+startup() {
+    local config=$1 folder=$2 corner missing=0
+    signoff sim "$config" startup --corner "$startup_corners" --out "$folder" -j 2 || echo "rc: signoff sim exited $?"
+    for corner in ${startup_corners//,/ }; do
+        grep -q "^final_v = " "$folder/spec/startup/$corner/run.log" 2>/dev/null || { echo "rc: no final_v at $corner"; missing=1; }
+    done
+    return $missing
+}
+step startup_c  startup signoff/pewlc.toml "$out/startup_c"
+step startup_rc startup runs/rc/pewlc_rc.toml "$out/startup_rc"
 
 # gather the blocks' figures
 {
@@ -77,9 +94,15 @@ done
                 sed -E "s/^([a-z0-9_]+) = ([^,]+).*/${run%_*},${run#*_},$corner,\1,\2/"
         done
     done
-    for name in body gate both; do
+    for name in body gate both all; do
         grep -E '^(gneg_ratio|cdiff_ff|gdiff_ms) = ' "$out/tied/$name/run.log" 2>/dev/null |
             sed -E "s/^([a-z0-9_]+) = ([^,]+).*/xcp,rc cf $name tied,tt,\1,\2/"
+    done
+    for run in startup_c startup_rc; do
+        for corner in ${startup_corners//,/ }; do
+            grep -E '^(final_v|settle_ns) = ' "$out/$run/spec/startup/$corner/run.log" 2>/dev/null |
+                sed -E "s/^([a-z0-9_]+) = ([^,]+).*/macro,${run#*_},$corner,\1,\2/"
+        done
     done
 } > "$out/figures.csv"
 echo "== rc: figures in $out/figures.csv, steps in $status"
