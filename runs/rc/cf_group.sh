@@ -2,7 +2,7 @@
 # Run benches/cf_group.sp at one corner
 # Usage: runs/rc/cf_group.sh CORNER OUTDIR   (CORNER: tt, ss_cold or ff_hot)
 # signoff runs no deck that holds none of its cells, so the corner's model lines are written here
-# in the same order as signoff's own header.
+# in the same order as signoff's own header, and its .spiceinit settings beside the deck.
 set -euo pipefail
 corner=$1
 out=$2
@@ -35,8 +35,9 @@ mkdir -p "$out"
     tail -n +2 benches/cf_group.sp
 } > "$out/run.sp"
 
-# run and report
+# run and report, with signoff's start-up settings (the kit's models expect ngbehavior hsa)
+printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > "$out/.spiceinit"
 echo "cf_group $corner: running in $out"
-(cd "$out" && ngspice -b run.sp > run.log 2>&1) || { echo "cf_group $corner: ngspice failed (see $out/run.log)"; exit 1; }
+(cd "$out" && SPICE_USERINIT_DIR=. ngspice -b run.sp > run.log 2>&1) || { echo "cf_group $corner: ngspice failed (see $out/run.log)"; exit 1; }
 if grep -qi "error" "$out/run.log"; then echo "cf_group $corner: ngspice reported an error (see $out/run.log)"; exit 1; fi
 grep -E '^[a-z0-9_]+ = ' "$out/run.log" | sed "s/^/cf_group $corner: /"

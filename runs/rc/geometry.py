@@ -212,9 +212,17 @@ def main():
     parser = argparse.ArgumentParser(description="the fixed capacitance's series resistance and Q from its drawn geometry")
     parser.add_argument("--gds", default="build/layout/pewlc_xcp.gds")
     parser.add_argument("--params", help="write the dimensions as .param lines to this file")
+    parser.add_argument("--series", choices=["typical", "high", "low", "magic"],
+                        help="print only the gate and the well series resistance a side, ohm, as GATE,WELL")
     parser.add_argument("--finger-ff", type=float, default=FINGER_F * 1e15, help="one finger's capacitance, fF")
     args = parser.parse_args()
     drawing = Drawing(args.gds)
+    if args.series:
+        sheet = MAGIC if args.series == "magic" else kit_sheet(args.series)
+        f, s = finger(drawing, sheet), side(drawing, sheet)
+        count = drawing.columns * drawing.rows
+        print(f"{f['gate'] / count + s['feed']:.4f},{f['well'] / count + s['strap']:.4f}")
+        return
     finger_f = args.finger_ff * 1e-15
     if args.params:
         write_params(drawing, args.params)

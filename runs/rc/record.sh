@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
 # Rerun the rc records into one folder
-# Usage: runs/rc/record.sh OUTDIR   (make rc: build/rc)
+# Usage: runs/rc/record.sh OUTDIR   (make rc: build/rc; JOBS, STARTUP_CORNERS)
 set -uo pipefail
 out=${1:-build/rc}
 corners=tt,ss_cold,ff_hot
+jobs=${JOBS:-2}
 mkdir -p "$out"
 status="$out/status.txt"
 : > "$status"
@@ -26,7 +27,7 @@ step() {
 # netlist is expected to do: the step passes when every corner printed its figure.
 simulate() {
     local config=$1 bench=$2 figure=$3 folder=$4 corner missing=0
-    signoff sim "$config" "$bench" --corner $corners --out "$folder" -j 2 || echo "rc: signoff sim exited $?"
+    signoff sim "$config" "$bench" --corner $corners --out "$folder" -j "$jobs" || echo "rc: signoff sim exited $?"
     for corner in ${corners//,/ }; do
         grep -q "^$figure = " "$folder/spec/$bench/$corner/run.log" 2>/dev/null || { echo "rc: no $figure at $corner"; missing=1; }
     done
@@ -43,21 +44,33 @@ step bank_rc simulate runs/rc/pewlc_bank_rc.toml bank_c q_lsb "$out/bank_rc"
 step paths_xcp  python3 runs/rc/paths.py "$out/xcp_rc/spec/xcp_gm/tt/cells.spice"
 step paths_bank python3 runs/rc/paths.py "$out/bank_rc/spec/bank_c/tt/cells.spice"
 
-# Rerun xcp_gm at tt on the rc netlist with the fixed capacitance's bodies, gates or both on their
-# pins: which path takes the capacitance and which the conductance.
+# Rerun xcp_gm on the rc netlist with the fixed capacitance's bodies, gates or all its terminals
+# on their pins: which path takes the capacitance and which the conductance. The reruns take
+# signoff's own .spiceinit (ngbehavior hsa: without it the kit's models give other figures).
 cf_size=$(awk '/^set cf_w /{w=$3} /^set cf_l /{l=$3} END{print "w=" w " l=" l}' layout/pewlc_xcp.tcl)
 tied() {
-    local name=$1 terminals=$2 run="$out/xcp_rc/spec/xcp_gm/tt" folder="$out/tied/$1"
+    local name=$1 corner=$2 terminals=$3 run="$out/xcp_rc/spec/xcp_gm/$2" folder="$out/tied/$1_$2" init
+    shift 3
     mkdir -p "$folder"
-    python3 runs/rc/tie.py "$run/cells.spice" "$folder/cells.spice" --size "$cf_size" --tie "$terminals" &&
+    init=$(cd "$out/xcp_rc/spice" && pwd) || return 1
+    python3 runs/rc/tie.py "$run/cells.spice" "$folder/cells.spice" --size "$cf_size" --tie "$terminals" "$@" &&
         cp "$run/run.sp" "$folder/run.sp" &&
-        (cd "$folder" && ngspice -b run.sp > run.log 2>&1) &&
+        (cd "$folder" && SPICE_USERINIT_DIR="$init" ngspice -b run.sp > run.log 2>&1) &&
         grep -E '^(gdiff_ms|cdiff_ff|gneg_ratio) = ' "$folder/run.log"
 }
-step tied_body tied body body
-step tied_gate tied gate gate
-step tied_both tied both body,gate
-step tied_all tied all body,gate,source,drain
+for corner in ${corners//,/ }; do
+    step tied_body_$corner tied body $corner body
+    step tied_gate_$corner tied gate $corner gate
+    step tied_all_$corner  tied all $corner body,gate,source,drain
+done
+
+# Put the geometry's series resistance a side (the kit's values at the corner) in place of the
+# fixed capacitance's own paths: the pair's rc netlist with the drawn capacitance at the kit's sheets.
+for pair in tt:typical ss_cold:high ff_hot:low tt:magic ss_cold:magic; do
+    corner=${pair%:*} values=${pair#*:}
+    series=$("${PYTHON_EXE:-python3}" runs/rc/geometry.py --series "$values")
+    step series_${values}_$corner tied series_$values $corner body,gate,source,drain --series "$series"
+done
 
 # compute the geometry figures (KLayout's Python reads the GDS)
 step geometry "${PYTHON_EXE:-python3}" runs/rc/geometry.py
@@ -69,18 +82,20 @@ done
 
 # Run the start-up bench with the pair from its rc extraction, beside the signed-off "c"
 # configuration. signoff extracts the pair itself (no merged netlist), so each corner takes
-# minutes: STARTUP_CORNERS chooses them.
+# minutes: STARTUP_CORNERS chooses them ("none" leaves the bench out).
 startup_corners=${STARTUP_CORNERS:-ss_cold}
 startup() {
     local config=$1 folder=$2 corner missing=0
-    signoff sim "$config" startup --corner "$startup_corners" --out "$folder" -j 2 || echo "rc: signoff sim exited $?"
+    signoff sim "$config" startup --corner "$startup_corners" --out "$folder" -j "$jobs" || echo "rc: signoff sim exited $?"
     for corner in ${startup_corners//,/ }; do
         grep -q "^final_v = " "$folder/spec/startup/$corner/run.log" 2>/dev/null || { echo "rc: no final_v at $corner"; missing=1; }
     done
     return $missing
 }
-step startup_c  startup signoff/pewlc.toml "$out/startup_c"
-step startup_rc startup runs/rc/pewlc_rc.toml "$out/startup_rc"
+if [ "$startup_corners" != none ]; then
+    step startup_c  startup signoff/pewlc.toml "$out/startup_c"
+    step startup_rc startup runs/rc/pewlc_rc.toml "$out/startup_rc"
+fi
 
 # gather the blocks' figures
 {
@@ -94,9 +109,11 @@ step startup_rc startup runs/rc/pewlc_rc.toml "$out/startup_rc"
                 sed -E "s/^([a-z0-9_]+) = ([^,]+).*/${run%_*},${run#*_},$corner,\1,\2/"
         done
     done
-    for name in body gate both all; do
-        grep -E '^(gneg_ratio|cdiff_ff|gdiff_ms) = ' "$out/tied/$name/run.log" 2>/dev/null |
-            sed -E "s/^([a-z0-9_]+) = ([^,]+).*/xcp,rc cf $name tied,tt,\1,\2/"
+    for folder in "$out"/tied/*/; do
+        name=$(basename "$folder")
+        case $name in *_ss_cold) corner=ss_cold ;; *_ff_hot) corner=ff_hot ;; *) corner=tt ;; esac
+        grep -E '^(gneg_ratio|cdiff_ff|gdiff_ms) = ' "$folder/run.log" 2>/dev/null |
+            sed -E "s/^([a-z0-9_]+) = ([^,]+).*/xcp,rc cf ${name%_$corner},$corner,\1,\2/"
     done
     for run in startup_c startup_rc; do
         for corner in ${startup_corners//,/ }; do

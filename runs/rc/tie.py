@@ -12,8 +12,11 @@ def main():
     parser.add_argument("out")
     parser.add_argument("--size", required=True, help='the devices, by their size text, e.g. "w=4.5 l=0.5"')
     parser.add_argument("--tie", required=True, help="terminals, with commas: drain, gate, source, body")
+    parser.add_argument("--series", metavar="GATE,BODY", help="ohm from each gate pin to its side's tied gates, and from the body pin to its side's tied bodies")
     args = parser.parse_args()
     tied = [TERMINALS.index(t) for t in args.tie.split(",")]
+    series = [float(v) for v in args.series.split(",")] if args.series else None
+    sides = set()
 
     # move each chosen terminal from its piece of the net to the net's own name
     count = 0
@@ -21,13 +24,27 @@ def main():
     for line in open(args.netlist):
         words = line.split()
         if words and words[0][0] in "Xx" and args.size in line and re.search(r"fet_01v8", line):
+            gate = words[2].split("__")[0]
             for index in tied:
                 words[1 + index] = words[1 + index].split("__")[0]
+                # move the side's terminals onto a node of their own behind the series resistor
+                if series and index == 1:
+                    words[1 + index] = f"{gate}_cfgate"
+                if series and index == 3:
+                    words[1 + index] = f"{words[1 + index]}_cf{gate}"
+            sides.add((gate, words[4].split("__")[0].split("_cf")[0]))
             line = " ".join(words) + "\n"
             count += 1
+        if series and line.lower().startswith(".ends"):
+            for gate, body in sorted(sides):
+                lines.append(f"Rcfgate_{gate} {gate} {gate}_cfgate {series[0]}\n")
+                lines.append(f"Rcfbody_{gate} {body} {body}_cf{gate} {series[1]}\n")
+            sides = set()
         lines.append(line)
     open(args.out, "w").writelines(lines)
     print(f"tie: {count} devices of {args.size} with {args.tie} on their pins, in {args.out}")
+    if series:
+        print(f"tie: {series[0]} ohm from each gate pin and {series[1]} ohm from the body pin to each side's bodies")
 
 
 if __name__ == "__main__":
