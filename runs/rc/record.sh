@@ -97,6 +97,22 @@ if [ "$startup_corners" != none ]; then
     step startup_rc startup runs/rc/pewlc_rc.toml "$out/startup_rc"
 fi
 
+# Stand in for the rc pair with the merged "c" netlist and the geometry's series resistance a side
+# on its two CF instances: a start-up run of about a minute a corner.
+standin() {
+    local corner=$1 values=$2 folder="$out/standin/${2}_$1" series
+    mkdir -p "$folder"
+    series=$("${PYTHON_EXE:-python3}" runs/rc/geometry.py --series "$values") &&
+        python3 runs/rc/tie.py build/merged/pewlc_xcp.spice "$folder/pewlc_xcp.spice" --size "$cf_size" \
+            --tie body,gate,source,drain --series "$series" &&
+        sed "s#^parasitics = \"rc\"\$#parasitics = \"c\"\nextracted = \"$folder/pewlc_xcp.spice\"#" runs/rc/pewlc_rc.toml > "$folder/pewlc_standin.toml" &&
+        { signoff sim "$folder/pewlc_standin.toml" startup --corner "$corner" --out "$folder/run" -j 1 || true; } &&
+        grep -E '^final_v = ' "$folder/run/spec/startup/$corner/run.log"
+}
+step standin_typical_tt standin tt typical
+step standin_high_ss_cold standin ss_cold high
+step standin_magic_ss_cold standin ss_cold magic
+
 # gather the blocks' figures
 {
     echo "block,parasitics,corner,figure,value"
@@ -114,6 +130,11 @@ fi
         case $name in *_ss_cold) corner=ss_cold ;; *_ff_hot) corner=ff_hot ;; *) corner=tt ;; esac
         grep -E '^(gneg_ratio|cdiff_ff|gdiff_ms) = ' "$folder/run.log" 2>/dev/null |
             sed -E "s/^([a-z0-9_]+) = ([^,]+).*/xcp,rc cf ${name%_$corner},$corner,\1,\2/"
+    done
+    for folder in "$out"/standin/*/; do
+        name=$(basename "$folder")
+        grep -hE '^final_v = ' "$folder"run/spec/startup/*/run.log 2>/dev/null |
+            sed -E "s/^([a-z0-9_]+) = ([^,]+).*/macro,c with cf ${name%%_*} series,${name#*_},\1,\2/"
     done
     for run in startup_c startup_rc; do
         for corner in ${startup_corners//,/ }; do
