@@ -80,22 +80,19 @@ for corner in tt ss_cold ff_hot; do
     step cf_group_$corner runs/rc/cf_group.sh $corner "$out/cf_group/$corner"
 done
 
-# Run the start-up bench with the pair from its rc extraction, beside the signed-off "c"
-# configuration. signoff extracts the pair itself (no merged netlist), so each corner takes
-# minutes: STARTUP_CORNERS chooses them ("none" leaves the bench out).
+# Run the start-up bench on the signed-off "c" configuration at every corner, and last with the
+# pair from its rc extraction. signoff extracts that pair itself (no merged netlist), so each
+# corner takes half an hour or more: STARTUP_CORNERS chooses them ("none" leaves it out).
 startup_corners=${STARTUP_CORNERS:-ss_cold}
 startup() {
-    local config=$1 folder=$2 corner missing=0
-    signoff sim "$config" startup --corner "$startup_corners" --out "$folder" -j "$jobs" || echo "rc: signoff sim exited $?"
-    for corner in ${startup_corners//,/ }; do
+    local config=$1 folder=$2 list=$3 corner missing=0
+    signoff sim "$config" startup --corner "$list" --out "$folder" -j "$jobs" || echo "rc: signoff sim exited $?"
+    for corner in ${list//,/ }; do
         grep -q "^final_v = " "$folder/spec/startup/$corner/run.log" 2>/dev/null || { echo "rc: no final_v at $corner"; missing=1; }
     done
     return $missing
 }
-if [ "$startup_corners" != none ]; then
-    step startup_c  startup signoff/pewlc.toml "$out/startup_c"
-    step startup_rc startup runs/rc/pewlc_rc.toml "$out/startup_rc"
-fi
+step startup_c startup signoff/pewlc.toml "$out/startup_c" "$corners"
 
 # Stand in for the rc pair with the merged "c" netlist and the geometry's series resistance a side
 # on its two CF instances: a start-up run of about a minute a corner.
@@ -111,7 +108,12 @@ standin() {
 }
 step standin_typical_tt standin tt typical
 step standin_high_ss_cold standin ss_cold high
+step standin_low_ff_hot standin ff_hot low
 step standin_magic_ss_cold standin ss_cold magic
+
+if [ "$startup_corners" != none ]; then
+    step startup_rc startup runs/rc/pewlc_rc.toml "$out/startup_rc" "$startup_corners"
+fi
 
 # gather the blocks' figures
 {
@@ -137,7 +139,7 @@ step standin_magic_ss_cold standin ss_cold magic
             sed -E "s/^([a-z0-9_]+) = ([^,]+).*/macro,c with cf ${name%%_*} series,${name#*_},\1,\2/"
     done
     for run in startup_c startup_rc; do
-        for corner in ${startup_corners//,/ }; do
+        for corner in ${corners//,/ }; do
             grep -E '^(final_v|settle_ns) = ' "$out/$run/spec/startup/$corner/run.log" 2>/dev/null |
                 sed -E "s/^([a-z0-9_]+) = ([^,]+).*/macro,${run#*_},$corner,\1,\2/"
         done

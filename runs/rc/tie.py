@@ -12,6 +12,7 @@ def main():
     parser.add_argument("out")
     parser.add_argument("--size", required=True, help='the devices, by their size text, e.g. "w=4.5 l=0.5"')
     parser.add_argument("--tie", required=True, help="terminals, with commas: drain, gate, source, body")
+    parser.add_argument("--merge", action="store_true", help="write the tied devices that share their nodes and size as one instance with m")
     parser.add_argument("--series", metavar="GATE,BODY", help="ohm from each gate pin to its side's tied gates, and from the body pin to its side's tied bodies")
     args = parser.parse_args()
     tied = [TERMINALS.index(t) for t in args.tie.split(",")]
@@ -41,6 +42,22 @@ def main():
                 lines.append(f"Rcfbody_{gate} {body} {body}_cf{gate} {series[1]}\n")
             sides = set()
         lines.append(line)
+    # merge the tied devices that now share every node
+    if args.merge:
+        groups, merged = {}, []
+        for line in lines:
+            words = line.split()
+            if words and words[0][0] in "Xx" and args.size in line and re.search(r"fet_01v8", line):
+                key = " ".join(words[1:])
+                if key in groups:
+                    groups[key][1] += 1
+                    continue
+                groups[key] = [len(merged), 1]
+            merged.append(line)
+        for key, (index, number) in groups.items():
+            merged[index] = merged[index].rstrip("\n") + f" m={number}\n"
+        print(f"tie: {count} devices merged into {len(groups)} instances")
+        lines = merged
     open(args.out, "w").writelines(lines)
     print(f"tie: {count} devices of {args.size} with {args.tie} on their pins, in {args.out}")
     if series:

@@ -1,41 +1,126 @@
 # Resistance records of the drawn pair and bank
 
 These records show where the tank's loss sits in the drawn pewlc_xcp and pewlc_bank, as signoff's
-resistance extraction (parasitics "rc") sees it and as the drawn geometry gives it. The figures
-below were made on 2026-12-25 from the layouts at commit 2968a19. `make rc` reruns every one of
-them into build/rc in about 40 s on 2 cores, and build/rc/status.txt says how each step ended (a
-step that printed no figure fails the target; an rc row that is missed is a figure, not a failure).
+resistance extraction (parasitics "rc") sees it and as the drawn geometry gives it. The fixed
+capacitance of pewlc_xcp is the redrawn one (288 one-finger pfets a side, each in its own tap
+ring). The figures below were made on 2026-12-25 from the layouts at commit 74fb1fe. `make rc`
+reruns every one of them into build/rc, and build/rc/status.txt says how each step ended (a step
+that printed no figure fails the target; an rc row that is missed is a figure, not a failure).
+Without the start-up bench (`STARTUP_CORNERS=none`) the target takes about 4 minutes on one core;
+the start-up bench with the rc pair adds SU_TIME a corner.
 
 Sources: "extracted, c" is signoff's capacitance-only extraction, "extracted, rc" its resistance
 extraction (Magic's extresist, the tech file's extract style ngspice), "geometry" is arithmetic on
-the drawn dimensions with the kit's sheet and contact values (libs.tech/combined/rescap, the
-corner's file) or Magic's (sky130A.tech), and "bench" is benches/cf_group.sp.
+the dimensions that runs/rc/geometry.py reads from build/layout/pewlc_xcp.gds with the kit's sheet
+and contact values (libs.tech/combined/rescap, the corner's file) or Magic's (sky130A.tech), and
+"bench" is benches/cf_group.sp.
 
 ## Files
 
 | file | what |
 |---|---|
 | pewlc_xcp_rc.toml, pewlc_bank_rc.toml | copies of signoff/pewlc_xcp.toml and pewlc_bank.toml with parasitics "rc" (the bank's layout fault left out) |
-| paths.py | the resistance from each net's pin to every device terminal on it, in an rc netlist |
-| tie.py | a copy of an rc netlist with chosen terminals of one device size moved onto their pins |
-| geometry.py | the fixed capacitor's gate and well resistance and Q from its drawn dimensions |
-| cf_group.sh | runs benches/cf_group.sp at one corner with the kit's models in signoff's order |
-| record.sh | everything above, into one folder (`make rc`) |
+| pewlc_rc.toml | a copy of signoff/pewlc.toml whose pewlc_xcp has parasitics "rc" and no merged netlist, for the start-up bench |
+| paths.py | the resistance from each net's pin to every device terminal on it in an rc netlist, and the differential share of two groups that differ only by their gate's net |
+| tie.py | a copy of an rc (or merged) netlist with chosen terminals of one device size moved onto their pins, optionally behind a series resistor a side |
+| geometry.py | the fixed capacitance's dimensions from the GDS, its gate and well resistance and Q (run it with $PYTHON_EXE, which has KLayout's module) |
+| cf_group.sh | runs benches/cf_group.sp at one corner with the kit's models in signoff's order and the dimensions from geometry.py |
+| record.sh | everything above, into one folder (`make rc`; JOBS and STARTUP_CORNERS choose the workers and the start-up corners) |
 
 To run one part alone:
 
     signoff sim runs/rc/pewlc_xcp_rc.toml xcp_gm --corner tt,ss_cold,ff_hot --out build/rc/xcp_rc -j 2
     python3 runs/rc/paths.py build/rc/xcp_rc/spec/xcp_gm/tt/cells.spice
-    python3 runs/rc/geometry.py --corner typical
+    $PYTHON_EXE runs/rc/geometry.py
     runs/rc/cf_group.sh tt build/rc/cf_group/tt
-
-A configuration can also choose its parasitics from the command line: with `parasitics = "$par"`
-and `[vars] par = "c"`, `signoff sim CONFIG BENCH -D par=rc` extracts with resistance, and
-`-D par=foo` is refused at run time ("parasitics is "c" or "rc""). The copies here leave the
-signed-off configurations as they are.
+    signoff sim runs/rc/pewlc_rc.toml startup --corner ss_cold --out build/rc/startup_rc
 
 The rc netlist is extracted once with Magic's nominal values and simulated at every corner, so its
 wiring resistors do not follow the corner's res = "high" or "low". Every device's own model does.
+
+Note that signoff runs ngspice with a .spiceinit of its own, which sets `ngbehavior=hsa` for the
+kit. A deck rerun by hand without it gives other figures: the rc netlist's xcp_gm at ss_cold gives
+a ratio of 3.14 without it against 2.55 with it. The reruns in record.sh (the tied netlists) take
+signoff's .spiceinit from the run's spice folder, and cf_group.sh writes the same settings beside
+its deck.
+
+## The fixed capacitance as drawn
+
+`$PYTHON_EXE runs/rc/geometry.py` reads the dimensions from the GDS (KLayout):
+
+- Each side has 16 columns of 18 fingers, W 1.85 L 0.5, at a row pitch of 3.03 um and a column
+  pitch of 1.93 um. Every finger sits between two n-tap ring sides (0.17 um wide, 8.9 contacts a
+  row a side), 0.34 um from the p+ source and drain, which are 0.29 um wide. The well current
+  crosses 0.63 um of n-well on each side, the last 0.29 um of it under the p+, and spreads under
+  the 0.5 um channel.
+- Each gate has one poly contact and one mcon at each end, 0.235 um of poly from the channel. The
+  pads of two neighbouring rows meet on m1 in each column, with one via1 onto an m2 plate (0.77 um
+  high) across the half. The m5 trunk drops onto each of the 19 plates at x = -13.76 through one
+  via2, one via3 and one via4.
+- The m5 trunk (2.40 um wide) runs from the OUTP label at y = 4.24 down to the drops at y = -59.71
+  to -113.71, so the nearest plate is 64 um of trunk from the pin.
+- Each row's VSS strap (m2, 1.0 um high) has two via1 onto every ring side and onto every source
+  and drain stripe.
+
+The finger's C is 7.53 fF (the bench's ideal row at tt, 0.9 V, over 16), 8627 ohm at 2.45 GHz,
+and 2.17 pF a side. Each path is lumped as a ladder: poly contacted at both ends gives R/12, the
+well under the channel fed from both sides gives R/12, and the shared paths (plates, trunk,
+straps) give their power-equivalent share. The well is charged with the whole C, so its figures
+are an upper bound on its share of the loss. Under the p+ the well is pinched, so the sheet value
+makes the access a lower bound. Figures are ohm and Q at 2.45 GHz:
+
+| figure (geometry) | kit tt | kit ss_cold (high) | kit ff_hot (low) | Magic's values |
+|---|---|---|---|---|
+| finger: gate (poly R/12 14.9 ohm, ends in parallel, the column's via1) | 108 / 79.9 | 157 / 54.9 | 59.3 / 146 | 111 / 77.5 |
+| finger: well access, one side | 579 | 689 | 469 | 324 |
+| finger: well (both sides, taps, under the channel) | 351 / 24.6 | 429 / 20.1 | 279 / 31.0 | 206 / 41.8 |
+| finger: gate and well | 459 / 18.8 | 586 / 14.7 | 338 / 25.5 | 318 / 27.2 |
+| side: m5 trunk from the pin to the drops | 0.972 / 30.8 | 1.146 / 26.1 | 0.798 / 37.5 | 0.989 / 30.3 |
+| side: gate feed (plates, stacks, trunk) | 1.384 / 21.6 | 1.928 / 15.5 | 0.974 / 30.8 | 1.402 / 21.4 |
+| side: VSS straps | 0.072 / 418 | 0.080 / 376 | 0.064 / 471 | 0.072 / 418 |
+| side: gate, fingers and feed | 1.759 / 17.0 | 2.474 / 12.1 | 1.179 / 25.4 | 1.788 / 16.8 |
+| side: well, fingers and straps | 1.289 / 23.2 | 1.569 / 19.1 | 1.031 / 29.0 | 0.788 / 38.0 |
+| side: gate and well | 3.048 / 9.83 | 4.043 / 7.41 | 2.211 / 13.6 | 2.576 / 11.6 |
+| side: gate and well, without the trunk | 2.076 / 14.4 | 2.897 / 10.3 | 1.413 / 21.2 | 1.587 / 18.9 |
+
+Three things set the whole side's Q. The well is the largest part a finger: its access is 0.34
+square of n-well on each side, 290 ohm at tt with the two sides in parallel. The gate's two single poly contacts
+(145 ohm each at tt) make most of the finger's gate figure. The m5 trunk, 1 ohm a side, is a third
+of the side's series resistance. If the coil meets the block at the OUTP label, that is ten times
+the architecture's budget of 0.1 ohm from a coil terminal to the farthest tank capacitance. Since the taps lie along the channel's length, the
+well's RC does not depend on W. It scales with L and with the tap-to-channel distance.
+
+## One row on the bench (benches/cf_group.sp)
+
+`runs/rc/cf_group.sh CORNER build/rc/cf_group/CORNER` writes the corner's model lines (as signoff's
+header has them) and geometry.py's dimensions (cf_geometry.param) before the deck, and runs
+ngspice. signoff does not run this deck itself, because it refuses a bench that instantiates none
+of its cells. One row is 16 fingers as one instance with m, and each of its paths carries the
+kit's sheet and contact values at the corner. The cases add one path at a time:
+
+- ideal: every path shorted, the model alone;
+- gate: the fingers' gate paths, the row's plate and its stack;
+- well: and the well, taps, source and drain contacts and the strap at the kit's values;
+- magic: the same with the well at Magic's 950 ohm a square and 185 ohm a tap contact;
+- feed: the well case and the row's share of the m5 trunk from the pin (18 rows).
+
+Figures are the row's C in fF at 2.45 GHz / Q:
+
+| corner, gate bias | ideal | gate | well | magic | feed |
+|---|---|---|---|---|---|
+| tt, 0.5 V | 108.9 / 409 | 108.9 / 37.6 | 108.5 / 16.0 | 108.7 / 20.5 | 108.0 / 10.9 |
+| tt, 0.9 V | 120.6 / 367 | 120.4 / 34.0 | 119.9 / 14.3 | 120.2 / 18.5 | 119.2 / 9.79 |
+| tt, 1.3 V | 126.6 / 348 | 126.5 / 32.4 | 125.8 / 13.6 | 126.2 / 17.6 | 125.1 / 9.31 |
+| ss_cold, 0.5 V | 113.7 / 390 | 113.5 / 22.2 | 112.7 / 11.0 | 113.1 / 14.5 | 111.8 / 7.86 |
+| ss_cold, 0.9 V | 122.9 / 359 | 122.6 / 20.5 | 121.6 / 10.1 | 122.2 / 13.4 | 120.5 / 7.25 |
+| ss_cold, 1.3 V | 127.7 / 345 | 127.3 / 19.7 | 126.2 / 9.73 | 126.9 / 12.9 | 125.0 / 6.98 |
+| ff_hot, 0.5 V | 98.3 / 457 | 98.3 / 78.7 | 98.1 / 26.0 | 98.2 / 31.1 | 97.9 / 16.6 |
+| ff_hot, 0.9 V | 118.0 / 376 | 118.0 / 65.3 | 117.7 / 21.4 | 117.8 / 25.6 | 117.4 / 13.7 |
+| ff_hot, 1.3 V | 125.4 / 352 | 125.3 / 61.5 | 125.0 / 20.1 | 125.1 / 24.0 | 124.6 / 12.9 |
+
+The capacitance now holds at 2.45 GHz (within 2.1 % of its 10 MHz value in every case), where the
+first layout kept 27 % of it. The loss is a plain series resistance, and the bench agrees with the
+geometry (feed case at tt, 0.9 V: Q 9.79 against 9.83).
 
 ## pewlc_xcp on xcp_gm
 
@@ -44,25 +129,45 @@ ss_cold and ff_hot (the row's budget is a ratio of 2.5 or more):
 
 | corner | gneg_ratio, c | gneg_ratio, rc | cdiff_ff, c | cdiff_ff, rc | gdiff_ms, c | gdiff_ms, rc |
 |---|---|---|---|---|---|---|
-| tt | 3.994 | 2.123 | 1612.7 | 865.1 | -12.97 | -6.89 |
-| ss_cold | 3.675 | 1.512 | 1589.9 | 911.3 | -11.93 | -4.91 |
-| ff_hot | 3.574 | 1.710 | 1645.0 | 838.8 | -11.61 | -5.55 |
+| tt | 4.013 | 3.165 | 1616.2 | 1736.0 | -13.03 | -10.28 |
+| ss_cold | 3.692 | 2.549 | 1596.0 | 1727.5 | -11.99 | -8.27 |
+| ff_hot | 3.594 | 2.751 | 1646.5 | 1751.8 | -11.67 | -8.93 |
 
-The same rc netlist at tt with the fixed capacitor's (CF1, CF2) terminals moved onto their pins
-(`runs/rc/tie.py`, then the run's own run.sp; steps tied_* of `make rc`):
+The rc row is met at every corner, with 1.9 % to spare at ss_cold.
 
-| fixed capacitor's terminals on their pins | gneg_ratio | cdiff_ff | gdiff_ms |
+The same rc netlist with the fixed capacitance's (CF1, CF2) terminals moved onto their pins
+(`runs/rc/tie.py`, then the run's own run.sp under signoff's .spiceinit; steps tied_* of
+`make rc`). "Gates" puts them on the pin, so it also removes the trunk:
+
+| CF terminals on their pins | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| none (the rc netlist) | 2.123 | 865.1 | -6.89 |
-| bodies (well) | 1.816 | 1595.2 | -5.90 |
-| gates | 2.241 | 935.6 | -7.28 |
-| bodies and gates | 3.629 | 1729.1 | -11.78 |
+| none (the rc netlist) | 3.165 | 2.549 | 2.751 |
+| bodies (well) | 3.269 | 2.643 | 2.864 |
+| gates | 3.554 | 2.906 | 3.166 |
+| all four | 3.660 | 3.001 | 3.280 |
+| the "c" netlist | 4.013 | 3.692 | 3.594 |
 
-The well takes the capacitance: with the bodies on VSS it comes back, and the gate path then
-carries the whole capacitor's current, so the ratio falls further, to 1.82. Neither path alone
-accounts for the loss. With both on their pins the ratio is 3.63, and what is left against the
-"c" netlist's 3.99 is mostly the pair's own gate and drain resistance. With both tied, the rc
-netlist shows 116 fF more than the "c" netlist. That difference has not been traced.
+The fixed capacitance costs 0.45 to 0.53 of the ratio in the rc netlist, and the gate side
+(with the trunk) takes most of it. What stays between "all four" and "c" (0.35 at tt, 0.69 at
+ss_cold) is the pair's own resistance. The rc netlist also shows about 120 fF more differential
+capacitance than "c" with every CF terminal on its pin, and the wiring capacitors of the two
+netlists are the same. That difference has not been traced. A likely cause, not simulated, is the
+pair's gate resistance (about 1 kohm a finger in Magic's netlist), which delays the pair's gm and
+makes part of its admittance look like capacitance.
+
+The same netlist with all four CF terminals on their pins and the geometry's series resistance a
+side put back (tie.py --series with geometry.py --series; steps series_*):
+
+| CF paths | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| geometry, Magic's values | 3.244 | 2.626 | |
+| geometry, the kit's values at the corner | 3.174 | 2.421 | 2.899 |
+| the rc netlist's own mesh (Magic's values) | 3.165 | 2.549 | 2.751 |
+
+The lumped geometry at Magic's values lands 0.08 above the rc mesh, so it is slightly optimistic.
+At the kit's high values the ratio at ss_cold is 2.42, under the 2.5 budget. The rc row passes only
+because the extraction takes Magic's nominal well (950 ohm a square against the kit's 1700, 2022
+at res high) and nominal contacts at every corner.
 
 ## Resistance paths in the rc netlist
 
@@ -70,135 +175,84 @@ netlist shows 116 fF more than the "c" netlist. That difference has not been tra
 resistors by net and solves each net's mesh at DC with its pin grounded. "Each" is a terminal's
 resistance to the pin with 1 A into that terminal alone. "Share" is the group's equal-share figure,
 the sum of the mesh's inverse over the group divided by N squared, which is the series resistance
-that the whole group sees when every terminal takes the same current. N times the share is the
-same figure for one finger, comparable with one finger's reactance (3609 ohm for 18 fF at
-2.45 GHz).
+that the whole group sees when every terminal takes the same current. The differential share
+drives CF1's terminals against CF2's (the tank's current), over two for one side. N times the
+share is the same figure for one finger.
 
 | path (extracted, rc) | terminals | each, ohm (min / median / max) | share, ohm | N x share, ohm |
 |---|---|---|---|---|
-| OUTP pin to CF1 gates | 128 | 210.9 / 213.5 / 218.6 | 9.18 | 1176 |
-| OUTN pin to CF2 gates | 128 | 210.9 / 213.8 / 219.4 | 9.36 | 1199 |
-| VSS pin to CF1 (or CF2) well bodies | 128 | 22.2 / 103.9 / 174.7 (both sides) | 68.7 | 8793 |
-| VSS pin to CF source and drain | 256 each | 17.5 / 19.5 / 62.4 | 2.24 | 573 |
-| OUTP pin to PMOS pair drains and sources (MP1, MP2) | 20 + 20 | 43.4 / 43.8 / 44.0 | 3.47 | 69.4 |
-| OUTP pin to NMOS pair drains and sources (MN1, MN2) | 8 + 8 | 20.9 / 21.6 / 21.8 | 5.39 | 43.1 |
-| OUTN pin to PMOS pair gates | 40 | 1058 / 1058 / 1059 | 28.3 | 1132 |
-| OUTP pin to CC2's top plate | 1 | 0.72 | 0.72 | |
+| OUTP pin to CF1 gates | 288 | 146.8 / 147.7 / 149.1 | 1.908 | 549.5 |
+| VSS pin to CF1 well bodies | 288 | 9.22 / 9.28 / 9.38 | 1.173 | 337.8 |
+| VSS, CF1 against CF2 well bodies, differential, a side | 288 | | 0.679 | 195.6 |
+| VSS, CF1 against CF2 sources (or drains), differential, a side | 288 | 137.7 / 138.0 / 138.4 | 0.543 | 156.4 |
+| OUTP pin to the PMOS pair's diffusion terminals on OUTP (gate OUTN) | 20 + 20 | 43.4 / 43.8 / 44.0 | 3.47 | 69.4 |
+| OUTP pin to the NMOS pair's diffusion terminals on OUTP (gate GP) | 8 + 8 | 20.9 / 21.6 / 21.8 | 5.39 | 43.1 |
+| OUTN pin to the PMOS pair gates on OUTN | 40 | 1058 / 1058 / 1059 | 28.3 | 1132 |
 | CC2's bottom plate to the NMOS gates on GN | 16 | 999.3 / 1000 / 1001 | 71.0 | 1136 |
-| CC1's bottom plate to the NMOS gates on GP | 16 | 999.5 / 1000 / 1001 | 71.3 | 1140 |
-| CC2's bottom plate to RB2 | 1 | 34.0 | | |
 
-The netlist holds 6,672 resistors. 939 of them are 1 Mohm or more (the largest 5.7e10 ohm), 391 on
-VSS, 347 on OUTP and OUTN and 184 on VDD. None of them is the only path to a device terminal (the
-largest terminal-to-pin figure is 1.06 kohm), so they act as opens beside real paths.
+Beside the geometry at Magic's values: the gate share (1.91 ohm) against 1.79 ohm, and the well's
+differential share (0.68 ohm) against 0.79 ohm. Magic's netlist and the geometry agree within
+15 %, so the loss that the rc netlist shows is what the drawing makes at Magic's sheet values.
 
-The coupling path is the NMOS gates' own poly. The wiring from the MIM plate to the gate bars
-adds under an ohm (every gate sits within 2 ohm of every other). The 1000 ohm of each finger is
-Magic's lumped gate node. Poly distributed along a finger contacted at one end gives R/3, which is
-512 ohm for W 6.06 L 0.19 (48.2 ohm a square). Adding the neck, the contact (145 ohm) and the mcon
-gives about 730 ohm. For the PMOS pair's fingers (W 5.81 L 0.17) the same arithmetic gives about
-760 ohm, where Magic has 1058.
+The netlist holds 42,290 resistors. 15,032 of them are 1 Mohm or more (the largest 9.0e14 ohm),
+14,561 of them on VSS. None is the only path to a device terminal (the largest terminal-to-pin
+figure is 1.06 kohm).
 
-## Geometry of the fixed capacitor
+## The start-up bench with the rc pair
 
-Each side is one generated pfet array. It has 8 rows of 16 fingers (W 4.5 L 0.5, pitch 0.79 um,
-row pitch 5.68 um) in an n-well of 14.3 by 46.5 um, with an n-tap ring all round. Three things in
-the drawing set the series resistance:
+`signoff sim runs/rc/pewlc_rc.toml startup --corner ss_cold` runs the start-up bench (band 15,
+tail code 15) with pewlc_xcp extracted with resistance by signoff itself, and pewlc_dac and
+pewlc_bank merged as signoff/pewlc.toml has them. The requirement is a full-scale swing
+(final_v) within 10 % of the "c" figure.
 
-- Gate: each finger is contacted at both ends (one poly contact and one mcon an end). Its m1 gate
-  bars run along the rows to an m1 spine (0.6 um wide, 45 um long) beside the OUTP trunk. The spine
-  reaches the m5 trunk through only two stacks, each one cut of via1, via2 and via3 and one via4,
-  at the two lowest channels between rows (y = -32.53 and -26.85 um). The other five channels lie
-  within 2.2 um of a bus's via4 on the trunk and get no stack.
-- Well: the accumulation charge is electrons, which only the n-well supplies. The p+ source and
-  drain stripes on VSS cannot. The ring's m1 and its vias are on the outer side only (the
-  generator's viagl 100 and the row straps' via onto that side). The inner, top and bottom sides
-  reach VSS through the ring's li alone, about 3.4 kohm along the inner side. So each row's well
-  is fed from one end across 16 fingers.
-- Source and drain: 13 p+ contacts a column at 600 ohm each (rcp) give about 46 ohm a column. They
-  carry only the overlap charge.
+STARTUP_TABLE
 
-`python3 runs/rc/geometry.py` (`--corner high` and `low` for the rescap corners) lumps each
-distributed path as a ladder fed at one end. A uniformly fed line gives R/3 from one end and R/12
-from both. Q is for 18 fF a finger at 2.45 GHz (2.30 pF a side). Kit values are typical:
+The rc netlist cannot be merged, so ngspice carries 576 CF fingers and about 42,000 resistors.
+As a faster stand-in, the merged "c" netlist with the geometry's series resistance a side on its
+two CF instances (tie.py --series on build/merged/pewlc_xcp.spice, and a copy of pewlc_rc.toml
+that names it; steps standin_* of `make rc`, about 50 s a corner) gives:
 
-| figure (geometry) | kit, ohm | Q | Magic's values, ohm | Q |
-|---|---|---|---|---|
-| gate, one finger (poly 433.8 ohm / 12, each end's 177.2 ohm in parallel) | 124.8 | 28.9 | 128.1 | 28.2 |
-| gate, one row (16 fingers and their bars) | 8.72 | 25.9 | 8.93 | 25.3 |
-| gate, spine, two stacks (11.7 ohm each) and trunk, a side | 7.50 | 3.76 | 7.51 | 3.76 |
-| gate, whole side | 8.59 | 3.28 | 8.62 | 3.27 |
-| well, one row fed from the outer ring side | 1445 | 0.156 | 813 | 0.277 |
-| well, one row if fed from both ring sides | 204 | 1.10 | 116 | 1.95 |
-| well, whole side | 181 | 0.156 | 102 | 0.277 |
-| gate and well, whole side | 189 | 0.149 | 110 | 0.256 |
+| corner | final_v, c | final_v, c with the CF's geometry resistance | change |
+|---|---|---|---|
+| tt, the kit's typical values | 1.2495 V | 1.0076 V | -19.4 % |
+| ss_cold, Magic's values | 1.0303 V | 0.7882 V | -23.5 % |
+| ss_cold, the kit's high values | 1.0303 V | 0.6825 V | -33.8 % |
 
-The kit's n-well is 1700 ohm a square (rnw; 2022 at res high, 1378 at res low), where Magic's tech
-file uses 950. The well under the p+ stripes is pinched, so even 1700 is a lower bound. With the
-kit's high values the gate path of a whole side is 16.2 ohm (Q 1.74), because its stacks' vias
-double (25.8 ohm a stack).
-
-Beside the rc netlist: the whole side's gate figure (8.6 ohm) agrees with the rc netlist's share
-(9.2 ohm). The well figure at Magic's sheet (102 ohm, one-sided feed) is above the rc netlist's
-share (68.7 ohm), which also draws a little through the li on the other three ring sides. At the
-kit's sheet it is 181 ohm. Both give a well Q well under 1 at 2.45 GHz.
-
-## One row on the bench (benches/cf_group.sp)
-
-`runs/rc/cf_group.sh CORNER build/rc/cf_group/CORNER` writes the corner's model lines (as signoff's
-header has them) before the deck and runs ngspice. signoff does not run this deck itself. It
-refuses a bench that instantiates none of its cells ("bench cf_group instantiates none of the
-cells"), and a command bench must read $SIGNOFF_NETLIST. The deck holds one row of 16 CF fingers
-with its resistors taken from the corner's rescap values. The cases add one path at a time:
-
-- ideal: every path shorted, the model alone;
-- gate: the finger's poly and contacts, and the bars;
-- well: and the well ladder from the fed ring side at the kit's rnw;
-- magic: the same ladder at Magic's 950 ohm a square;
-- feed: the well case and the row's share (8 rows) of the spine, stacks and trunk.
-
-A single varactor finger, sky130_fd_pr__cap_var_hvt W 2 L 0.18, is simulated beside them, with its
-gate on the bias and its well on ground. Its model carries its own gate and well resistance.
-Figures are C in fF at 2.45 GHz / Q.
-
-| corner, gate bias | ideal | gate | well | magic | feed | varactor finger |
-|---|---|---|---|---|---|---|
-| tt, 0.5 V | 267.6 / 165 | 267.1 / 23.8 | 78.0 / 2.16 | 88.4 / 1.78 | 72.7 / 1.82 | 3.85 / 35.4 |
-| tt, 0.9 V | 294.2 / 149 | 293.6 / 21.7 | 80.1 / 2.06 | 91.2 / 1.72 | 74.2 / 1.74 | 4.13 / 39.6 |
-| tt, 1.3 V | 308.4 / 142 | 307.7 / 20.7 | 81.1 / 2.02 | 92.5 / 1.69 | 75.0 / 1.70 | 4.17 / 42.2 |
-| ss_cold, 0.9 V | 299.8 / 146 | 298.8 / 16.6 | 77.8 / 2.16 | 91.9 / 1.71 | 67.4 / 1.58 | 3.58 / 35.0 |
-| ff_hot, 0.9 V | 288.1 / 153 | 287.9 / 32.1 | 82.8 / 1.94 | 90.0 / 1.72 | 79.0 / 1.75 | 4.72 / 50.6 |
-
-At 10 MHz every row case gives the ideal row's capacitance (294 fF at tt, 0.9 V), so the well does
-not remove capacitance. It delays the charge beyond a 2.45 GHz cycle. The row's C at 2.45 GHz falls
-to 27% (kit's sheet) or 31% (Magic's). In the rc netlist the fixed capacitor keeps about 36% (865
-of 1613 fF of the whole block, about 1165 fF of it the fixed capacitor's). The varactor finger
-holds Q 35 to 54 with its own resistances. About 4.4 fingers of it make one CF finger's 18 fF.
+This stand-in leaves out the pair's own resistance, which the rc netlist holds.
 
 ## pewlc_bank on bank_c
 
 `signoff sim signoff/pewlc_bank.toml bank_c` and the same of runs/rc/pewlc_bank_rc.toml (the
-architecture's Q budget for the LSB unit is 40 or more):
+architecture's Q budget for the LSB unit is 40 or more). The bank is unchanged by the redraw:
 
 | corner | q_lsb, c | q_lsb, rc | dc_lsb_ff, c | dc_lsb_ff, rc | c0_ff, c | c0_ff, rc |
 |---|---|---|---|---|---|---|
 | tt | 49.76 | 19.34 | 50.24 | 50.07 | 167.27 | 167.20 |
 | ss_cold | 37.42 | 16.16 | 57.85 | 57.60 | 176.22 | 176.16 |
-| ff_hot | 54.86 | 21.43 | 43.27 | 43.14 | 157.99 | 158.00 |
+| ff_hot | 54.86 | 21.43 | 43.27 | 43.14 | 157.99 | 157.92 |
 
-Magic's rc extraction ran on the bank without an error. It wrote 6,602 resistors, 2,201 of them
-1 Mohm or more (the largest 9.4e14 ohm, 2,040 on VSS). `python3 runs/rc/paths.py
-build/rc/bank_rc/spec/bank_c/tt/cells.spice` places the resistance as follows:
+`python3 runs/rc/paths.py build/rc/bank_rc/spec/bank_c/tt/cells.spice` places the bank's
+resistance as before. The MIM plate straps are 0.07 to 0.10 ohm from OUTP or OUTN. The LSB's
+switch (MSW0, 6 fingers W 4.88) has group shares of 12.8 ohm (a0) and 21.5 ohm (k0), about 34 ohm
+in series with its channel, most of it one element of 53 ohm (106 ohm for an end column) at each
+diffusion terminal. A column of 14 n+ contacts at 182 ohm each gives about 13 ohm, so this looks
+like Magic's lumping of the diffusion contact rather than the layout. By the geometry the switch
+wiring adds about 7 ohm, which would leave Q near 39 at tt (not simulated).
 
-- MIM plate straps: every unit's top plate is 0.07 to 0.10 ohm from OUTP or OUTN, and a bit's
-  bottom plates are within 0.03 to 0.22 ohm of one another. They are not where the loss is.
-- Switch: each finger terminal of the LSB's switch (MSW0, 6 fingers W 4.88) is 31.8 ohm from the
-  a0 plate and 32.1 to 108 ohm from the k0 plate. The group shares are 12.8 ohm (a0) and 21.5 ohm
-  (k0), about 34 ohm in series with the switch's channel. That matches the drop in Q. The LSB's
-  50 fF step (1300 ohm at 2.45 GHz) needs about 26 ohm of series loss for Q 49.8 and about 67 ohm
-  for Q 19.3.
-- Most of it is one element at each diffusion terminal: 53 ohm from a shared column's node to each
-  of its two fingers, and 106 ohm for an end column. A column of 14 n+ contacts at 182 ohm each
-  (rcn) gives about 13 ohm. The difference looks like Magic's lumping of the diffusion contact,
-  not the layout. By the geometry the LSB's switch wiring adds about 7 ohm, which would leave Q
-  near 39 at tt. That estimate is not simulated.
+## Before: the first fixed capacitance
+
+The first layout (commit 2968a19) drew each side as one generated pfet array of 8 rows of 16
+fingers (W 4.5 L 0.5) in one n-well, with the ring's m1 and vias on its outer side only, so each
+row's well was fed from one end across 16 fingers. Its gate spine reached the m5 trunk through two
+single-cut stacks. The same records then gave:
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| gneg_ratio, c / rc | 3.994 / 2.123 | 3.675 / 1.512 | 3.574 / 1.710 | extracted, xcp_gm |
+| cdiff_ff, c / rc | 1612.7 / 865.1 | 1589.9 / 911.3 | 1645.0 / 838.8 | extracted, xcp_gm |
+| one row's C at 2.45 GHz against 10 MHz, the kit's rnw | 27 % | | | bench |
+| well Q, whole side, the kit's / Magic's values | 0.156 / 0.277 | | | geometry |
+| start-up final_v, band 15, tail 15, c / rc | 1.238 / 0.527 V | | | extracted, startup |
+
+The well could not deliver the accumulation charge within a cycle, so the capacitance itself
+collapsed. The tied reruns of that time were made without signoff's .spiceinit.
