@@ -13,6 +13,7 @@ def main():
     parser.add_argument("--size", required=True, help='the devices, by their size text, e.g. "w=4.5 l=0.5"')
     parser.add_argument("--tie", required=True, help="terminals, with commas: drain, gate, source, body")
     parser.add_argument("--merge", action="store_true", help="write the tied devices that share their nodes and size as one instance with m")
+    parser.add_argument("--clamp", type=float, help="write resistors above this many ohm at this value, and parallel resistors as one")
     parser.add_argument("--series", metavar="GATE,BODY", help="ohm from each gate pin to its side's tied gates, and from the body pin to its side's tied bodies")
     args = parser.parse_args()
     tied = [TERMINALS.index(t) for t in args.tie.split(",")]
@@ -58,6 +59,24 @@ def main():
             merged[index] = merged[index].rstrip("\n") + f" m={number}\n"
         print(f"tie: {count} devices merged into {len(groups)} instances")
         lines = merged
+    # Clamp the mesh's near-opens and join parallel resistors: resistors of 1e10 ohm and more beside
+    # milliohm ones leave the matrix badly conditioned, and the transient crawls.
+    if args.clamp:
+        conductance, first, kept = {}, {}, []
+        for line in lines:
+            words = line.split()
+            if words and words[0][0] in "Rr" and len(words) == 4:
+                key = tuple(sorted(words[1:3]))
+                conductance[key] = conductance.get(key, 0.0) + 1.0 / min(float(words[3]), args.clamp)
+                if key in first:
+                    continue
+                first[key] = len(kept)
+            kept.append(line)
+        for key, index in first.items():
+            name = kept[index].split()[0]
+            kept[index] = f"{name} {key[0]} {key[1]} {1.0 / conductance[key]:.6g}\n"
+        print(f"tie: resistors clamped at {args.clamp:g} ohm and joined, {len(first)} left")
+        lines = kept
     open(args.out, "w").writelines(lines)
     print(f"tie: {count} devices of {args.size} with {args.tie} on their pins, in {args.out}")
     if series:

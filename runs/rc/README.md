@@ -6,8 +6,9 @@ capacitance of pewlc_xcp is the redrawn one (288 one-finger pfets a side, each i
 ring). The figures below were made on 2026-12-25 from the layouts at commit 74fb1fe. `make rc`
 reruns every one of them into build/rc, and build/rc/status.txt says how each step ended (a step
 that printed no figure fails the target; an rc row that is missed is a figure, not a failure).
-Without the start-up bench (`STARTUP_CORNERS=none`) the target takes about 4 minutes on one core;
-the start-up bench with the rc pair adds SU_TIME a corner.
+Without the start-up bench on the rc pair (`STARTUP_CORNERS=none`) the target takes about 10
+minutes on one core (573 s with JOBS=1). With it, each corner runs until signoff's 30-minute time-out and gives no
+figure (see below).
 
 Sources: "extracted, c" is signoff's capacitance-only extraction, "extracted, rc" its resistance
 extraction (Magic's extresist, the tech file's extract style ngspice), "geometry" is arithmetic on
@@ -22,8 +23,8 @@ and contact values (libs.tech/combined/rescap, the corner's file) or Magic's (sk
 | pewlc_xcp_rc.toml, pewlc_bank_rc.toml | copies of signoff/pewlc_xcp.toml and pewlc_bank.toml with parasitics "rc" (the bank's layout fault left out) |
 | pewlc_rc.toml | a copy of signoff/pewlc.toml whose pewlc_xcp has parasitics "rc" and no merged netlist, for the start-up bench |
 | paths.py | the resistance from each net's pin to every device terminal on it in an rc netlist, and the differential share of two groups that differ only by their gate's net |
-| tie.py | a copy of an rc (or merged) netlist with chosen terminals of one device size moved onto their pins, optionally behind a series resistor a side |
-| geometry.py | the fixed capacitance's dimensions from the GDS, its gate and well resistance and Q (run it with $PYTHON_EXE, which has KLayout's module) |
+| tie.py | a copy of an rc (or merged) netlist with chosen terminals of one device size moved onto their pins, optionally behind a series resistor a side (--series), merged into one instance a side (--merge), or with the near-open resistors clamped (--clamp) |
+| geometry.py | the fixed capacitance's dimensions from the GDS, its gate and well resistance and Q (run it with $PYTHON_EXE, which has KLayout's module); --series prints a side's gate and well resistance for tie.py, --params the dimensions for the bench |
 | cf_group.sh | runs benches/cf_group.sp at one corner with the kit's models in signoff's order and the dimensions from geometry.py |
 | record.sh | everything above, into one folder (`make rc`; JOBS and STARTUP_CORNERS choose the workers and the start-up corners) |
 
@@ -205,9 +206,16 @@ tail code 15) with pewlc_xcp extracted with resistance by signoff itself, and pe
 pewlc_bank merged as signoff/pewlc.toml has them. The requirement is a full-scale swing
 (final_v) within 10 % of the "c" figure.
 
-STARTUP_TABLE
+This bench gives no figure. At ss_cold, ngspice was still running when signoff stopped it after
+30 minutes (1828 s wall, 2026-12-25), against 50 s for the same bench with the merged "c" pair.
+The rc netlist cannot be merged, and its resistors form a dense mesh (42,290 resistors over 3,489
+nodes, up to 145 resistors at one node), whose matrix takes most of the time. Two attempts to
+shorten it, each in a copy of pewlc_rc.toml that names the reduced netlist, also ran into the
+30-minute time-out at ss_cold: the rc netlist with the 576 CF fingers tied and merged into two
+instances (tie.py --merge), and the same with the geometry's series resistance at the kit's high
+values and the near-open resistors clamped at 1 Mohm (tie.py --merge --series --clamp). The
+pair's own mesh is enough to make the bench this slow.
 
-The rc netlist cannot be merged, so ngspice carries 576 CF fingers and about 42,000 resistors.
 As a faster stand-in, the merged "c" netlist with the geometry's series resistance a side on its
 two CF instances (tie.py --series on build/merged/pewlc_xcp.spice, and a copy of pewlc_rc.toml
 that names it; steps standin_* of `make rc`, about 50 s a corner) gives:
@@ -217,8 +225,12 @@ that names it; steps standin_* of `make rc`, about 50 s a corner) gives:
 | tt, the kit's typical values | 1.2495 V | 1.0076 V | -19.4 % |
 | ss_cold, Magic's values | 1.0303 V | 0.7882 V | -23.5 % |
 | ss_cold, the kit's high values | 1.0303 V | 0.6825 V | -33.8 % |
+| ff_hot, the kit's low values | 1.3124 V | 1.0975 V | -16.4 % |
 
-This stand-in leaves out the pair's own resistance, which the rc netlist holds.
+The requirement (within 10 % of "c") is missed at every corner, and at ss_cold the full-scale
+swing falls under the 0.8 V that calibration needs, even at Magic's values. This stand-in leaves
+out the pair's own resistance, which the rc netlist holds (it costs the xcp_gm ratio another 0.69
+at ss_cold), so the rc pair would swing less again.
 
 ## pewlc_bank on bank_c
 
