@@ -408,27 +408,51 @@ Met while drawing, each found by the block's own configuration (`signoff run sig
   charge enters beside every gate (note 25). On the varactor, the supply pushing at tt was
   3.5 MHz/V (schematic pair), because its capacitance no longer follows the common mode.
 
-## 25. The fixed capacitance redrawn: one-finger pfets with well taps on both sides
+## 25. The fixed capacitance redrawn: one-finger pfets between well taps (attempts 2 to 4)
 
-- Fix: each side of the fixed capacitance is 16 columns of 18 one-finger pfet_01v8 (W 1.85 L 0.5),
-  every finger in a generated n-tap ring of its own, with neighbouring columns sharing a ring side
-  with m1 and vias. Every gate thus has n+ well taps on both sides, about 0.6 um from its channel,
-  where the first layout fed 16 fingers from one ring side. The gates are contacted at both ends;
-  in every channel between rows the pads are joined on m1 in each column and on an m2 plate across
-  the half, and the m5 trunk drops onto every plate. Source and drain go onto a VSS strap (m2) over
-  every row, which runs across CF1 and CF2, so that the differential current of the fixed
-  capacitance turns back inside its row instead of crossing the VSS rail. The arrays sit under the
-  pair block (layout/pewlc_xcp.tcl; 7811 um2 against 3778).
-- Re-centred on the extracted blocks by the finger width (the gate and well paths grow as its
-  square, and the pfet's capacitance stays put over the corners): W 2.0 put band 0 at 2.569 to
-  2.580 GHz (`signoff sim signoff/pewlc.toml band --corner tt,ss_cold,ff_hot`); W 1.85 puts it at
-  2.6428 (tt), 2.6315 (ss_cold), 2.6328 (ff_hot), 2.6545 (ss_caplow), 2.6227 (ff_caphigh) and
-  2.6530 GHz (ff_hot_lowv), band 15 at 2.1556 to 2.2801 GHz, the largest step 43.0 MHz (ss_cold),
-  and the startup bench's full-scale swing at band 15 at 1.250, 1.030 and 1.312 V (tt, ss_cold,
-  ff_hot), all with 20 ns slots before the bank's settling was mended (note 26).
-- Supply pushing (stretch, band 8, tail 8, extracted): 53.8 MHz/V at tt, 11.1 at ss_cold,
-  50.5 at ff_hot (`signoff sim signoff/pewlc.toml pushing --corner tt,ss_cold,ff_hot`), against
-  58.7 and 52.7 before: still over 50.
+The fixed capacitance stays on the pfet's gate oxide (note 24), and the layout brings the well's
+charge in beside every gate. Each side is an array of one-finger pfet_01v8 under the pair block,
+in columns of generated devices, each column in its own n-tap ring and neighbouring columns sharing
+a ring side with m1 and vias, so every gate has taps on both sides, 0.57 um of well from its
+channel. The gates are contacted at both ends, the pads of two rows joined on m1 in each column and
+on an m2 plate across the half, and the m5 trunk drops onto every plate. Source and drain go onto a
+VSS strap (m2) over every row that runs across CF1 and CF2, so that the differential current of
+the fixed capacitance turns back inside its row instead of crossing the VSS rail. Every attempt is
+DRC and LVS clean (`signoff run signoff/pewlc_xcp.toml`) and re-centred by the finger width on the
+band bench (`signoff sim signoff/pewlc.toml band` and signoff/pewlc_crossings.toml, extracted "c").
+The losses come from `make rc` (runs/rc/README.md): xcp_gm on the rc extraction, the geometry at
+the kit's sheet and contact values (runs/rc/geometry.py: n-well 1700 ohm a square at tt, 2022 at
+res high, against Magic's 950), and the startup bench's full-scale swing at band 15 with the
+geometry's series resistance put on the merged "c" pair (a stand-in: the bench on the rc-extracted
+pair itself stops at signoff's 30-minute limit, 42,290 resistors on 3,489 nodes).
+
+| attempt | fingers a side | rc xcp_gm tt / ss_cold / ff_hot | side Q, geometry, kit tt / ss_cold high / ff_hot low | full-scale swing at ss_cold, stand-in kit high / Magic, against "c" |
+|---|---|---|---|---|
+| 2: W 1.85 L 0.5, port at the pair's top, single-cut drops | 288 | 3.17 / 2.55 / 2.75 | 9.8 / 7.4 / 13.6 | 0.683 / 0.788 V against 1.030 V (-34 / -24 %) |
+| 3: W 2.05 L 0.25, ports at the array, multi-cut drops | 484 | 3.55 / 2.91 / 3.15 (W 1.85) | not recorded | not run: coverage and settling failed first |
+| 4: W 1.85 L 0.35, as 3 (kept) | 396 | 3.49 / 2.84 / 3.08 | 15.0 / 11.5 / 20.5 | 0.864 / 0.929 V against 1.034 V (-16.4 / -10.1 %) |
+
+- Attempt 2: the trunk from the port at the pair's top (64 um of 2.4 um m5, about 1 ohm a side)
+  was a third of the series resistance, and each drop had one via2 and one via3. Moving the ports
+  to the top of the array, doubling the trunk over it and drops of four cuts took the rc ratio from
+  3.17 / 2.55 / 2.75 to 3.36 / 2.72 / 2.95.
+- Attempt 3: the well path's RC grows as L (0.57 + L / 6) um, so L 0.25 doubles the well's Q (one
+  row on benches/cf_group.sp at tt: Q 29.3 with its feed, against 9.8). But in the kit's model a
+  short gate's capacitance follows its bias far more: at 0.4 V of gate a finger of L 0.25 holds
+  62 % of its 0.9 V value, against 85 % at L 0.5. The band edges then moved with the supply (band 0
+  at 2.7039 GHz at ff_hot_lowv against 2.6502 at tt), band 15 came within 0.26 % of 2.30 GHz at
+  ss_caplow, and the band bench's drift at ss_cold rose to 0.243 MHz at band 8 (row band_settled,
+  0.2 MHz), because any drift of the output common mode now moves the frequency.
+- Attempt 4 (drawn now): L 0.35 (73 % at 0.4 V) keeps every band row and band_settled met (README),
+  with the finger's Q at 19.6 at tt (15.4 at ss_cold, 26.5 at ff_hot; gate 75, well 27 at tt). The
+  rc ratio meets the start-up budget at every corner, also with the kit's high values put back at
+  ss_cold (2.77). The full-scale swing at ss_cold falls 16.4 % with the kit's high values and 10.1 %
+  with Magic's: short of the aim of 10 %, but above the 0.8 V that calibration needs.
+- A ring butted against the source and drain would halve the well path (0.29 um of well under the
+  p+), but the generator then puts the ring's contacts 0.12 um from the source's (licon, li and mcon
+  spacing, and psdm over nsdm at the junction in the kit's KLayout deck), so it was not kept.
+- Supply pushing (stretch, band 8, tail 8) moves with the gate length; the figure of the drawn
+  pair is in the README.
 
 ## 26. The band bench counted bands before the bank had settled (design review R18)
 
@@ -461,6 +485,22 @@ Met while drawing, each found by the block's own configuration (`signoff run sig
   at tt, ss_cold, ff_hot). C(0) grows by 4 fF in the bank_c bench. The bank_c bench's q_lsb (the
   LSB on against off) now reads 94.2, 48.2 and 197.5: it rises only because the off state got
   lossier, so it overstates the LSB's own Q and note 20's figure can no longer be read from it.
+
+## 27. The bank's and the coupling path's resistance (seen with rc extraction)
+
+- The band bank on its rc extraction (`make rc`, bank_c, extracted rc against "c"): the bank's Q
+  with every unit on (q_code15) is 17.8, 15.7 and 18.9 at tt, ss_cold and ff_hot, against 41.6,
+  36.8 and 40.1 with capacitance only; C(0) and the LSB step move by under 0.5 %. The MIM plates'
+  straps are not the loss (every top plate within 0.1 ohm of OUTP or OUTN). It sits at the
+  switches' diffusion terminals, where Magic puts a lumped 53 ohm on each finger of a shared drain
+  column (106 ohm at an end column); the column's 14 n+ contacts give about 13 ohm from the
+  geometry. The rc figure is the tool's lumping as much as the layout, so the bank's Q stands on
+  the "c" figure with the miss at ss_cold of note 20, and the rc figure is recorded beside it.
+- The NMOS pair's coupling path: from OUTP to CC2's top plate 0.72 ohm, and from CC2's bottom plate
+  to each NMOS gate about 1000 ohm in Magic's netlist (the gates' own poly, lumped; 730 ohm from the
+  geometry for a finger contacted at one end). It is in series with the pair's gate capacitance,
+  not the tank's, and costs part of the 0.35 (tt) to 0.69 (ss_cold) of start-up ratio that the rc
+  netlist loses with every fixed-capacitance terminal tied to its pin.
 
 ## Review findings: the evidence
 
