@@ -128,7 +128,10 @@ docs/layout). Longer records, outside CI:
 - `make budget` (the band bench one cause at a time and the trip point at the corners,
   runs/budget/), `make datasheet-png` (docs/datasheet/*.png from a sign-off run and runs/model),
   and `python3 docs/datasheet/budget.py --signoff DIR` (docs/datasheet/budget.md);
-- `make fault-model` (the model bench at tt on a copy with the model-moving fault applied).
+- `make fault-model` (the model bench at tt on a copy with the model-moving fault applied);
+- `make rc` (the drawn pair and bank on signoff's resistance extraction beside capacitance only,
+  the resistance paths, the fixed capacitance's geometry and one row of it on benches/cf_group.sp,
+  and the startup bench with the geometry's resistance standing in; runs/rc/README.md).
 
 One bench at one corner while designing: `signoff sim signoff/pewlc.toml BENCH --corner tt`.
 
@@ -159,7 +162,9 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
   pewlc_cal; B3..B0 is the band code (a high bit adds capacitance: band 0 is the highest frequency).
 - pewlc_cal (rtl/pewlc_cal.sv): clk (50 MHz), rst_n, en, cmp in; tail[3:0], strobe, done out. EN is
   the same enable as the macro's: while EN is low the FSM is held in reset (tail 0, done 0), and each
-  rise of EN starts a calibration, done 43 or 44 clock cycles later.
+  rise of EN starts a calibration, done 43 or 44 clock cycles later. Raise EN (or release RST_N)
+  only once VDD, IBIAS, VREFP and VREFN have settled: each trial is judged against VREFP - VREFN
+  as it is then.
 - pewlc_xcp, pewlc_dac and pewlc_bank are drawn (layout/*.tcl), each with its ports labelled on
   metal in its top cell; the top level that joins the blocks, and pewlc_det and pewlc_cmp, are not
   drawn yet, so spice/pewlc.spice carries estimated loads for the nets between blocks.
@@ -176,14 +181,15 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 | xschem/ | the leaf cells: pewlc_xcp, pewlc_dac, pewlc_bank, pewlc_det, pewlc_cmp |
 | layout/ | one Magic Tcl script a drawn block: pewlc_xcp, pewlc_dac, pewlc_bank (`make layout`, into build/layout) |
 | spice/ | pewlc.spice (the macro above the leaves), coil.spice (the coil model), pewlc_cal_cosim.spice (the FSM in ngspice), merge_parallel.py (the extracted netlists' parallel fingers as one instance with m, `make extracted`) |
-| benches/ | ngspice decks, one a bench: band, startup, whole (and whole_b0, whole_b15, bandchange), trip, pnoise, pushing; the drawn blocks' own: xcp_gm, dac_dc, bank_c; records: headroom, tailsweep, trip_cmp; the model bench: model.py with its decks model_core.sp and model_va.sp |
+| benches/ | ngspice decks, one a bench: band, startup, whole (and whole_b0, whole_b15, bandchange), trip, pnoise, pushing; the drawn blocks' own: xcp_gm, dac_dc, bank_c; records: headroom, tailsweep, trip_cmp, cf_group (one row of the fixed capacitance with its drawn resistance); the model bench: model.py with its decks model_core.sp and model_va.sp |
 | model/ | the Verilog-A model of the VCO, pewlc_vco.va (OpenVAF), and its README |
 | rtl/, tb/, flow/ | the calibration FSM, its benches, its OpenROAD flow |
 | sizer/ | the Cuckoo Search sizer (python3 -m sizer) and its benchmark (python3 -m sizer.benchmark) |
 | signoff/ | the sign-off configurations (pewlc.toml, pewlc_crossings.toml, and the drawn blocks' pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml), the locked limits' copy, the pending list |
 | tests/ | the sizer's, the netlist merge's, the model's and the model bench's tests; tests/cases (inputs the project writes), tests/faults (planted faults) |
-| runs/ | recorded runs: the sizer's (runs/sizer, runs/sizer/random), the sweeps (runs/sweep), the crossings (runs/crossings), the model's parameters and calibration (runs/model), the budget (runs/budget); each generated file names its generator |
-| docs/ | the datasheet (datasheet.md, with its plots and budget in docs/datasheet, drawn by plots.py and budget.py), design notes, review table, the detector and comparator's notes, the layouts' pictures (docs/layout, drawn by docs/layout/render.py) |
+| runs/ | recorded runs: the sizer's (runs/sizer, runs/sizer/random), the sweeps (runs/sweep), the crossings (runs/crossings), the model's parameters and calibration (runs/model), the budget (runs/budget), the resistance records (runs/rc), the kit's varactor as a fixed capacitance, rejected (runs/fixedcap); each generated file names its generator |
+| docs/ | the datasheet (datasheet.md, with its plots and budget in docs/datasheet, drawn by plots.py and budget.py), design notes (with the review's evidence), the detector and comparator's notes, the layouts' pictures (docs/layout, drawn by docs/layout/render.py) |
+| doc/ | design_review.rst, the review table: each finding's failing case, severity, fix and the test or run that covers it |
 
 ## Performance
 
