@@ -11,7 +11,7 @@ import numpy
 import klayout.db as db
 
 FREQUENCY = 2.45e9
-FINGER_F = 7.23e-15     # one CF finger (W 1.85 L 0.35) at the operating point: cf_group's ideal row at tt, 0.9 V, / 16
+FINGER_F = 5.255e-15    # one CF finger (W 1.85 L 0.35) at the operating point: cf_group's ideal row at tt, 0.9 V, over its 22 fingers
 CORNERS = (("tt", "typical"), ("ss_cold", "high"), ("ff_hot", "low"))
 
 # GDS layers of the kit

@@ -430,7 +430,7 @@ pair itself stops at signoff's 30-minute limit, 42,290 resistors on 3,489 nodes)
 |---|---|---|---|---|
 | 2: W 1.85 L 0.5, port at the pair's top, single-cut drops | 288 | 3.17 / 2.55 / 2.75 | 9.8 / 7.4 / 13.6 | 0.683 / 0.788 V against 1.030 V (-34 / -24 %) |
 | 3: W 2.05 L 0.25, ports at the array, multi-cut drops | 484 | 3.55 / 2.91 / 3.15 (W 1.85) | not recorded | not run: coverage and settling failed first |
-| 4: W 1.85 L 0.35, as 3 (kept) | 396 | 3.49 / 2.84 / 3.08 | 15.0 / 11.5 / 20.5 | 0.864 / 0.929 V against 1.034 V (-16.4 / -10.1 %) |
+| 4: W 1.85 L 0.35, as 3 (kept) | 396 | 3.49 / 2.84 / 3.08 | 20.7 / 15.8 / 28.3 | 0.864 / 0.929 V against 1.034 V (-16.4 / -10.1 %) |
 
 - Attempt 2: the trunk from the port at the pair's top (64 um of 2.4 um m5, about 1 ohm a side)
   was a third of the series resistance, and each drop had one via2 and one via3. Moving the ports
@@ -444,7 +444,7 @@ pair itself stops at signoff's 30-minute limit, 42,290 resistors on 3,489 nodes)
   ss_caplow, and the band bench's drift at ss_cold rose to 0.243 MHz at band 8 (row band_settled,
   0.2 MHz), because any drift of the output common mode now moves the frequency.
 - Attempt 4 (drawn now): L 0.35 (73 % at 0.4 V) keeps every band row and band_settled met (README),
-  with the finger's Q at 19.6 at tt (15.4 at ss_cold, 26.5 at ff_hot; gate 75, well 27 at tt). The
+  with the finger's Q at 27.0 at tt (21.1 at ss_cold, 36.5 at ff_hot; gate 104, well 36.5 at tt). The
   rc ratio meets the start-up budget at every corner, also with the kit's high values put back at
   ss_cold (2.77). The full-scale swing at ss_cold falls 16.4 % with the kit's high values and 10.1 %
   with Magic's: short of the aim of 10 %, but above the 0.8 V that calibration needs.

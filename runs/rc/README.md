@@ -36,7 +36,7 @@ To run one part alone (geometry.py needs build/layout/pewlc_xcp.gds, from `make 
 
     signoff sim runs/rc/pewlc_xcp_rc.toml xcp_gm --corner tt,ss_cold,ff_hot --out build/rc/xcp_rc -j 2
     python3 runs/rc/paths.py build/rc/xcp_rc/spec/xcp_gm/tt/cells.spice
-    $PYTHON_EXE runs/rc/geometry.py --finger-ff 5.255
+    $PYTHON_EXE runs/rc/geometry.py
     runs/rc/cf_group.sh tt build/rc/cf_group/tt
     signoff sim runs/rc/pewlc_rc.toml startup --corner ss_cold --out build/rc/startup_rc
 
@@ -51,7 +51,7 @@ cf_group.sh writes the same settings beside its deck.
 
 ## The fixed capacitance as drawn
 
-`$PYTHON_EXE runs/rc/geometry.py --finger-ff 5.255` reads the dimensions from the GDS (KLayout,
+`$PYTHON_EXE runs/rc/geometry.py` reads the dimensions from the GDS (KLayout,
 2026-12-26):
 
 - Each side has 22 columns of 18 fingers, W 1.85 L 0.35, at a row pitch of 3.03 um and a column
