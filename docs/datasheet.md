@@ -4,12 +4,13 @@ A user's guide to the pewlc VCO core: what it is, how to connect and start it, w
 corners, and how far to trust each figure. Every figure names its source (extracted: pewlc_xcp,
 pewlc_dac and pewlc_bank simulated from their extracted layouts, with pewlc_det and pewlc_cmp as
 schematics; schematic; model: the Verilog-A model) and the run that made it. "The sign-off run" is
-`bash .ci/run` (make test) in a fresh clone on 2026-12-25 at commit e747d9f, which runs
+`bash .ci/run` (make test) in a fresh clone on 2026-12-26 at commit 9dd2130, which runs
 `signoff run` on every configuration in signoff/; the README's results table comes from the same
 run.
 
 Sign-off: every configuration in signoff/ ends in SIGNOFF PASS in the sign-off run. What stays open
-(a stretch row missed, blocks not drawn) is under "Status and limits" at the end.
+(a stretch row missed, the tank's loss with resistance, blocks not drawn) is under "Status and
+limits" at the end.
 
 ## 1. The design
 
@@ -40,7 +41,10 @@ the least current that gives a swing between 0.8 and 1.4 V.
 The sizes of the pair, the DAC unit, the fixed capacitance and the bank's unit and switch come from
 a PVT-aware Cuckoo Search (sizer/, after the thesis on Cuckoo Search for automated CMOS analog
 design, sections 2.3, 4.2 and 5.3), then were re-centred by hand for the extracted layout
-(docs/design-notes.md, notes 12 and 18).
+(docs/design-notes.md, notes 12 and 18). The fixed capacitance was then redrawn so that its well's
+charge enters beside every gate, 396 one-finger pfets a side (W 1.85 L 0.35) between n-tap ring
+sides, and re-centred again (notes 23 to 25); the bank's pull-ups scale with each bit so that a
+band change settles (note 26).
 
 ## 2. Ports
 
@@ -108,39 +112,50 @@ ff_caphigh (ff, 1.98 V, 85 C, passives high), ff_hot_lowv (ff, 1.62 V, 85 C).
 
 | quantity | condition | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| band 0 frequency (band_top) | tail code 8 | at least 2.60 GHz | 2.6456 | 2.6347 | 2.6343 GHz | extracted |
-| band 15 frequency (band_bottom) | tail code 8 | at most 2.30 GHz | 2.2222 | 2.1646 | 2.2608 GHz | extracted |
-| smallest adjacent band step (band_step_min) | tail code 8, no inversion | at least 5 MHz | 20.38 | 21.58 | 18.34 MHz | extracted |
-| largest adjacent band step (band_step_max) | tail code 8 | at most 45 MHz | 37.63 | 43.12 | 32.55 MHz | extracted |
-| start-up, settled within 10 % (startup) | band 15, tail code 15, from EN | at most 150 ns | 25.5 | 39.9 | 24.3 ns | extracted |
-| calibrated swing, differential peak (cal_swing, main_tt) | band 8, whole circuit with the FSM | 0.8 to 1.4 V | 1.060 (code 10) | 1.023 (code 12) | 1.074 V (code 10) | extracted |
-| frequency after calibration (main_freq_tt) | band 8 | | 2.3881 | 2.3381 | 2.4117 GHz | extracted |
+| band 0 frequency (band_top) | tail code 8 | at least 2.60 GHz | 2.6389 | 2.6254 | 2.6273 GHz | extracted |
+| band 15 frequency (band_bottom) | tail code 8 | at most 2.30 GHz | 2.2195 | 2.1623 | 2.2574 GHz | extracted |
+| smallest adjacent band step (band_step_min) | tail code 8, no inversion | at least 5 MHz | 20.49 | 21.98 | 18.37 MHz | extracted |
+| largest adjacent band step (band_step_max) | tail code 8, each band settled | at most 45 MHz | 35.34 | 39.61 | 31.16 MHz | extracted |
+| start-up, settled within 10 % (startup) | band 15, tail code 15, from EN | at most 150 ns | 25.5 | 38.9 | 24.7 ns | extracted |
+| calibrated swing, differential peak (cal_swing, main_tt) | band 8, whole circuit with the FSM | 0.8 to 1.4 V | 1.063 (code 10) | 1.030 (code 12) | 1.074 V (code 10) | extracted |
+| frequency after calibration (main_freq_tt) | band 8 | | 2.3843 | 2.3363 | 2.4073 GHz | extracted |
 | total power after calibration (power_tt) | band 8, supply and IBIAS, logic not in it | at most 12 mW at tt | 4.97 | 5.11 | 5.54 mW | extracted |
 | trip error, 3 sigma about the mean (trip_3sigma) | 30 fixed-seed mismatch samples, untrimmed | at most 80 mV | -42.6 to +43.7 mV | | | schematic (detector, comparator) |
-| model frequency error (model_freq) | bands 0, 8, 15 at the calibrated code | at most 1 % | 0.23 | 0.44 | 0.06 % | model against extracted |
+| model frequency error (model_freq) | bands 0, 8, 15 at the calibrated code | at most 1 % | 0.23 | 0.43 | 0.06 % | model against extracted |
 | logic bench (fsm_bench) and reset test (fsm_reset) | 281 calibrations; Icarus | 0 failures, 0 unknown | 0, 0 | | | RTL |
 | flow (flow_violations, setup and hold slack) | sky130hd, 50 MHz, 5 % derate, slow and fast | 0, at least 0 ns | 0 violations, setup 10.75 ns, hold 0.10 ns | | | routed FSM |
-| phase noise at 1 MHz (stretch), a Leeson ESTIMATE from .noise | band 8, tail 8 | at most -110 dBc/Hz | -124.0 dBc/Hz | | | extracted, estimate |
-| supply pushing (stretch) | band 8, tail 8 | at most 50 MHz/V | 58.7 (missed) | 14.1 | 52.7 MHz/V | extracted |
+| phase noise at 1 MHz (stretch), a Leeson ESTIMATE from .noise | band 8, tail 8 | at most -110 dBc/Hz | -124.1 dBc/Hz | | | extracted, estimate |
+| supply pushing (stretch) | band 8, tail 8 | at most 50 MHz/V | 70.5 (missed) | 33.1 | 64.3 MHz/V (missed) | extracted |
 
 ### 5.2 The project's own rows
 
 | quantity | condition | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| calibrated swing, band 0 (edge_swing_b0) | whole circuit | 0.8 to 1.4 V | 1.082 (code 8) | 1.034 (code 9) | 1.063 V (code 8) | extracted |
-| calibrated swing, band 15 (edge_swing_b15) | whole circuit | 0.8 to 1.4 V | 1.072 (code 12) | 1.017 (code 15) | 1.108 V (code 12) | extracted |
-| band 0 at the calibrated code (edge_freq_b0) | whole circuit | at least 2.60 GHz | 2.6451 | 2.6264 | 2.6345 GHz | extracted |
-| band 15 at the calibrated code (edge_freq_b15) | whole circuit | at most 2.30 GHz | 2.2172 | 2.1552 | 2.2598 GHz | extracted |
-| swing after a band change 0 to 15 and EN low-high (recal_swing) | whole circuit | 0.8 to 1.4 V | 1.072 V | | | extracted |
+| a band's drift between two windows in its slot (band_settled) | band bench, every band | at most 0.2 MHz | 0.020 | 0.087 | 0.014 MHz | extracted |
+| calibrated swing, band 0 (edge_swing_b0) | whole circuit | 0.8 to 1.4 V | 1.062 (code 8) | 1.024 (code 9) | 1.139 V (code 9) | extracted |
+| calibrated swing, band 15 (edge_swing_b15) | whole circuit | 0.8 to 1.4 V | 1.086 (code 12) | 1.033 (code 15) | 1.126 V (code 12) | extracted |
+| band 0 at the calibrated code (edge_freq_b0) | whole circuit | at least 2.60 GHz | 2.6389 | 2.6210 | 2.6256 GHz | extracted |
+| band 15 at the calibrated code (edge_freq_b15) | whole circuit | at most 2.30 GHz | 2.2145 | 2.1551 | 2.2567 GHz | extracted |
+| swing after a band change 0 to 15 and EN low-high (recal_swing) | whole circuit | 0.8 to 1.4 V | 1.086 V | | | extracted |
 | logic on the model's tables (model_fsm) | 48 calibrations: 16 bands, 3 thresholds | 0 failures | 0 | 0 | 0 | model, RTL |
-| power after calibration, band 0 / band 15 | whole circuit | | 4.05 / 5.89 | 3.92 / 6.27 | 4.51 / 6.57 mW | extracted |
+| power after calibration, band 0 / band 15 | whole circuit | | 4.05 / 5.89 | 3.91 / 6.27 | 5.03 / 6.57 mW | extracted |
 
-At the crossings (signoff/pewlc_crossings.toml, same run): band 0 at 2.6245 GHz or more
-(ff_caphigh), band 15 at 2.2819 GHz or less (ss_caplow), steps 18.08 to 40.84 MHz, start-up 27.2 ns
-or less (ff_hot_lowv); all met. The drawn blocks alone (their own configurations, per-finger
-extraction): the pair's negative conductance at 4 mA 3.57 to 3.99 times the coil's loss (at least
-2.5); the DAC's full scale 3.788 to 3.854 mA (3.6 to 4.4) and its smallest step 237.0 uA over 30
-mismatch samples (at least 133); the bank's LSB 43.3 to 57.8 fF (35 to 65).
+At the crossings (signoff/pewlc_crossings.toml, same run): band 0 at 2.6175 GHz or more
+(ff_caphigh), band 15 at 2.2792 GHz or less (ss_caplow), steps 18.42 to 39.38 MHz, drift 0.084 MHz
+or less, start-up 26.6 ns or less (ff_hot_lowv); all met. The drawn blocks alone (their own
+configurations, per-finger extraction): the pair's negative conductance at 4 mA 3.60 to 4.02 times
+the coil's loss (at least 2.5); the DAC's full scale 3.788 to 3.854 mA (3.6 to 4.4) and its
+smallest step 237.0 uA over 30 mismatch samples (at least 133); the bank's LSB 43.0 to 57.6 fF
+(35 to 65).
+
+With resistance extracted (`make rc` on the same layouts, 2026-12-26, outside CI; runs/rc/README.md)
+the tank loses more than these capacitance-only figures show. The pair's ratio falls to 3.49, 2.84
+and 3.08 at tt, ss_cold and ff_hot, still over 2.5. The fixed capacitance's drawn geometry gives it
+a Q of 20.7, 15.8 and 28.3 a side at 2.45 GHz with the kit's sheet values, and with that resistance
+the full-scale swing at band 15 is 1.141, 0.864 and 1.219 V against 1.253, 1.034 and 1.318 V
+(extracted "c" with the geometry's resistance; the start-up bench on the rc extraction itself is
+more than signoff can finish in 30 minutes). Expect the calibrated code at ss_cold to sit higher
+than the tables above say, up to code 15 at band 15.
 
 DONE rises at 885.5 ns at every corner (whole benches: EN at 10 ns, RST_N at 30 ns). The logic's
 own power is not in the figures above: the flow bench's OpenSTA estimate on the routed FSM at tt is
@@ -151,9 +166,9 @@ own power is not in the figures above: the flow bench's OpenSTA estimate on the 
 | | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
 | calibrated code at bands 0 / 8 / 15, model (threshold 1.10 V) | 8 / 10 / 12 | 9 / 13 / 15 | 8 / 10 / 11 | model, RTL |
-| calibrated code at bands 0 / 8 / 15, whole circuit | 8 / 10 / 12 | 9 / 12 / 15 | 8 / 10 / 12 | extracted |
-| frequency error at those codes, largest | 0.23 % | 0.44 % | 0.06 % | model against a separate extracted run |
-| swing error at those codes, largest | 0.77 % | 2.34 % | 1.20 % | model against a separate extracted run |
+| calibrated code at bands 0 / 8 / 15, whole circuit | 8 / 10 / 12 | 9 / 12 / 15 | 9 / 10 / 12 | extracted |
+| frequency error at those codes, largest | 0.23 % | 0.43 % | 0.06 % | model against a separate extracted run |
+| swing error at those codes, largest | 0.27 % | 1.96 % | 0.64 % | model against a separate extracted run |
 
 The two codes that differ come from the detector, which the model leaves out: the detector trips
 at 1073.8 mV at ss_cold and 1124.8 mV at ff_hot (runs/budget/trip.csv), not at 1.10 V. The model
@@ -197,10 +212,10 @@ signoff/pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml, in the sign-off run):
 
 | block | area | wiring capacitance | what is drawn |
 |---|---|---|---|
-| pewlc_xcp | 3777.8 um2 | 583.6 fF | 2 x 2 common-centroid PMOS and NMOS pairs with dummies, OUTP/OUTN mirrored, the fixed capacitor split about the axis |
+| pewlc_xcp | 9672.0 um2 | 1139.8 fF | 2 x 2 common-centroid PMOS and NMOS pairs with dummies, OUTP/OUTN mirrored; the fixed capacitance under them, 396 one-finger pfets a side between n-tap ring sides |
 | pewlc_dac | 6052.9 um2 | 731.4 fF | 15 units in one array, bits 3 and 2 common centroid, the reference at the centre, dummy rows |
-| pewlc_bank | 9132.7 um2 | 601.8 fF | OUTP and OUTN halves mirrored about the switch column, bits grouped, a ring of dummy units |
-| the three drawn blocks | 18963.4 um2 | | |
+| pewlc_bank | 9132.7 um2 | 608.3 fF | OUTP and OUTN halves mirrored about the switch column, bits grouped, a ring of dummy units |
+| the three drawn blocks | 24857.6 um2 | | |
 
 Each block: zero DRC errors (the kit's KLayout deck and Magic's rules) and an LVS match in its own
 configuration, SIGNOFF PASS in the same run.
@@ -257,11 +272,15 @@ Its tests: tests/test_model.py (known answers in ngspice) and the model bench at
 
 - Every row of signoff/pewlc.toml is met in the sign-off run, and each configuration ends in
   SIGNOFF PASS (pewlc, pewlc_crossings, pewlc_xcp, pewlc_dac, pewlc_bank). The stretch row pushing
-  is missed at tt and ff_hot (58.7 and 52.7 MHz/V against 50) and gates nothing.
+  is missed at tt and ff_hot (70.5 and 64.3 MHz/V against 50) and gates nothing: the fixed
+  capacitance's short gate follows the output common mode, and so the supply.
+- With resistance extracted, the full-scale swing at ss_cold falls 16.4 % (0.864 V) with the kit's
+  high sheet values, where the aim is 10 % (section 5.2); the start-up bench on the rc extraction
+  itself does not finish within signoff's 30 minutes (signoff/pending).
 - Not drawn: pewlc_det, pewlc_cmp and the top level that joins the blocks. Every figure marked
   extracted simulates the drawn blocks from their layouts with these two as schematics, and the
   nets between blocks with estimated wire loads.
-- The bank's LSB unit has a Q of 37.4 at 2.45 GHz at ss_cold, under the architecture's 40
-  (docs/design-notes.md, note 20); no row holds it.
-- The band-0 margin is thin by nature: 24.5 MHz (0.94 %) at the worst crossing.
+- The bank with every unit on has a Q of 36.8 at 2.45 GHz at ss_cold, under the architecture's
+  40 (docs/design-notes.md, notes 20 and 27; 15.7 on the rc extraction); no row holds it.
+- The band-0 margin is thin by nature: 17.5 MHz (0.67 %) at the worst crossing (ff_caphigh).
 - Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; see the README.
