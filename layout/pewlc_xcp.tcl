@@ -6,14 +6,16 @@
 # right is its mirror image with OUTP and OUTN, GP and GN, CF1 and CF2, CC1 and CC2, RB1 and RB2
 # exchanged):
 #
-#   [CF1 array]  |OUTP|  [PMOS 2 x 2: MP1 MP2 / MP2 MP1]  |OUTN|  [CF2 array]
-#   [CF1 array]  |m5  |  RB2 [NMOS 2 x 2: MN1 MN2 / MN2 MN1] RB1  |m5  |  [CF2 array]
-#   [CC2]                [replica MRN MRP|MRM MRS, RT, CD]                   [CC1]
+#                |OUTP|  [PMOS 2 x 2: MP1 MP2 / MP2 MP1]  |OUTN|
+#                |m5  |  RB2 [NMOS 2 x 2: MN1 MN2 / MN2 MN1] RB1  |m5  |
+#   [CC2]        |    |  [replica MRN MRP|MRM MRS, RT, CD]        |    |        [CC1]
 #   ------------------------------ VSS rail (m3) ---------------------------------
+#   [CF1: one-finger pfets in tap rings, rows]  |  [CF2: the same, mirrored]
+#   (the trunks run down over CF1 and CF2 and drop onto every channel between rows)
 #
 # Layers: m1 inside the devices (source/drain strips, gate bars); m2 straps across each row;
 # m3 risers that join the rows of one half; m4 buses that join the two halves; m5 trunks OUTP
-# (left) and OUTN (right). A net that crosses the axis does so on an m4 bus; OUTP's and OUTN's
+# (left) and OUTN (right), with the ports where they reach the fixed capacitance. A net that crosses the axis does so on an m4 bus; OUTP's and OUTN's
 # buses are mirror images of each other and differ only in height, and the PMOS block has OUTP
 # above OUTN where the NMOS block has OUTN above OUTP, so that both see the same surroundings.
 
@@ -54,15 +56,6 @@ proc v3 {x y} { V3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [exp
 proc v1m {x y} { v1 $x $y; v1 [expr {-$x}] $y }
 proc v2m {x y} { v2 $x $y; v2 [expr {-$x}] $y }
 proc v3m {x y} { v3 $x $y; v3 [expr {-$x}] $y }
-# A stack from m1 up to m5 at (x, y), with pads large enough for each layer's minimum area.
-proc stack15 {x y} {
-    R m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    R m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    R m4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    v1 $x $y; v2 $x $y; v3 $x $y
-    V4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-}
-proc stack15m {x y} { stack15 $x $y; stack15 [expr {-$x}] $y }
 
 # Place a generated device with its own origin at (x, y), in orientation o (0, h, 90, ...).
 proc place {name gen params x y {o 0}} {
@@ -502,8 +495,6 @@ for {set k 0} {$k < $cf_rows} {incr k} {
 # trunks down to the arrays, twice as wide over them; the ports sit where the two meet
 RM m5 $trx2 [expr {$yPT + $pgy + 0.2}] $trx1 [expr {$cybot - 0.6}]
 RM m5 [expr {$trx1 - 4.8}] [expr {$cybot - 0.6}] $trx1 [expr {$cytop + 1.0}]
-
-
 
 # =============================================================================================
 # Coupling capacitors CC2 (top OUTP, bottom GN, left) and CC1 (top OUTN, bottom GP, right),

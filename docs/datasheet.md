@@ -263,7 +263,7 @@ runs/model/parameters.csv.
 | vcm_frac, vsmooth, rout | | output common mode (0.5 of the supply), input decode width (50 mV), output resistance (1 ohm) | defaults |
 
 What it does not model: phase noise, pushing (its frequency does not move with the supply), the
-frequency's dependence on the tail code (up to 0.44 % at ss_cold, the model_freq figure), the
+frequency's dependence on the tail code (up to 0.43 % at ss_cold, the model_freq figure), the
 start-up's growth from noise, the detector's trip point (the logic on the model uses 1.10 V),
 and codes below 3, where the core does not start and the scaled table reads a small swing.
 Its tests: tests/test_model.py (known answers in ngspice) and the model bench at every corner.
