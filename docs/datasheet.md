@@ -182,28 +182,32 @@ sign-off run's values.
 
 The full tables are in [datasheet/budget.md](datasheet/budget.md). In short:
 
-- **Coverage.** At tt, band 0 is 45.6 MHz above 2.60 GHz and band 15 77.8 MHz below 2.30 GHz.
+- **Coverage.** At tt, band 0 is 38.9 MHz above 2.60 GHz and band 15 80.5 MHz below 2.30 GHz.
   One cause at a time from tt, the largest moves are the passives (MIM, junction and gate oxide:
-  -7.4 / +7.9 MHz at band 0, -54.8 / +54.1 MHz at band 15, as the MIM share of the tank grows
-  with the band code), then the supply (+9.0 / -8.4 MHz at band 0); the transistors' own corner
-  and the temperature move either end by 3.3 MHz or less. The adverse shifts add to 19.9 MHz at
-  band 0 and 63.5 MHz at band 15, inside both margins. The worst measured combinations are
-  2.6245 GHz at band 0 (ff_caphigh) and 2.2819 GHz at band 15 (ss_caplow): 24.5 and 18.1 MHz of
-  margin left.
-- **Extraction** moved band 0 by -164 MHz and band 15 by -93 MHz at tt (extracted against
+  -8.4 / +8.3 MHz at band 0, -54.6 / +53.9 MHz at band 15, as the MIM share of the tank grows
+  with the band code), then the supply (+13.7 / -10.5 MHz at band 0, +10.2 / -9.8 MHz at band 15:
+  the fixed capacitance follows the output common mode); the transistors' own corner and the
+  temperature move either end by 2.5 MHz or less. The adverse shifts add to 22.7 MHz at band 0
+  and 64.5 MHz at band 15, inside both margins. The worst measured combinations are 2.6175 GHz at
+  band 0 (ff_caphigh) and 2.2792 GHz at band 15 (ss_caplow): 17.5 and 20.8 MHz of margin left.
+- **Extraction** moved band 0 by -290 MHz and band 15 by -166 MHz at tt (extracted against
   schematic); the band was re-centred for the extracted blocks, so this is in the nominal. What
   stays uncertain is the top level that joins the blocks, not drawn: OUTP and OUTN carry an
   estimated 15 fF of wire each (spice/pewlc.spice). By f dC / 2C, each further 10 fF on each side
   (5 fF differential against the 1.81 pF tank at band 0) lowers band 0 by about 3.7 MHz
   (an estimate, computed, not simulated).
-- **Model.** The model's frequency lies within 0.44 % of the core at the calibrated codes: 11.5 MHz
+- **Resistance.** These figures come from capacitance-only extraction. With the fixed
+  capacitance's drawn resistance the tank's Q falls, so the swing at a given code falls (section
+  5.2) and calibration picks a higher code; the frequency moves far less (the rc netlist's
+  capacitance at 2.45 GHz is within 8 % of the "c" netlist's, runs/rc/README.md).
+- **Model.** The model's frequency lies within 0.43 % of the core at the calibrated codes: 11.4 MHz
   at band 0. A user who takes the coverage from the model should keep that in the budget.
 - **Swing.** Calibration keeps the largest code whose swing is at or below the trip point, so the
   swing sits between the trip point less one code step and the trip point. The design's threshold
   is 1.10 V; the detector's trip point moves -26.2 / +24.8 mV over the corners and -42.6 / +43.7 mV
-  with mismatch (3 sigma); one code step is at most 105 mV (the model, ff_hot, band 1, code 8 to 9).
-  The sum puts the swing between 0.926 and 1.169 V, 126 mV above 0.8 V and 231 mV below 1.4 V.
-  Measured on the whole circuit at bands 0, 8 and 15 and the three corners: 1.017 to 1.108 V.
+  with mismatch (3 sigma); one code step is at most 106 mV (the model, ff_hot, band 0, code 8 to 9).
+  The sum puts the swing between 0.925 and 1.169 V, 125 mV above 0.8 V and 231 mV below 1.4 V.
+  Measured on the whole circuit at bands 0, 8 and 15 and the three corners: 1.024 to 1.139 V.
 
 ## 7. Area
 
