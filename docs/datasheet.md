@@ -198,8 +198,10 @@ The full tables are in [datasheet/budget.md](datasheet/budget.md). In short:
   (an estimate, computed, not simulated).
 - **Resistance.** These figures come from capacitance-only extraction. With the fixed
   capacitance's drawn resistance the tank's Q falls, so the swing at a given code falls (section
-  5.2) and calibration picks a higher code; the frequency moves far less (the rc netlist's
-  capacitance at 2.45 GHz is within 8 % of the "c" netlist's, runs/rc/README.md).
+  5.2) and calibration picks a higher code. The pair's rc netlist also shows 7.7 % more
+  differential capacitance at 2.45 GHz than its "c" netlist (1738 against 1614 fF at tt, a
+  difference not traced, runs/rc/README.md); the band bench was not run on a resistive
+  extraction, so its effect on the band edges is not known.
 - **Model.** The model's frequency lies within 0.43 % of the core at the calibrated codes: 11.4 MHz
   at band 0. A user who takes the coverage from the model should keep that in the budget.
 - **Swing.** Calibration keeps the largest code whose swing is at or below the trip point, so the
