@@ -28,7 +28,8 @@ drives ngspice at the typical, slow and fast corners.
 
 ## Results
 
-Run: `bash .ci/run` (make test) in a fresh clone with no HOME on 2026-12-26 at commit 9dd2130, which
+Run: `bash .ci/run` (make test) in a fresh clone with no HOME on 2026-12-26 at commit 9dd2130 (run
+again at 26f9282, which changes only documents, records and comments: every figure the same), which
 runs `signoff run` on signoff/pewlc.toml, pewlc_crossings.toml, pewlc_xcp.toml, pewlc_dac.toml and
 pewlc_bank.toml. The worst value over the corners each row names (tt: tt, 1.8 V, 27 C; ss_cold: ss,
 1.62 V, -40 C, passives high; ff_hot: ff, 1.98 V, 85 C, passives low; the crossings: ss_caplow,
@@ -209,7 +210,7 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 - `bash .ci/run` in a fresh clone with no HOME (its installs, then `make test`: netlists, the three
   layouts and their extractions, the FSM's build, the model's build, 86 Python tests, the five
   sign-off configurations with their planted faults) on this machine's 8 cores, at commit
-  9dd2130: 24.9 minutes wall, on 2026-12-26. Each configuration's `signoff run`:
+  9dd2130: 24.9 minutes wall, on 2026-12-26 (24.1 minutes at 26f9282, with the same figures). Each configuration's `signoff run`:
   signoff/pewlc.toml 1249 s (the whole circuit at three corners and at the band edges, the
   band-change bench, the model bench at three corners, 30 mismatch samples of the trip bench, the
   flow, and three planted faults in 302 s, two of them rebuilding and re-extracting a drawn block),

@@ -4,7 +4,8 @@ A user's guide to the pewlc VCO core: what it is, how to connect and start it, w
 corners, and how far to trust each figure. Every figure names its source (extracted: pewlc_xcp,
 pewlc_dac and pewlc_bank simulated from their extracted layouts, with pewlc_det and pewlc_cmp as
 schematics; schematic; model: the Verilog-A model) and the run that made it. "The sign-off run" is
-`bash .ci/run` (make test) in a fresh clone on 2026-12-26 at commit 9dd2130, which runs
+`bash .ci/run` (make test) in a fresh clone on 2026-12-26 at commit 9dd2130 (and again at 26f9282,
+with the same figures), which runs
 `signoff run` on every configuration in signoff/; the README's results table comes from the same
 run.
 
