@@ -2,10 +2,14 @@
 # Resistance paths of an rc-extracted block
 import argparse
 import collections
+import os
 import re
 import sys
 
 import numpy
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "spice"))
+from merge_parallel import spice_number  # noqa: E402
 
 TERMINALS = {
     "sky130_fd_pr__pfet_01v8": ("drain", "gate", "source", "body"),
@@ -49,7 +53,7 @@ def parse(lines):
     for line in lines:
         words = line.split()
         if words[0][0] in "Rr":
-            resistors.append((words[1], words[2], float(words[3])))
+            resistors.append((words[1], words[2], spice_number(words[3])))
         elif words[0][0] in "Xx":
             model = next((w for w in words if w in TERMINALS), None)
             if model is None:

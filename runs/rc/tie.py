@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
 # Tie chosen device terminals of an rc netlist to their pins
 import argparse
+import os
 import re
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "spice"))
+from merge_parallel import spice_number  # noqa: E402
 
 TERMINALS = ("drain", "gate", "source", "body")
 
@@ -67,7 +72,7 @@ def main():
             words = line.split()
             if words and words[0][0] in "Rr" and len(words) == 4:
                 key = tuple(sorted(words[1:3]))
-                conductance[key] = conductance.get(key, 0.0) + 1.0 / min(float(words[3]), args.clamp)
+                conductance[key] = conductance.get(key, 0.0) + 1.0 / min(spice_number(words[3]), args.clamp)
                 if key in first:
                     continue
                 first[key] = len(kept)
