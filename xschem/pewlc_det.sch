@@ -18,25 +18,25 @@ T {#1 DET: followers MF1 MF2, gates AC-coupled to OUTP OUTN by CC1 CC2 and biase
 T {#2 REP: full replica. Followers MR1 MR2, gates at VREFP through RB3 RB4 with CC3 CC4 to VSS, hold CHR, sink MSR: same devices, same node impedance, so comparator kickback stays common mode.} -400 -830 0 0 0.25 0.25 {}
 T {#3 DET above REP means a*Vpk above (VREFP - VREFN) + dc: threshold 2 x ((VREFP - VREFN) + dc) / a, differential peak.} -400 -860 0 0 0.25 0.25 {}
 T {#4 Every matched device is its own instance (no m): each draws its own mismatch. NBIAS feeds gates only.} -400 -890 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MF1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MF1 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GP}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=DET}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {MF1: follower W 8 L 0.5: area 4.0 um2, Vth sigma 1.7 mV a device; wide and short for a low current density, so the class-C offset dc stays small over temperature; gate load about 20 fF beside CC, a about 0.98} -60 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MF2 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MF1: follower W 8 L 0.5 in two fingers of 4 (interleaved with MR1 MR2 MF2 in one row, drains outside): area 4.0 um2, Vth sigma 1.7 mV a device; wide and short for a low current density, so the class-C offset dc stays small over temperature; gate load about 20 fF beside CC, a about 0.98} -60 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MF2 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=GN}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=DET}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VSS}
 T {MF2: as MF1, OUTN side} 140 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MR1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MR1 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=GR1}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=REP}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
 T {MR1: replica of MF1, DC gate at VREFP} 340 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MR2 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MR2 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=GR2}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=REP}
