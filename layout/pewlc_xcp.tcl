@@ -338,7 +338,8 @@ set yn [expr {$yr - 1.4}]
 set RNG [mosgeo n 1.615 0.19 1 1]
 place XRN sky130_fd_pr__nfet_01v8 [list w 1.615 l 0.19 nf 1 m 1 guard 1 viagt 100] -4.0 $yn
 set yrt [expr {$yr - 4.8}]
-place XRT sky130_fd_pr__res_high_po_0p35 [list w 0.35 l 11.425] 0 $yrt 90
+set rt_l 6.0   ;# RT's length, as in xschem/pewlc_xcp.sch
+place XRT sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rt_l] 0 $yrt 90
 set ycd [expr {$yr - 16.4}]
 place XCD sky130_fd_pr__cap_mim_m3_1 [list w 20 l 20] 0 $ycd
 
@@ -379,7 +380,7 @@ R m1 [expr {$xnd - 0.115}] [expr {$nbp - 0.115}] [expr {$xnd + 0.115}] [expr {$y
 set yvtr [expr {$yn + 0.4}]
 v1 $xns $yvtr
 R m2 [expr {$xns - 0.18}] [expr {$yrt - 0.25}] [expr {$xns + 0.18}] [expr {$yvtr + 0.18}]
-set rtl -6.7
+set rtl [expr {-($rt_l / 2 + 0.9875)}]
 R m2 $rtl [expr {$yrt - 0.25}] [expr {$xns + 0.18}] [expr {$yrt + 0.25}]
 R m1 [expr {$rtl - 0.4}] [expr {$yrt - 0.18}] [expr {$rtl + 0.4}] [expr {$yrt + 0.18}]
 v1 $rtl $yrt
@@ -397,14 +398,16 @@ R m1 [expr {4.0 - $rp / 2 - 0.23}] [expr {$rstop - 0.115}] [expr {4.0 + $rp / 2 
 set yrnring [expr {$yn + [dict get $RNG gy]}]
 v1 -4.0 $yrnring
 R m2 -4.18 $yrnring -3.82 $yNbotring
-set rtr 6.7
-R m1 [expr {$rtr - 0.4}] [expr {$yrt - 0.18}] [expr {$rtr + 0.4}] [expr {$yrt + 0.18}]
-v1 $rtr $yrt
-R m2 [expr {$rtr - 0.25}] [expr {$ycd + 10.0}] [expr {$rtr + 0.25}] [expr {$yNbotring}]
-R m3 [expr {$rtr - 0.3}] [expr {$ycd + 9.9}] [expr {$rtr + 0.3}] [expr {$ycd + 10.6}]
-v2 $rtr [expr {$ycd + 10.3}]
+set rtr [expr {$rt_l / 2 + 0.9875}]
+# the VSS riser stays at x = 6.7, clear of PB's bar
+set xvss 6.7
+R m1 [expr {$rtr - 0.4}] [expr {$yrt - 0.18}] [expr {$xvss + 0.4}] [expr {$yrt + 0.18}]
+v1 $xvss $yrt
+R m2 [expr {$xvss - 0.25}] [expr {$ycd + 10.0}] [expr {$xvss + 0.25}] [expr {$yNbotring}]
+R m3 [expr {$xvss - 0.3}] [expr {$ycd + 9.9}] [expr {$xvss + 0.3}] [expr {$ycd + 10.6}]
+v2 $xvss [expr {$ycd + 10.3}]
 # RT's ring tied to its VSS end (li).
-R li [expr {$rtr + 0.9}] [expr {$yrt - 0.085}] [expr {8.45}] [expr {$yrt + 0.085}]
+R li [expr {$rtr + 0.9}] [expr {$yrt - 0.085}] [expr {$rtr + 1.75}] [expr {$yrt + 0.085}]
 # CD's top plate (m4) up to the VGN line.
 R m4 -0.5 [expr {$ycd + 9.0}] 0.5 [expr {$yvgn + 0.25}]
 v3 0 $yvgn

@@ -93,11 +93,11 @@ C {lab_pin.sym} 180 400 0 0 {name=l48 lab=VGN}
 C {lab_pin.sym} 220 430 0 0 {name=l49 lab=VTR}
 C {lab_pin.sym} 220 400 0 0 {name=l50 lab=VSS}
 T {MRN: 1/60 copy of an NMOS pair half, same L: the pair's gate bias tracks its Vgs (runs/sizer best.json, second run, seed 2)} 140 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RT W=0.35 L=11.425 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RT W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 370 0 0 {name=l51 lab=VTR}
 C {lab_pin.sym} 400 430 0 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 380 400 0 0 {name=l53 lab=VSS}
-T {RT: about 12.5 kohm: the replica's tail, so the tail node's headroom; L 11.425 from the sizer (runs/sizer best.json, second run, seed 2)} 340 445 0 0 0.15 0.15 {}
+T {RT: about 7 kohm: the replica's tail, so TAIL near 0.23 V at ss_cold, where the pair's swing is held by the tail; L 6, shortened from the sizer's 11.425 (design notes 28)} 340 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 400 0 0 {name=CD model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 0 {name=l54 lab=VGN}
 C {lab_pin.sym} 600 430 0 0 {name=l55 lab=VSS}
