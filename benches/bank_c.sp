@@ -82,6 +82,12 @@ let q_lsb = ($yi1 - $yi0) / ($yr1 - $yr0)
 let g_bias = 1 / 200e3
 let q_code15 = $yi15 / ($yr15 - g_bias)
 let g_off_us = ($yr0 - g_bias) * 1e6
-print c0_ff c15_ff dc_lsb_ff dc_bit0_ff dc_bit1_ff dc_bit2_ff dc_bit3_ff q_lsb q_code15 g_off_us
+* smallest step of a major carry (codes 0 to 1, 1 to 2, 3 to 4, 7 to 8), in LSB
+let carry1 = dc_bit0_ff
+let carry2 = dc_bit1_ff - dc_bit0_ff
+let carry4 = dc_bit2_ff - dc_bit1_ff - dc_bit0_ff
+let carry8 = dc_bit3_ff - dc_bit2_ff - dc_bit1_ff - dc_bit0_ff
+let step_min_lsb = min(min(carry1, carry2), min(carry4, carry8)) / dc_lsb_ff
+print c0_ff c15_ff dc_lsb_ff dc_bit0_ff dc_bit1_ff dc_bit2_ff dc_bit3_ff q_lsb q_code15 g_off_us step_min_lsb
 .endc
 .end
