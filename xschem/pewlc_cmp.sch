@@ -60,7 +60,7 @@ C {lab_pin.sym} 220 230 0 0 {name=l29 lab=X1}
 C {lab_pin.sym} 180 200 0 0 {name=l30 lab=INP}
 C {lab_pin.sym} 220 170 0 0 {name=l31 lab=TS}
 C {lab_pin.sym} 220 200 0 0 {name=l32 lab=VDD}
-T {M1: input pair, separate instances, W 16 L 0.5: area 8.0 um2, pair Vth sigma about 2.5 mV, against 4 mV} 140 245 0 0 0.15 0.15 {}
+T {M1: input pair, separate instances, W 16 L 0.5: area 8.0 um2, pair Vth sigma about 2.9 mV, against 4 mV} 140 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M2 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 230 0 0 {name=l33 lab=X2}
 C {lab_pin.sym} 380 200 0 0 {name=l34 lab=INN}
