@@ -9,7 +9,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all whole netlists layout layout-png extracted standin rtl model test pytest signoff tools size sizer-bench sweep model-cal budget fault-model datasheet-png clean rc
+.PHONY: all whole netlists layout layout-png extracted standin rtl model test pytest signoff tools size sizer-bench sweep records model-cal budget fault-model datasheet-png clean rc
 comma := ,
 
 all: whole
@@ -122,6 +122,11 @@ sweep: netlists layout extracted
 	    awk -v c=$$c -v b=$$b '/^sweep:/ { f = ""; s = ""; for (i = 2; i < NF; i++) { if ($$i == "band") band = $$(i+1); if ($$i == "tail") tail = $$(i+1); if ($$i == "f_ghz") f = $$(i+1); if ($$i == "swing_v") s = $$(i+1) } print c "," b "," band "," tail "," f "," s }' build/sweep/spec/$$b/$$c/run.log; \
 	  done; done; } > runs/sweep/sweep.csv
 	@n=$$(grep -vc '^#' runs/sweep/sweep.csv); echo "runs/sweep/sweep.csv: $$n rows (96 expected)"; [ "$$n" -eq 96 ]
+
+# The records with no row (runs/records/pewlc_records.toml): the stack at full-scale current and
+# the comparator's decision time and input range, at every corner, into build/records.
+records: netlists layout extracted model
+	signoff sim runs/records/pewlc_records.toml headroom trip_cmp --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) --out build/records -j $(JOBS)
 
 # The model calibrated by the logic at every band code and corner, beside the whole circuit's
 # calibration on transistors at bands 8, 0 and 15 (whole, whole_b0, whole_b15), recorded in

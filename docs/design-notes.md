@@ -544,7 +544,7 @@ runs it (its table is in the README).
 | ID | finding | status | test or recorded run |
 |---|---|---|---|
 | start-up window | benches/startup.sp took its final value from 140 to 160 ns, inside the window it judged | fixed | The run lasts 260 ns and the final value comes from 220 to 260 ns; settling is still judged against 150 ns after EN (design notes 15). The startup row in CI, on the extracted blocks at every corner and at the crossings. |
-| comparator dip | pewlc_cmp's X1/X2 dipped to -0.64 V at the strobe, forward-biasing a drain junction | fixed at the cause | The reset switches of X1/X2 take CKB delayed by two inverters (design notes 14). benches/trip_cmp.sp prints cmp_x_min_v: -0.147 V at tt, -0.091 V at ss_cold (schematic, `signoff sim signoff/pewlc.toml trip_cmp --corner ss_cold,tt`); trip_3sigma in CI with the mended comparator. |
+| comparator dip | pewlc_cmp's X1/X2 dipped to -0.64 V at the strobe, forward-biasing a drain junction | fixed at the cause | The reset switches of X1/X2 take CKB delayed by two inverters (design notes 14). benches/trip_cmp.sp prints cmp_x_min_v: -0.147 V at tt, -0.091 V at ss_cold (schematic, `signoff sim signoff/pewlc.toml trip_cmp --corner ss_cold,tt`, now `runs/records/pewlc_records.toml`); trip_3sigma in CI with the mended comparator. |
 | FSM on the model | the FSM bench compared with synthetic tables, not the model | fixed | The model bench's row model_fsm (R14). |
 | DAC matching | the binary search needs the swing not to fall as the code rises; nothing bounded the DAC's smallest step under mismatch | row added | Row dac_step_min (signoff/pewlc_dac.toml): the smallest current step of the extracted DAC (per finger), 30 fixed-seed mismatch samples at tt, each at least 133 uA (half an LSB); benches/dac_dc.sp prints step_7_8_ua, the 7-to-8 carry, too. `signoff run signoff/pewlc_dac.toml` (2026-12-25, make test): smallest step 237.0 uA at sample 9 of 30 (the 7-to-8 carry there too). Without mismatch, `signoff sim signoff/pewlc_dac.toml dac_dc --corner tt,ss_cold,ff_hot --samples 0`: 255.3, 252.5 and 257.0 uA, every step equal (the units are identical and only capacitance is extracted). |
 | R10 | the tail sweep read each code one slot early | fixed | benches/tailsweep.sp: code k from 20 + 60 (k - 1) ns, and each window reads T3..T0 back and stops the run when the code differs (design notes 16). tt, schematic: every code read back right, tail 8 at 0.855 V against the band bench's 0.846 V at tail 8. runs/sweep/sweep.csv made again by `make sweep` on the extracted blocks. |

@@ -102,7 +102,7 @@ Mismatch at tt, 30 fixed-seed samples:
 200 samples: not run (time). It takes about 200 x 35 s of one core.
 
 Comparator alone (benches/trip_cmp.sp, a record deck, the bench trip_cmp of
-signoff/pewlc.toml; run here with plain ngspice on the deck that signoff writes for the corner, cells
+runs/records/pewlc_records.toml; run here with plain ngspice on the deck that signoff writes for the corner, cells
 from build/xschem/pewlc_cmp.spice): decision time from the strobe's 50% to Q's 50% at 1 mV overdrive,
 both polarities, inputs through 1 kohm onto 2.4 pF, common mode 0 to 0.9 V in 50 mV steps:
 
@@ -123,11 +123,11 @@ The design failures met on these two blocks are in docs/design-notes.md (section
   switches' drain junctions next to the detector's hold nodes. The reset switches MR1/MR2 now take
   CKBD, CKB delayed by two inverters (165 ps at the fall at tt, the first with L 0.5), so the channel charge
   comes from VSS through them while the tail turns on. trip_cmp prints cmp_x_min_v, the lowest
-  X1/X2 over all its runs (`signoff sim signoff/pewlc.toml trip_cmp --corner ss_cold,tt`,
+  X1/X2 over all its runs (`signoff sim runs/records/pewlc_records.toml trip_cmp --corner ss_cold,tt`,
   schematic, 2026-12-25): -0.147 V at tt, -0.091 V at ss_cold. The decision at the DET/REP level
   took 0.95 ns at tt (0.92 before) and 1.75 ns at ss_cold (1.70 before); the input ranges did not
   move (0 to 0.80 V at tt, 0 to 0.45 V at ss_cold).
-- benches/trip_cmp.sp is a record bench with no row (signoff/pewlc.toml, bench trip_cmp). It
+- benches/trip_cmp.sp is a record bench with no row (runs/records/pewlc_records.toml, outside CI). It
   prints cmp_range_lo_v and cmp_range_hi_v only; a decision-time figure at the operating level is
   in its log as "vcm V tdec_ns T".
 - The real strobe is not locked to the RF phase: DET ripple (1.2 to 1.6 mV) adds up to about +-3 mV of
