@@ -1,10 +1,12 @@
 #!/usr/bin/env bash
 # Rerun the rc records into one folder
-# Usage: runs/rc/record.sh OUTDIR   (make rc: build/rc; JOBS, STARTUP_CORNERS)
+# Usage: runs/rc/record.sh OUTDIR   (make rc: build/rc; JOBS, STARTUP_CORNERS, TANK_CORNERS)
 set -uo pipefail
 out=${1:-build/rc}
 corners=tt,ss_cold,ff_hot
 jobs=${JOBS:-2}
+# one BLAS thread for the Python steps, which would otherwise take every core
+export OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1
 mkdir -p "$out"
 status="$out/status.txt"
 : > "$status"
@@ -43,6 +45,32 @@ step bank_rc simulate runs/rc/pewlc_bank_rc.toml bank_c q_lsb "$out/bank_rc"
 # trace the rc netlists' resistance paths
 step paths_xcp  python3 runs/rc/paths.py "$out/xcp_rc/spec/xcp_gm/tt/cells.spice"
 step paths_bank python3 runs/rc/paths.py "$out/bank_rc/spec/bank_c/tt/cells.spice"
+
+# Compute the bank's series resistance from its drawn geometry, beside its rc netlist's mesh. The
+# step fails unless the Q with the bench's channel was printed.
+bank_geometry() {
+    "${PYTHON_EXE:-python3}" runs/rc/bank_geometry.py --bench-c "$out/bank_c" --bench-rc "$out/bank_rc" \
+        --mesh "$out/bank_rc/spec/bank_c/tt/cells.spice" | tee "$out/bank_geometry.txt" &&
+        grep -q "Q, channel (bench on c) and wiring" "$out/bank_geometry.txt"
+}
+step bank_geometry bank_geometry
+
+# Put the drawn series resistance beside each switch of the merged "c" bank (spice/standin.py, a
+# unit's figure over a bit's units, half on each side, the trunks left out) and run bank_c on it.
+bank_standin() {
+    local corner=$1 values=$2 folder="$out/bank_standin/${2}_$1" unit
+    mkdir -p "$folder"
+    unit=$("${PYTHON_EXE:-python3}" runs/rc/bank_geometry.py --series "$values") &&
+        python3 spice/standin.py bank build/merged/pewlc_bank.spice "$folder/pewlc_bank.spice" --trunk 1e-6 --unit "$unit" &&
+        sed -e "s#build/merged/pewlc_bank.spice#$folder/pewlc_bank.spice#" -e 's#"tank_ac"#"bank_c"#' \
+            -e 's#benches/tank_ac.sp#benches/bank_c.sp#' runs/rc/pewlc_tank_c.toml > "$folder/pewlc_bank_standin.toml" &&
+        { signoff sim "$folder/pewlc_bank_standin.toml" bank_c --corner "$corner" --out "$folder/run" -j 1 || true; } &&
+        grep -E '^(q_code15|c15_ff|dc_lsb_ff) = ' "$folder/run/spec/bank_c/$corner/run.log"
+}
+step bank_standin_typical_tt bank_standin tt typical
+step bank_standin_high_ss_cold bank_standin ss_cold high
+step bank_standin_low_ff_hot bank_standin ff_hot low
+step bank_standin_magic_ss_cold bank_standin ss_cold magic
 
 # Rerun xcp_gm on the rc netlist with the fixed capacitance's bodies, gates or all its terminals
 # on their pins: which path takes the capacitance and which the conductance. The reruns take
@@ -111,6 +139,40 @@ step standin_high_ss_cold standin ss_cold high
 step standin_low_ff_hot standin ff_hot low
 step standin_magic_ss_cold standin ss_cold magic
 
+# The tank's AC bench (band 15 and band 0, tail code 15) on the "c" netlists, on the same with every
+# drawn resistance (the fixed capacitance's and the bank's, the kit's values at the corner), and on
+# the rc extraction of pair and bank together. An operating point and an AC sweep on that netlist
+# take about 20 minutes of one core a corner; TANK_CORNERS chooses them ("none" leaves it out).
+tank_corners=${TANK_CORNERS:-$corners}
+step tank_c simulate runs/rc/pewlc_tank_c.toml tank_ac g_core_b15_ms "$out/tank_c"
+tank_standin() {
+    local corner=$1 values=$2 folder="$out/tank_standin/${2}_$1" cf unit
+    mkdir -p "$folder"
+    cf=$("${PYTHON_EXE:-python3}" runs/rc/geometry.py --series "$values") &&
+        unit=$("${PYTHON_EXE:-python3}" runs/rc/bank_geometry.py --series "$values") &&
+        python3 spice/standin.py xcp build/merged/pewlc_xcp.spice "$folder/pewlc_xcp.spice" --trunk 1e-6 --cf "$cf" &&
+        python3 spice/standin.py bank build/merged/pewlc_bank.spice "$folder/pewlc_bank.spice" --trunk 1e-6 --unit "$unit" &&
+        sed -e "s#build/merged/pewlc_xcp.spice#$folder/pewlc_xcp.spice#" \
+            -e "s#build/merged/pewlc_bank.spice#$folder/pewlc_bank.spice#" runs/rc/pewlc_tank_c.toml > "$folder/pewlc_tank_standin.toml" &&
+        { signoff sim "$folder/pewlc_tank_standin.toml" tank_ac --corner "$corner" --out "$folder/run" -j 1 || true; } &&
+        grep -E '^(f_b15_ghz|g_core_b15_ms|f_b0_ghz|g_core_b0_ms) = ' "$folder/run/spec/tank_ac/$corner/run.log"
+}
+step tank_standin_typical_tt tank_standin tt typical
+step tank_standin_high_ss_cold tank_standin ss_cold high
+step tank_standin_low_ff_hot tank_standin ff_hot low
+step tank_standin_magic_ss_cold tank_standin ss_cold magic
+if [ "$tank_corners" != none ]; then
+    corners=$tank_corners step tank_rc simulate runs/rc/pewlc_tank_rc.toml tank_ac g_core_b15_ms "$out/tank_rc"
+fi
+
+# add up the tank's loss piece by piece beside the benches
+tank_sum() {
+    "${PYTHON_EXE:-python3}" runs/rc/bank_geometry.py --bench-c "$out/bank_c" --tank "$out/tank_c" "$out/tank_rc" \
+        --tank-standin "$out/tank_standin/{values}_{corner}/run" | tee "$out/tank_sum.txt" &&
+        grep -q "^bank_geometry: tank | tt b15" "$out/tank_sum.txt"
+}
+step tank_sum tank_sum
+
 if [ "$startup_corners" != none ]; then
     step startup_rc startup runs/rc/pewlc_rc.toml "$out/startup_rc" "$startup_corners"
 fi
@@ -123,7 +185,7 @@ fi
         for corner in ${corners//,/ }; do
             log="$out/$run/spec/$bench/$corner/run.log"
             [ -f "$log" ] || { echo "${run%_*},${run#*_},$corner,missing,"; continue; }
-            grep -E '^(gneg_ratio|cdiff_ff|gdiff_ms|q_lsb|dc_lsb_ff|c0_ff|c15_ff) = ' "$log" |
+            grep -E '^(gneg_ratio|cdiff_ff|gdiff_ms|q_lsb|q_code15|g_off_us|dc_lsb_ff|c0_ff|c15_ff) = ' "$log" |
                 sed -E "s/^([a-z0-9_]+) = ([^,]+).*/${run%_*},${run#*_},$corner,\1,\2/"
         done
     done
@@ -137,6 +199,22 @@ fi
         name=$(basename "$folder")
         grep -hE '^final_v = ' "$folder"run/spec/startup/*/run.log 2>/dev/null |
             sed -E "s/^([a-z0-9_]+) = ([^,]+).*/macro,c with cf ${name%%_*} series,${name#*_},\1,\2/"
+    done
+    for run in tank_c tank_rc; do
+        for corner in ${corners//,/ }; do
+            grep -E '^(f|g_core|g_tank|g_coil|c_core)_b(0|15)_[a-z]+ = ' "$out/$run/spec/tank_ac/$corner/run.log" 2>/dev/null |
+                sed -E "s/^([a-z0-9_]+) = ([^,]+).*/tank,${run#*_},$corner,\1,\2/"
+        done
+    done
+    for folder in "$out"/tank_standin/*/; do
+        name=$(basename "$folder")
+        grep -hE '^(f|g_core|g_tank)_b(0|15)_[a-z]+ = ' "$folder"run/spec/tank_ac/*/run.log 2>/dev/null |
+            sed -E "s/^([a-z0-9_]+) = ([^,]+).*/tank,c with ${name%%_*} series,${name#*_},\1,\2/"
+    done
+    for folder in "$out"/bank_standin/*/; do
+        name=$(basename "$folder")
+        grep -hE '^(q_code15|c15_ff) = ' "$folder"run/spec/bank_c/*/run.log 2>/dev/null |
+            sed -E "s/^([a-z0-9_]+) = ([^,]+).*/bank,c with ${name%%_*} series,${name#*_},\1,\2/"
     done
     for run in startup_c startup_rc; do
         for corner in ${corners//,/ }; do

@@ -13,12 +13,15 @@ failure). With `STARTUP_CORNERS=none` the steps of that run took 968 s in all, m
 xcp_rc and the tied reruns, whose rc netlist now holds 106,105 resistors. If STARTUP_CORNERS names
 corners (ss_cold unless set), `make rc` also runs the start-up bench on the rc pair, which on the
 L 0.5 layout ran at ss_cold until signoff's 30-minute time-out and gave no figure (see below).
+The tank's AC bench on the rc netlist of pair and bank adds about 20 minutes with three workers
+(TANK_CORNERS chooses its corners, and "none" leaves it out).
 
 Sources: "extracted, c" is signoff's capacitance-only extraction, "extracted, rc" its resistance
 extraction (Magic's extresist, the tech file's extract style ngspice), "geometry" is arithmetic on
 the dimensions that runs/rc/geometry.py reads from build/layout/pewlc_xcp.gds with the kit's sheet
 and contact values (libs.tech/combined/rescap, the corner's file) or Magic's (sky130A.tech), and
-"bench" is benches/cf_group.sp.
+"bench" is benches/cf_group.sp. For the bank, "geometry" is runs/rc/bank_geometry.py on
+build/layout/pewlc_bank.gds in the same way, and the tank's figures come from benches/tank_ac.sp.
 
 ## Files
 
@@ -30,13 +33,18 @@ and contact values (libs.tech/combined/rescap, the corner's file) or Magic's (sk
 | tie.py | a copy of an rc (or merged) netlist with chosen terminals of one device size moved onto their pins, optionally behind a series resistor a side (--series), merged into one instance a side (--merge), or with the near-open resistors clamped (--clamp) |
 | geometry.py | the fixed capacitance's dimensions from the GDS, its gate and well resistance and Q (run it with $PYTHON_EXE, which has KLayout's module); --series prints a side's gate and well resistance for tie.py, --params the dimensions for the bench, --finger-ff the finger's capacitance that the Q figures use |
 | cf_group.sh | runs benches/cf_group.sp at one corner with the kit's models in signoff's order and the dimensions from geometry.py |
-| record.sh | everything above, into one folder (`make rc`; JOBS and STARTUP_CORNERS choose the workers and the start-up corners) |
+| bank_geometry.py | the band bank's dimensions from the GDS, each bit's series resistance by part, the bank's Q with the bench's channel beside the rc mesh (--mesh), and the tank's loss added up (--tank); --series prints a unit's resistance for spice/standin.py, --series-bits each bit's |
+| pewlc_tank_c.toml, pewlc_tank_rc.toml | copies of signoff/pewlc.toml with the tank's AC bench (benches/tank_ac.sp) alone, with every drawn block "c" (merged), or with pewlc_xcp and pewlc_bank both "rc" and pewlc_dac merged "c" |
+| record.sh | everything above, into one folder (`make rc`; JOBS, STARTUP_CORNERS and TANK_CORNERS choose the workers, the start-up corners and the rc tank's corners) |
 
 To run one part alone (geometry.py needs build/layout/pewlc_xcp.gds, from `make layout`):
 
     signoff sim runs/rc/pewlc_xcp_rc.toml xcp_gm --corner tt,ss_cold,ff_hot --out build/rc/xcp_rc -j 2
     python3 runs/rc/paths.py build/rc/xcp_rc/spec/xcp_gm/tt/cells.spice
     $PYTHON_EXE runs/rc/geometry.py
+    $PYTHON_EXE runs/rc/bank_geometry.py --bench-c build/rc/bank_c --bench-rc build/rc/bank_rc --mesh build/rc/bank_rc/spec/bank_c/tt/cells.spice
+    signoff sim runs/rc/pewlc_tank_c.toml tank_ac --corner tt,ss_cold,ff_hot --out build/rc/tank_c -j 3
+    signoff sim runs/rc/pewlc_tank_rc.toml tank_ac --corner tt,ss_cold,ff_hot --out build/rc/tank_rc -j 3
     runs/rc/cf_group.sh tt build/rc/cf_group/tt
     signoff sim runs/rc/pewlc_rc.toml startup --corner ss_cold --out build/rc/startup_rc
 
@@ -297,9 +305,174 @@ put the LSB unit's Q at 16.2 to 21.4 before the pull-ups changed. The loss at co
 resistance as before (extracted rc). The MIM plate straps are 0.07 to 0.10 ohm from OUTP or OUTN.
 The LSB's switch (MSW0, 6 fingers W 4.88) has group shares of 12.8 ohm (a0) and 21.5 ohm (k0),
 about 34 ohm in series with its channel, most of it one element of 53 ohm (105 ohm for an end
-column) at each diffusion terminal. A column of 14 n+ contacts at 182 ohm each gives about 13 ohm,
-so this looks like Magic's lumping of the diffusion contact rather than the layout. By the
-geometry the switch wiring adds about 7 ohm (arithmetic, 2026-12-25, on the same switch).
+column) at each diffusion terminal. These two groups hold one of each strip's two finger terminals,
+and the whole node's share is in the next section. An earlier reading took this for Magic's lumping
+of the diffusion contact, and put the switch wiring at about 7 ohm (arithmetic, 2026-12-25). That
+estimate left out the li that carries half of each strip's current to its m1, the m2 bars and the
+via2. The drawn geometry gives about 30 ohm for that switch (next section).
+
+## The band bank as drawn
+
+`$PYTHON_EXE runs/rc/bank_geometry.py` reads the bank from build/layout/pewlc_bank.gds (KLayout,
+2026-12-26, layouts at commit 188833d):
+
+- Bit k switches 2^k units of two MIM capacitors in series (capm 7.43 um square). Its switch is
+  one row of nfet fingers W 4.88 L 0.15 at a pitch of 0.48 um: 6 fingers for bit 0, 12 for bit 1,
+  24 for bit 2, and two rows of 24 for bit 3.
+- Between the gates lie diffusion strips 0.33 um wide (0.31 at the ends). Each has a column of
+  14 contacts, 0.08 um from the channel, under an li stripe 0.17 by 4.92 um. The m1 stripe
+  (0.26 by 2.26 um) with its 6 mcon and 6 via1 covers only half of the strip, the upper half on the
+  A strips and the lower half on the K strips. So the current of the other half runs up to 2.7 um
+  along the li.
+- The A strips' via1 land on an m2 bar 2.15 um high that runs over the switch and out to the bit's
+  bottom plate. The bars are 28.7 (bit 0, bent under the dummy column), 40.6 (bit 1) and 33.0 um
+  (bits 2 and 3) long, and 3 via2 (bit 0) or 5 via2 (the others) drop from each bar onto the
+  plate's contact strip. The K bars mirror them.
+- A bit's bottom plates are joined in m3. Each unit has 289 via3 on its capm and 9 via4 up to the
+  m5 output plate, whose port is the OUTP (or OUTN) label.
+
+The strip is solved as a ladder of diffusion, li and m1 along its length, with every contact
+where it is drawn and the channel's current fed in along the width. The bars, the plates and the
+output plates are solved as sheets on a grid (0.05 to 0.2 um) between their drawn vias. Each
+part's figure is its power-equivalent resistance for the bit's current, with every finger taking
+an equal share and every unit an equal share of the plate's current. A unit's figure is the bit's
+times its units, which is what a per-unit resistor must be to lose the same power.
+
+Each bit's series resistance, OUTP side and OUTN side together, at the kit's typical values
+(geometry, ohm for the bit's current):
+
+| bit | strips | m2 bars | via2 | plates, MIM contacts, output plate | the bit | a unit |
+|---|---|---|---|---|---|---|
+| 0 (1 unit) | 21.97 | 4.54 | 2.27 | 0.28 | 29.07 | 29.07 |
+| 1 (2 units) | 11.47 | 4.26 | 1.36 | 0.21 | 17.31 | 34.62 |
+| 2 (4 units) | 5.85 | 2.93 | 1.36 | 0.25 | 10.40 | 41.59 |
+| 3 (8 units) | 2.93 | 1.47 | 0.68 | 0.13 | 5.20 | 41.63 |
+
+One strip fed from both sides is 35.9 ohm at tt. The li run to the m1 half takes 19.3 ohm of it
+(the strip falls to 16.5 ohm with the li at zero ohm), the contacts 13.6 ohm, and the mcon, via1
+and the diffusion beside the channel the rest. The strips are 56 to 76 % of each bit's figure, the
+m2 bars 16 to 28 %, and the via2 8 to 13 %. Bits 2 and 3 are the worst a unit, because four
+units share one bar and five via2.
+
+A unit's series resistance at each set of values, beside the rc netlist's own mesh (`--mesh`: the
+equal share of every switch terminal on the node from its MIM bottom plate, plus the output
+plate from the port, on the bank_rc run at tt). The last row is the single figure that gives the
+bank at code 15 the same loss when each bit of n units holds it over n (the sum of n squared times
+the bit's figure, over 15). Figures are ohm (geometry, and extracted rc for the mesh):
+
+| a unit | kit tt | kit ss_cold (high) | kit ff_hot (low) | Magic's values | rc mesh (Magic's values) |
+|---|---|---|---|---|---|
+| bit 0 | 29.07 | 40.83 | 20.76 | 29.68 | 27.51 |
+| bit 1 | 34.62 | 47.68 | 25.29 | 35.26 | 30.95 |
+| bit 2 | 41.59 | 57.86 | 30.05 | 42.24 | 37.29 |
+| bit 3 | 41.63 | 57.91 | 30.08 | 42.28 | 36.46 |
+| code 15, equivalent a unit | 39.85 | 55.39 | 28.81 | 40.49 | 35.35 |
+
+The rc figure is the layout's, not the tool's. At the same sheet and contact values, Magic's mesh
+is 7 to 14 % under the distributed geometry, because it places each finger's terminal at one
+point of its strip, so it is the optimistic figure. Its code-15 equivalent (35.35 ohm a unit) is
+the 35.4 ohm a unit that the reviewer's check fitted to bank_c's rc figure at ss_cold. But the
+rc netlist holds Magic's nominal values at every corner, and at ss_cold the kit's high values
+(n+ contact 296 ohm against Magic's 185, li 14.0 ohm a square against 12.8, via1 11.9 ohm
+against 4.5) raise the drawn figure to 55.4 ohm a unit.
+
+The bank's Q at 2.45 GHz with every unit on, q_code15 (bench is bank_c; "stand-in" is bank_c on
+the merged "c" netlist with the geometry's resistance put in by spice/standin.py, steps
+bank_standin_* of `make rc`; 2026-12-26):
+
+| q_code15 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| bench, extracted c | 41.63 | 36.76 | 40.11 |
+| bench, extracted rc (Magic's values) | 17.82 | 15.70 | 18.88 |
+| stand-in, the kit's values at the corner | 16.57 | 11.86 | 20.88 |
+| stand-in, Magic's values | | 14.47 | |
+| geometry alone (the wiring's Q, arithmetic) | 30.3 | 18.9 | 48.8 |
+
+The channel and the rest of the "c" netlist lose as much as 29.0, 28.5 and 35.1 ohm a unit would
+at tt, ss_cold and ff_hot (from the "c" bench, arithmetic). At tt the wiring loses a little more
+than the channel, and at ss_cold with the kit's high values about twice as much. There the bank's
+Q is 11.9, well under the 15.7 that the rc extraction gives.
+
+The start-up stand-in takes the unit's figure from `$PYTHON_EXE runs/rc/bank_geometry.py
+--series high` (55.3922 ohm on this layout, one number on stdout; typical, low and magic give the
+other sets). spice/standin.py bank puts unit / (2 n) ohm between each bit's plate node (ak, kk)
+and its switch's terminal on that node, for a bit of n units. That is the series resistance of
+the unit's path from OUTP to OUTN with the switch's channel left out (the model keeps the channel).
+`--series-bits high` prints each bit's own figure on the OUTP and OUTN sides (lines BIT UNITS A K)
+for a stand-in that keeps the bits apart.
+
+## The tank's loss, whole
+
+benches/tank_ac.sp holds the macro (spice/pewlc.spice with the fixture: pair, tail DAC at code 15
+through its own inputs and IBIAS 50 uA, bank, detector and comparator as the load) and the coil
+model between OUTP and OUTN behind a current probe. It finds the operating point at band 15 and
+at band 0, drives 1 A of differential AC current into OUTP, sweeps 1.9 to 3.0 GHz in 50 MHz steps,
+and reads the tank at the frequency where the imaginary part of the differential admittance
+crosses zero. The core's admittance is the tank's less the coil's current over the voltage. It
+prints f_b15_ghz and f_b0_ghz, the core's conductance g_core_*_ms (negative with the pair's gm),
+the coil's g_coil_*_ms, the whole tank's g_tank_*_ms, the core's capacitance c_core_*_ff, and the
+common mode and supply current.
+
+`signoff sim runs/rc/pewlc_tank_c.toml tank_ac` takes 10 s for the three corners. The same of
+runs/rc/pewlc_tank_rc.toml (pewlc_xcp and pewlc_bank both "rc", pewlc_dac merged "c") took 19 min
+42 s of wall time for the three corners in parallel (`-j 3`, the extraction included, on a shared
+machine), 12.5 to 18.5 minutes a corner in ngspice, and 50 minutes of CPU in all. The stand-in
+runs the "c" netlists with the fixed capacitance's and the bank's drawn resistance at the kit's
+values of the corner (spice/standin.py, with the trunks left out; steps tank_standin_* of
+`make rc`). Figures are c / stand-in / rc (2026-12-26, layouts at commit 188833d; extracted c,
+c with the geometry's resistance, and extracted rc):
+
+| corner, band | f GHz | core C, fF | g_core, mS | g_coil, mS | g_tank, mS |
+|---|---|---|---|---|---|
+| tt, band 15 | 2.2134 / 2.2155 / 2.1627 | 2554 / 2549 / 2674 | -12.35 / -11.36 / -10.66 | 3.93 / 3.93 / 4.12 | -8.42 / -7.43 / -6.54 |
+| ss_cold, band 15 | 2.1779 / 2.1816 / 2.1229 | 2637 / 2628 / 2774 | -13.65 / -12.27 / -11.78 | 4.06 / 4.05 / 4.27 | -9.59 / -8.22 / -7.50 |
+| ff_hot, band 15 | 2.2492 / 2.2504 / 2.2028 | 2474 / 2472 / 2578 | -10.83 / -10.12 / -9.20 | 3.81 / 3.81 / 3.97 | -7.02 / -6.31 / -5.23 |
+| tt, band 0 | 2.6374 / 2.6397 / 2.5538 | 1805 / 1802 / 1924 | -12.40 / -11.58 / -10.62 | 2.78 / 2.78 / 2.96 | -9.62 / -8.80 / -7.65 |
+| ss_cold, band 0 | 2.6605 / 2.6640 / 2.5632 | 1774 / 1770 / 1910 | -13.80 / -12.82 / -11.86 | 2.73 / 2.73 / 2.94 | -11.07 / -10.09 / -8.92 |
+| ff_hot, band 0 | 2.6195 / 2.6209 / 2.5480 | 1830 / 1828 / 1933 | -10.83 / -10.19 / -9.10 | 2.82 / 2.81 / 2.98 | -8.01 / -7.37 / -6.12 |
+
+The outputs' common mode is 0.828, 0.495 and 1.168 V with "c" and 0.817, 0.484 and 1.157 V with
+"rc" at tt, ss_cold and ff_hot. The pair's gm hides the passive loss, and EN low does not uncover
+it. With every tail bit off the coil still joins the outputs, so the PMOS pair stays on as a diode
+from VDD: at tt ("c", on the pair of commit 62b84e6) the outputs sat at 1.244 V and the supply
+still carried 0.145 mA, so that
+case is neither passive nor at the running common mode, and the bench leaves it out. The loss is
+therefore stated as each netlist's core conductance less the "c" figure at the same bias.
+
+`$PYTHON_EXE runs/rc/bank_geometry.py --tank build/rc/tank_c build/rc/tank_rc` (step tank_sum)
+adds the loss up at the bench's frequency. The coil is the bench's own (wL)^2/Rs, taken as
+Rs/((wL)^2 + Rs^2). The fixed capacitance is (wC)^2 R / 2 with runs/rc/geometry.py's side
+resistance and its finger's 5.26 fF. The bank's wiring is this section's geometry, and the bank's
+channel is the "c" bench's own loss (its q_code15 at band 15, scaled by f squared, and its
+g_off_us at band 0). All are at the kit's values of the corner. Figures are mS (geometry,
+bench):
+
+| corner, band | coil | fixed C | bank wiring | bank channel, "c" | fixed C and bank wiring | stand-in less c | rc less c |
+|---|---|---|---|---|---|---|---|
+| tt, band 15 | 3.933 | 0.632 | 0.382 | 0.278 | 1.014 | 0.994 | 1.696 |
+| ss_cold, band 15 | 4.061 | 0.799 | 0.671 | 0.345 | 1.470 | 1.377 | 1.873 |
+| ff_hot, band 15 | 3.810 | 0.478 | 0.215 | 0.261 | 0.692 | 0.711 | 1.629 |
+| tt, band 0 | 2.780 | 0.897 | 0 | 0.223 | 0.897 | 0.820 | 1.781 |
+| ss_cold, band 0 | 2.732 | 1.192 | 0 | 0.181 | 1.192 | 0.983 | 1.938 |
+| ff_hot, band 0 | 2.818 | 0.648 | 0 | 0.249 | 0.648 | 0.641 | 1.732 |
+
+- The stand-in's added loss matches the arithmetic within 7 % at band 15. It falls short at band 0
+  at ss_cold (0.98 against 1.19 mS) because the fixed capacitance holds less than its 0.9 V finger
+  figure at the cold corner's 0.49 V common mode.
+- At band 15 and ss_cold the drawn resistance of the fixed capacitance and the bank adds 1.38 to
+  1.47 mS to the coil's 4.06 mS, and the bank's wiring is 0.67 mS of it.
+- The rc netlist loses 0.5 to 1.1 mS more than the stand-in at every corner and band. That is the
+  pair's own resistance (its diffusion terminals, its trunk above the port and its gate poly), for
+  which no geometry figure exists yet. At the same values as the rc netlist, Magic's, the stand-in
+  at ss_cold (step tank_standin_magic_ss_cold) has g_core -12.73 mS at band 15 and -13.21 mS at
+  band 0, so the pair's own resistance costs 0.95 and 1.35 mS there, more than the fixed
+  capacitance and the bank together (0.92 and 0.59 mS at Magic's values). The rc netlist holds it
+  at Magic's nominal values, so at ss_cold the kit's high values would add more.
+- The rc netlist also puts the tank 46 to 55 MHz lower at band 15 and 72 to 97 MHz lower at band
+  0, with 103 to 137 fF more core capacitance, while the stand-in moves by under 4 MHz. Taken at
+  its word, band 0 would sit at 2.548 to 2.563 GHz, under the 2.60 GHz row. This is the untraced
+  difference of the pair's rc netlist (pewlc_xcp on xcp_gm, above), and it now shows on the whole
+  tank.
 
 ## Before: the earlier fixed capacitances
 
