@@ -53,15 +53,17 @@ build/merged/%.spice: build/layout/%.gds build/xschem/%.spice spice/merge_parall
 	$(PYTHON) spice/merge_parallel.py build/extracted/$*.spice $@
 
 # The pair and the bank with their drawn series resistances (signoff/pewlc_loss.toml): the fixed
-# capacitance's gate and well paths (runs/rc/geometry.py) and each bank unit's switch path
-# (runs/rc/bank_geometry.py), both from the GDS at the kit's high sheet and contact values, and
-# each tank port behind the trunk's budget of 0.1 ohm a side.
+# capacitance's gate and well paths (runs/rc/geometry.py), each bank unit's switch path
+# (runs/rc/bank_geometry.py), both from the GDS, and the pair's gate poly, all at the kit's high
+# sheet and contact values, and each tank port behind the trunk's budget of 0.1 ohm a side.
 TRUNK_OHM  := 0.1
+KIT_HIGH   := $(PDK_ROOT)/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
 standin: build/standin/pewlc_xcp.spice build/standin/pewlc_bank.spice
 build/standin/pewlc_xcp.spice: build/merged/pewlc_xcp.spice build/layout/pewlc_xcp.gds spice/standin.py runs/rc/geometry.py
 	@mkdir -p build/standin
 	cf=$$($(PYTHON_EXE) runs/rc/geometry.py --series high) && \
-	  $(PYTHON) spice/standin.py xcp $< $@ --trunk $(TRUNK_OHM) --cf $$cf
+	  gate=$$(awk -F= '/^\+ rp1=/ {s = $$2} /^\+ rcp1=/ {c = $$2} END {print s "," c}' $(KIT_HIGH)) && \
+	  $(PYTHON) spice/standin.py xcp $< $@ --trunk $(TRUNK_OHM) --cf $$cf --gate $$gate
 build/standin/pewlc_bank.spice: build/merged/pewlc_bank.spice build/layout/pewlc_bank.gds spice/standin.py runs/rc/bank_geometry.py
 	@mkdir -p build/standin
 	unit=$$($(PYTHON_EXE) runs/rc/bank_geometry.py --series high) && \

@@ -61,7 +61,7 @@ proc pin {name layer x1 y1 x2 y2} {
 # units, so the mirror ratio is a count of identical cells. No ring in the cell: the array shares
 # one, and neighbouring units share their outer (source) stripes, so poly pitch runs unbroken.
 set UNIT [dev sky130_fd_pr__nfet_01v8 w 4.015 l 0.5 nf 16 guard 0]
-set REF  [dev sky130_fd_pr__nfet_01v8 w 4.015 l 0.5 nf 3 guard 0]
+set REF  [dev sky130_fd_pr__nfet_01v8 w 3.65 l 0.5 nf 3 guard 0]   ;# narrower than a unit's finger: full scale 10 % up
 set DEND [dev sky130_fd_pr__nfet_01v8 w 4.015 l 0.5 nf 2 guard 0]
 set DROW [dev sky130_fd_pr__nfet_01v8 w 4.015 l 0.5 nf 68 guard 0]
 # switches: W 8 a finger, L 0.15 (their gate contacts alternate top and bottom when nf > 1)
@@ -195,9 +195,9 @@ foreach k {1 3} { set x [lindex $xs $k]; R via1 [expr {$x-0.13}] -1.7 [expr {$x+
 R m2 [expr {$XB(1,IB)-0.6}] -1.8 [expr {$XB(2,IB)+0.6}] -0.2
 V2 $XB(1,IB) -1.0 1.0 1.2
 V2 $XB(2,IB) -1.0 1.0 1.2
-R m1 -1.02 -2.55 1.02 -2.17
-V1 0 -2.36 1.6 0.26
-R m2 -0.9 -2.545 0.9 -1.8
+R m1 -1.02 -2.3675 1.02 -1.9875
+V1 0 -2.1775 1.6 0.26
+R m2 -0.9 -2.3625 0.9 -1.8
 foreach s {-1 1} {
     set xd [expr {$s*2.765}]
     place $DEND DM_[expr {$s>0}] $xd 0

@@ -46,6 +46,30 @@ def xcp(lines, gate, well):
     return out
 
 
+def pair(lines, sheet, contact):
+    # The pair's gates: each finger's poly is contacted at one end (the generator alternates the
+    # contacts at these lengths), so it counts a third of its squares, its neck to the contact
+    # pad and one poly contact; the fingers of a device are in parallel.
+    out, found = [], []
+    for line in lines:
+        words = line.split()
+        kind = "pfet" if is_fet(words, "pfet") else "nfet" if is_fet(words, "nfet") else None
+        if kind and {words[1], words[3]} & {"OUTP", "OUTN"} and words[2] not in ("OUTP_cfgate", "OUTN_cfgate"):
+            size = dict(word.split("=") for word in words[6:] if "=" in word)
+            w, l, fingers = float(size["w"]), float(size["l"]), int(size.get("m", 1))
+            neck = 0.32 if kind == "pfet" else 0.275
+            finger = sheet * (w / l / 3 + neck / l) + contact
+            gate = words[2]
+            words[2] = f"{gate}_g{words[0]}"
+            out.append(f"Rgate_{words[0]} {gate} {words[2]} {finger / fingers:.6g}\n")
+            found.append(words[0])
+            line = " ".join(words) + "\n"
+        out.append(line)
+    if len(found) != 4:
+        sys.exit(f"standin: found {len(found)} pair devices on OUTP and OUTN, not 4")
+    return out
+
+
 def bank(lines, unit):
     # The switches: an nfet between a bit's plates ak and kk. A bit of n units takes a unit's
     # series resistance over n, half on each side of its switch.
@@ -78,6 +102,7 @@ def main():
     parser.add_argument("out")
     parser.add_argument("--trunk", type=float, required=True, help="ohm from each tank port to the leaf")
     parser.add_argument("--cf", metavar="GATE,WELL", help="ohm in front of a side's fixed-capacitance gates and wells (xcp)")
+    parser.add_argument("--gate", metavar="SHEET,CONTACT", help="poly ohm a square and ohm a poly contact for the pair's gates (xcp)")
     parser.add_argument("--unit", type=float, help="series ohm of one bank unit, its channel left out (bank)")
     args = parser.parse_args()
     lines = open(args.netlist).readlines()
@@ -88,6 +113,9 @@ def main():
             sys.exit("standin: xcp needs --cf GATE,WELL")
         gate, well = (float(value) for value in args.cf.split(","))
         lines = xcp(lines, gate, well)
+        if args.gate:
+            sheet, contact = (float(value) for value in args.gate.split(","))
+            lines = pair(lines, sheet, contact)
     else:
         if args.unit is None:
             sys.exit("standin: bank needs --unit")

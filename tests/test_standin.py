@@ -44,6 +44,21 @@ def test_gate_and_well_are_not_swapped(tmp_path):
     assert r["Rcfgate_OUTN"][2] == 2 and r["Rcfwell_OUTN"][2] == 5
 
 
+def test_pair_gates_behind_a_third_of_their_poly(tmp_path):
+    p, out = run("xcp", "xcp.spice", tmp_path, "--trunk", "0.1", "--cf", "1,1", "--gate", "50,200")
+    assert p.returncode == 0, p.stderr
+    r = resistors(out)
+    # pfet finger: 50 * (5.81 / 0.17 / 3 + 0.32 / 0.17) + 200 = 863.7 ohm, 40 in parallel
+    assert r["Rgate_X50"] == ("OUTN_trunk", "OUTN_gX50", pytest.approx(21.59, abs=0.01))
+    # nfet finger: 50 * (6.06 / 0.19 / 3 + 0.275 / 0.19) + 200 = 803.9 ohm, 16 in parallel
+    assert r["Rgate_X64"] == ("gp", "gp_gX64", pytest.approx(50.25, abs=0.01))
+    d = devices(out)
+    assert d["X50"] == ["OUTP_trunk", "OUTN_gX50", "VDD", "VDD"]
+    # the fixed capacitance and the dummies keep their gates
+    assert d["X0"][1] == "OUTP_cfgate" and d["X238"][1] == "TAIL"
+    assert "Rgate_X0" not in r and "Rgate_X238" not in r
+
+
 def test_each_bit_takes_a_unit_over_its_units_half_a_side(tmp_path):
     p, out = run("bank", "bank.spice", tmp_path, "--trunk", "0.1", "--unit", "32")
     assert p.returncode == 0, p.stderr

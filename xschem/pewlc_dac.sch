@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pewlc_dac: 4-bit binary NMOS tail current DAC, about 4 mA full scale (LSB 16 units of 16.7 uA)} -400 -900 0 0 0.4 0.4 {}
+T {pewlc_dac: 4-bit binary NMOS tail current DAC, about 4.2 mA full scale (LSB 16 fingers of 18.3 uA)} -400 -900 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -600 0 0 {name=p0 lab=TAIL}
 C {iopin.sym} -400 -580 0 0 {name=p1 lab=IBIAS}
 C {opin.sym} -400 -560 0 0 {name=p2 lab=NBIAS}
@@ -19,60 +19,60 @@ T {#1 IBIAS (50 uA from the bench) feeds the diode MREF; every sink's gate sits 
 T {#2 A bit is on when Tk and EN are high: input inverters, then NOR of the inverted inputs drives the series switch.} -400 -830 0 0 0.25 0.25 {}
 T {#3 Series drain switches keep the gates static: no charge sharing on the reference when the FSM changes a bit.} -400 -860 0 0 0.25 0.25 {}
 T {#4 NBIAS is IBIAS through an RC (20 kohm, 1 pF): a quiet copy for the detector sinks and the pair's gate-bias replica.} -400 -890 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MREF L=0.5 W=12.045 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MREF L=0.5 W=10.95 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IBIAS}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {MREF: reference diode, 3 units of W 4.015 L 0.5 (unit width from the sizer, runs/sizer best.json, second run, seed 2); 16.7 uA a unit; L 0.5 for mirror accuracy at a 0.3 V tail} -60 45 0 0 0.15 0.15 {}
+T {MREF: reference diode, 3 fingers of W 3.65 L 0.5, narrower than the sinks' 4.015 so that full scale is 10 % above 16/3 of IBIAS (about 4.2 mA: the swing at band 15, ss_cold, with every drawn resistance, design notes 28); L 0.5 for mirror accuracy at a 0.23 V tail} -60 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MS0 L=0.5 W=64.24 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=D0}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VSS}
-T {MS0: bit 0 sink, 16 units of W 4.015 L 0.5 = 0.267 mA; unit width from the sizer (runs/sizer best.json, second run, seed 2)} 140 45 0 0 0.15 0.15 {}
+T {MS0: bit 0 sink, 16 fingers of W 4.015 L 0.5 = 0.293 mA; unit width from the sizer (runs/sizer best.json, second run, seed 2)} 140 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MW0 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=TAIL}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=ON0}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=D0}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
-T {MW0: bit 0 switch, about 110/1 ohm: 30 mV drop at its current, ss_cold} 340 45 0 0 0.15 0.15 {}
+T {MW0: bit 0 switch, about 110/1 ohm: 33 mV drop at its current, ss_cold} 340 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MS1 L=0.5 W=128.48 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=D1}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=IBIAS}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VSS}
-T {MS1: bit 1 sink, 32 units of W 4.015 L 0.5 = 0.533 mA; unit width from the sizer (runs/sizer best.json, second run, seed 2)} 540 45 0 0 0.15 0.15 {}
+T {MS1: bit 1 sink, 32 fingers of W 4.015 L 0.5 = 0.587 mA; unit width from the sizer (runs/sizer best.json, second run, seed 2)} 540 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MW1 L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=TAIL}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=ON1}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=D1}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
-T {MW1: bit 1 switch, about 110/2 ohm: 30 mV drop at its current, ss_cold} 740 45 0 0 0.15 0.15 {}
+T {MW1: bit 1 switch, about 110/2 ohm: 33 mV drop at its current, ss_cold} 740 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MS2 L=0.5 W=256.96 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=D2}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=IBIAS}
 C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=VSS}
-T {MS2: bit 2 sink, 64 units of W 4.015 L 0.5 = 1.07 mA; unit width from the sizer (runs/sizer best.json, second run, seed 2)} 940 45 0 0 0.15 0.15 {}
+T {MS2: bit 2 sink, 64 fingers of W 4.015 L 0.5 = 1.17 mA; unit width from the sizer (runs/sizer best.json, second run, seed 2)} 940 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MW2 L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l25 lab=TAIL}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=ON2}
 C {lab_pin.sym} 20 230 0 0 {name=l27 lab=D2}
 C {lab_pin.sym} 20 200 0 0 {name=l28 lab=VSS}
-T {MW2: bit 2 switch, about 110/4 ohm: 30 mV drop at its current, ss_cold} -60 245 0 0 0.15 0.15 {}
+T {MW2: bit 2 switch, about 110/4 ohm: 33 mV drop at its current, ss_cold} -60 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MS3 L=0.5 W=513.92 nf=128 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l29 lab=D3}
 C {lab_pin.sym} 180 200 0 0 {name=l30 lab=IBIAS}
 C {lab_pin.sym} 220 230 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 220 200 0 0 {name=l32 lab=VSS}
-T {MS3: bit 3 sink, 128 units of W 4.015 L 0.5 = 2.13 mA; unit width from the sizer (runs/sizer best.json, second run, seed 2)} 140 245 0 0 0.15 0.15 {}
+T {MS3: bit 3 sink, 128 fingers of W 4.015 L 0.5 = 2.35 mA; unit width from the sizer (runs/sizer best.json, second run, seed 2)} 140 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MW3 L=0.15 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l33 lab=TAIL}
 C {lab_pin.sym} 380 200 0 0 {name=l34 lab=ON3}
 C {lab_pin.sym} 420 230 0 0 {name=l35 lab=D3}
 C {lab_pin.sym} 420 200 0 0 {name=l36 lab=VSS}
-T {MW3: bit 3 switch, about 110/8 ohm: 30 mV drop at its current, ss_cold} 340 245 0 0 0.15 0.15 {}
+T {MW3: bit 3 switch, about 110/8 ohm: 33 mV drop at its current, ss_cold} 340 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MIN0 L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l37 lab=TB0}
 C {lab_pin.sym} 580 200 0 0 {name=l38 lab=T0}
