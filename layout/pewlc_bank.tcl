@@ -198,13 +198,16 @@ foreach {r spec} $rows {
     lassign $spec bit nf wd
     set yc [expr {[YU $r] + $E / 2.0}]
     # switch at the row centre: odd strips A (vias in the upper half, bar to the left), even strips
-    # K (lower half, to the right); each strip's metal1 only on its own half (viasrc/viadrn), which
-    # halves the A-K coupling that the off switch would otherwise add to C(0)
-    dev MSW$r nfet_01v8 0 $yc "" w $WSW l 0.15 nf $nf viagb 100 viasrc -45 viadrn +45
+    # K (lower half, to the right)
+    dev MSW$r nfet_01v8 0 $yc "" w $WSW l 0.15 nf $nf viagb 100 viasrc 0 viadrn 0
+    # Draw each strip's mcon and metal1 on its own half only, from the centre to the strip's end
+    # (seven mcon; the generator's half-strip column fits six). The off switch puts the A-K
+    # coupling into C(0): full-length metal1 on every strip added 31 fF.
     for {set i 0} {$i <= $nf} {incr i} {
         set xs [expr {($i - $nf / 2.0) * 0.48}]
-        if {$i % 2} { set y1 0.3; set y2 2.2 } else { set y1 -2.2; set y2 -0.3 }
-        R m1 [expr {$xs-.13}] [expr {$yc+$y1-.03}] [expr {$xs+.13}] [expr {$yc+$y2+.03}]
+        if {$i % 2} { lassign {0.03 2.4 0.2 2.2} c1 c2 y1 y2 } else { lassign {-2.4 -0.03 -2.2 -0.2} c1 c2 y1 y2 }
+        R mcon [expr {$xs-.085}] [expr {$yc+$c1}] [expr {$xs+.085}] [expr {$yc+$c2}]
+        R m1 [expr {$xs-.13}] [expr {$yc+$c1-.04}] [expr {$xs+.13}] [expr {$yc+$c2+.04}]
         R via1 [expr {$xs-.13}] [expr {$yc+$y1}] [expr {$xs+.13}] [expr {$yc+$y2}]
     }
     set xe [expr {$nf / 2.0 * 0.48}]
@@ -248,25 +251,29 @@ foreach {r spec} $rows {
     set yr [expr {$yc - 3.2225}]
     R m1 [expr {-$XVSS-.16}] [expr {$yr-.15}] [expr {$XVSS+.16}] [expr {$yr+.15}]
     foreach s {-1 1} { V1 [expr {$s*$XVSS}] $yr x; V2 [expr {$s*$XVSS}] $yr }
-    # switch-node bars in m2 out to the bit's plates (via2 in the unit's contact strip region)
+    # switch-node bars in m2 out to the bit's plates (via2 in the unit's contact strip region, two
+    # columns between the capm and the strip's via3, 0.1 um from the capm: capm.8)
     set dest [dict get {0 {4 1} 1 {3 1} 2 {4 2} 3 {4 3} 4 {4 4}} $r]
     lassign $dest dc dr
     foreach s {-1 1} {
         set X [XL $dc]
-        set xv1 [expr {-$s*($X+$E+0.3)}]; set xv2 [expr {-$s*($X+$E+0.9)}]
+        set xv1 [expr {-$s*($X+$E-0.095)}]; set xv2 [expr {-$s*($X+$E+0.985)}]
         set b1 [expr {-$s*0.15}]; set b2 [expr {-$s*2.3}]
         # the bar covers all its strips: odd ones end at xe - 0.48, even ones at xe
         set xin [expr {$s < 0 ? $xe-.28 : -$xe-.2}]
         if {$r > 0} {
             R m2 [expr {-$s*($X+$E+0.2)}] [expr {$yc+$b1}] $xin [expr {$yc+$b2}]
-            R via2 $xv1 [expr {$yc+$b1-$s*.1}] $xv2 [expr {$yc+$b2+$s*.1}]
+            # bar's end: m2 over the whole contact strip, 54 via2 in place of 5; kept within the
+            # strip, since m2 reaching further adds its fringe to C(0)
+            UR m2 $s $dc $dr [expr {$E-0.2}] 0.1 $Wm [expr {$E-0.1}]
+            UR via2 $s $dc $dr [expr {$E-0.095}] 0.2 [expr {$E+0.985}] [expr {$E-0.2}]
         } else {
             # bit 0: out under the dummy column, up into the bottom of row 1's plate
             set xj [expr {-$s*([XL 5] + $Wm / 2.0)}]
             set y1 [expr {[YU 1] + 0.105}]; set y2 [expr {[YU 1] + $E / 2.0 - 2.5}]
             R m2 [expr {$xj - $s*0.6}] [expr {$yc+$b1}] $xin [expr {$yc+$b2}]
             R m2 [expr {$xj - .6}] [expr {min($yc+$b1,$yc+$b2)}] [expr {$xj + .6}] $y2
-            R m2 [expr {-$s*($X+$E+0.2)}] $y1 [expr {$xj + $s*0.6}] $y2
+            R m2 [expr {-$s*($X+$E-0.2)}] $y1 [expr {$xj + $s*0.6}] $y2
             R via2 $xv1 [expr {$y1+.1}] $xv2 [expr {$y2-.1}]
         }
     }
