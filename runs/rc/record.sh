@@ -139,6 +139,36 @@ step standin_high_ss_cold standin ss_cold high
 step standin_low_ff_hot standin ff_hot low
 step standin_magic_ss_cold standin ss_cold magic
 
+# The poly sheet and poly contact for the pair's gates: the kit's at the corner, or Magic's.
+poly_values() {
+    if [ "$1" = magic ]; then echo "48.2,152"; return; fi
+    awk -F= '/^\+ rp1=/ {s = $2} /^\+ rcp1=/ {c = $2} END {if (s == "" || c == "") exit 1; print s "," c}' \
+        "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/rescap/res_$1__cap_$1.spice"
+}
+
+# Every drawn series resistance, as signoff/pewlc_loss.toml has it (make standin) but at the
+# corner's own sheet and contact values: the fixed capacitance, the bank's switch paths, the
+# pair's gate poly, and each tank port behind the trunk's budget of 0.1 ohm; the startup bench
+# and the band bench on it.
+standin_all() {
+    local corner=$1 values=$2 folder="$out/standin_all/${2}_$1" cf unit gate
+    mkdir -p "$folder"
+    cf=$("${PYTHON_EXE:-python3}" runs/rc/geometry.py --series "$values") &&
+        unit=$("${PYTHON_EXE:-python3}" runs/rc/bank_geometry.py --series "$values") &&
+        gate=$(poly_values "$values") &&
+        python3 spice/standin.py xcp build/merged/pewlc_xcp.spice "$folder/pewlc_xcp.spice" --trunk 0.1 --cf "$cf" --gate "$gate" &&
+        python3 spice/standin.py bank build/merged/pewlc_bank.spice "$folder/pewlc_bank.spice" --trunk 0.1 --unit "$unit" &&
+        sed -e "s#build/standin/#$folder/#" signoff/pewlc_loss.toml > "$folder/pewlc_loss.toml" &&
+        printf '\n[[bench]]\nname = "band"\ndeck = "benches/band.sp"\n' >> "$folder/pewlc_loss.toml" &&
+        { signoff sim "$folder/pewlc_loss.toml" startup band --corner "$corner" --out "$folder/run" -j 2 || true; } &&
+        grep -E '^(final_v|settle_ns) = ' "$folder/run/spec/startup/$corner/run.log" &&
+        grep -E '^(f_top_ghz|f_bottom_ghz|step_min_mhz|step_max_mhz) = ' "$folder/run/spec/band/$corner/run.log"
+}
+step standin_all_typical_tt standin_all tt typical
+step standin_all_high_ss_cold standin_all ss_cold high
+step standin_all_low_ff_hot standin_all ff_hot low
+step standin_all_magic_ss_cold standin_all ss_cold magic
+
 # The tank's AC bench (band 15 and band 0, tail code 15) on the "c" netlists, on the same with every
 # drawn resistance (the fixed capacitance's and the bank's, the kit's values at the corner), and on
 # the rc extraction of pair and bank together. An operating point and an AC sweep on that netlist
@@ -146,11 +176,12 @@ step standin_magic_ss_cold standin ss_cold magic
 tank_corners=${TANK_CORNERS:-$corners}
 step tank_c simulate runs/rc/pewlc_tank_c.toml tank_ac g_core_b15_ms "$out/tank_c"
 tank_standin() {
-    local corner=$1 values=$2 folder="$out/tank_standin/${2}_$1" cf unit
+    local corner=$1 values=$2 folder="$out/tank_standin/${2}_$1" cf unit gate
     mkdir -p "$folder"
     cf=$("${PYTHON_EXE:-python3}" runs/rc/geometry.py --series "$values") &&
         unit=$("${PYTHON_EXE:-python3}" runs/rc/bank_geometry.py --series "$values") &&
-        python3 spice/standin.py xcp build/merged/pewlc_xcp.spice "$folder/pewlc_xcp.spice" --trunk 1e-6 --cf "$cf" &&
+        gate=$(poly_values "$values") &&
+        python3 spice/standin.py xcp build/merged/pewlc_xcp.spice "$folder/pewlc_xcp.spice" --trunk 1e-6 --cf "$cf" --gate "$gate" &&
         python3 spice/standin.py bank build/merged/pewlc_bank.spice "$folder/pewlc_bank.spice" --trunk 1e-6 --unit "$unit" &&
         sed -e "s#build/merged/pewlc_xcp.spice#$folder/pewlc_xcp.spice#" \
             -e "s#build/merged/pewlc_bank.spice#$folder/pewlc_bank.spice#" runs/rc/pewlc_tank_c.toml > "$folder/pewlc_tank_standin.toml" &&
@@ -199,6 +230,11 @@ fi
         name=$(basename "$folder")
         grep -hE '^final_v = ' "$folder"run/spec/startup/*/run.log 2>/dev/null |
             sed -E "s/^([a-z0-9_]+) = ([^,]+).*/macro,c with cf ${name%%_*} series,${name#*_},\1,\2/"
+    done
+    for folder in "$out"/standin_all/*/; do
+        name=$(basename "$folder")
+        grep -hE '^(final_v|settle_ns|f_top_ghz|f_bottom_ghz|step_min_mhz|step_max_mhz) = ' "$folder"run/spec/{startup,band}/*/run.log 2>/dev/null |
+            sed -E "s/^([a-z0-9_]+) = ([^,]+).*/macro,c with every ${name%%_*} series,${name#*_},\1,\2/"
     done
     for run in tank_c tank_rc; do
         for corner in ${corners//,/ }; do
