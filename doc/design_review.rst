@@ -1,7 +1,7 @@
 pewlc design review
 ===================
 
-The findings of the plan's reviews (R1 to R20, and the five cases of the second review of the plan),
+The findings of the plan's reviews (R1 to R26, and the five cases of the second review of the plan),
 each with the case that fails, its severity, the fix or the reason for none, and the test or run
 that covers it. Severity is *high* where a row of the specification fails or the circuit does not
 work, *medium* where a figure or a margin is wrong without failing a row, and *low* where only a
@@ -97,7 +97,9 @@ at its end); "the sign-off run" is ``bash .ci/run`` in a fresh clone, whose tabl
      - a circuit fault on a drawn block stopped reaching the simulated netlist
      - medium
      - circuit faults patch the schematic and the layout script alike
-     - the faults check of signoff/pewlc.toml (xcp_coupling_swapped, bank_bit1_one_unit)
+     - the faults checks of signoff/pewlc_xcp.toml (xcp_coupling_swapped, caught by xcp_gneg) and
+       signoff/pewlc_bank.toml (bank_bit1_one_unit, caught by bank_carry_min), each rebuilt by
+       ``make netlists layout``
    * - R12
      - model_freq compared the model with its own parameters
      - high
@@ -147,5 +149,48 @@ at its end); "the sign-off run" is ``bash .ci/run`` in a fresh clone, whose tabl
        well's charge enters beside every gate; gates contacted at both ends and joined on every
        channel; VSS straps across both halves (design notes 23 to 25); the kit's varactor was tried
        and rejected for its corner spread
-     - ``make rc`` (runs/rc/README.md): xcp_gm on the rc extraction and the geometry, the startup
-       bench with the rc-extracted pair
+     - ``make rc`` (runs/rc/README.md): xcp_gm on the rc extraction and the geometry, the tank's
+       AC bench on the rc extraction of pair and bank; row fullscale_drawn_r (R22)
+   * - R21
+     - the rc start-up row named the wrong cause: the obstacle is the netlist, not signoff's limit
+     - low
+     - the pending row's reason gives the measured rate: 106,766 resistors (44,567 of 1 Mohm or
+       more), 12.8 minutes of one core for the first nanosecond of the 260 ns bench at ss_cold,
+       about two days a run; the stand-in carries every drawn resistance (R22)
+     - signoff/pending (rc-startup); a copy of the bench run to 1 ns on the rc netlist (design
+       notes 28 to 32, README)
+   * - R22
+     - the tank's loss was counted piece by piece, and the bank's rc loss put on the tool without a
+       geometry figure: 0.768 V of full-scale swing at ss_cold, band 15, with the bank's rc figure
+     - high
+     - the bank's geometry (runs/rc/bank_geometry.py) shows the loss is the layout's (design notes
+       31); its bars and strips redrawn (55.4 to 43.9 ohm a unit at the kit's high values); the
+       replica's RT shortened so TAIL has headroom at ss_cold, and the DAC's full scale 10 % up
+       (design notes 28); the pair's gate poly counted too (design notes 32)
+     - row fullscale_drawn_r (0.9 V or more at every corner, signoff/pewlc_loss.toml, every drawn
+       series resistance at the kit's high values); the tank's AC bench on the rc extraction of
+       pair and bank beside "c" and the stand-in (``make rc``)
+   * - R23
+     - the crossings miss the worst cases of the sixteen corners
+     - medium
+     - open: waits for the whole macro's work (the four corners join the crossings with the
+       2.28 and 2.62 GHz edge rows)
+     - none yet
+   * - R24
+     - the open-items list left out the parts of the specification not yet built
+     - low
+     - signoff/pending lists the CML divider (pewlc_div) and the band-select counter (pewlc_afc)
+       under keys with no colon
+     - signoff/pending, printed by CI
+   * - R25
+     - listing the drawn top cell would hide the leaves that the locked rows name
+     - high
+     - open: waits for the top cell; pewlc_det and pewlc_cmp are drawn and judged in their own
+       configurations, and stay schematics in signoff/pewlc.toml for the trip row's mismatch
+     - signoff/pewlc_det.toml, signoff/pewlc_cmp.toml (DRC, LVS and one row each)
+   * - R26
+     - the next pieces of work would overrun CI's time
+     - medium
+     - records with no row leave CI (runs/records/pewlc_records.toml); the circuit faults are
+       caught by block-alone rows in seconds (design notes 33)
+     - each configuration's time in CI's log and the README (Performance)

@@ -496,11 +496,178 @@ pair itself stops at signoff's 30-minute limit, 42,290 resistors on 3,489 nodes)
   column (106 ohm at an end column); the column's 14 n+ contacts give about 13 ohm from the
   geometry. The rc figure is the tool's lumping as much as the layout, so the bank's Q stands on
   the "c" figure with the miss at ss_cold of note 20, and the rc figure is recorded beside it.
+  (Corrected by note 31: the drawn geometry gives more resistance than Magic's mesh, so the rc
+  loss is the layout's, not the tool's.)
 - The NMOS pair's coupling path: from OUTP to CC2's top plate 0.72 ohm, and from CC2's bottom plate
   to each NMOS gate about 1000 ohm in Magic's netlist (the gates' own poly, lumped; 730 ohm from the
   geometry for a finger contacted at one end). It is in series with the pair's gate capacitance,
   not the tank's, and costs part of the 0.35 (tt) to 0.69 (ss_cold) of start-up ratio that the rc
   netlist loses with every fixed-capacitance terminal tied to its pin.
+
+## 28. The swing at full code fell under its budget with every drawn resistance (attempts)
+
+- Seen: the startup bench (band 15, tail code 15) on the merged "c" netlists with the drawn series
+  resistances put in by spice/standin.py: the fixed capacitance's gate and well paths
+  (runs/rc/geometry.py at the kit's high values, 0.82 and 1.15 ohm a side), a bank unit's switch
+  path (first the reviewer's 35.4 ohm fitted to Magic's rc figure, then runs/rc/bank_geometry.py's
+  55.4 ohm at the kit's high values, note 31) and each tank port behind the trunk's budget of
+  0.1 ohm. At ss_cold the swing was 0.741 V (35.4 ohm a unit; 0.864 V with the fixed capacitance
+  alone, the figure of note 25), against the budget of 0.9 V (2026-12-26, probe reruns of the
+  run's own deck with OUTP and TAIL saved).
+- Cause: at ss_cold the outputs hit TAIL at the bottom of the swing and stay 0.6 V under VDD at the
+  top (OUTP 0.275 to 1.021 V, mean 0.639 V; TAIL 0.247 V at its lowest). The PMOS pair sets the
+  output common mode at VDD less its large-signal |Vgs|, and the replica's RT held TAIL near 0.30 V,
+  so the swing was held by the tail's headroom, and more current only pushed the common mode down
+  further (the review's IBIAS of 58 uA, R22).
+- Attempts, each a one-line change of the pair's netlist in the same stand-in at ss_cold (35.4 ohm
+  a unit, RT L 11.425 unless said):
+
+| attempt | full-scale swing at ss_cold | what it shows |
+|---|---|---|
+| none | 0.741 V | OUTP mean 0.639 V, TAIL mean 0.303 V |
+| PMOS pair 1.5 times as wide | 0.866 V | the common mode rises (0.737 V) with a stronger PMOS, but the pair's capacitance grows by half |
+| PMOS pair L 0.15 | 0.830 V | the same, less |
+| NMOS pair 1.5 times as wide | 0.611 V | a lower density lifts TAIL (0.332 V): worse |
+| RT L 8 / 6 / 4.5 | 0.874 / 0.905 / 0.920 V | TAIL 0.259 / 0.232 / 0.209 V; at L 4.5 the DAC loses 3.4 % of its current to compliance |
+| RT L 6 and the PMOS pair 1.25 times as wide | 0.929 V | |
+
+- Fix 1, kept: RT L 6 (about 7 kohm), in the schematic and the layout. TAIL sits at 0.23 V at
+  ss_cold. On the "c" netlists the full-scale swing at ss_cold rose from 1.034 to 1.154 V, band 15
+  rose 10 to 15 MHz at the slow corners (ss_caplow 2.2891 GHz against 2.2792), and every row held
+  (`signoff sim signoff/pewlc.toml band startup whole whole_b0 whole_b15`, the crossings' band
+  bench, extracted, 2026-12-26).
+- With the bank's geometry figure (55.4 ohm a unit) the stand-in fell back to 0.864 V, and with
+  the pair's gate poly added (note 32) to 0.826 V. The bottom of the swing no longer touches TAIL
+  at that level, so current now helps: IBIAS at 55 uA gave 0.885 V.
+- Fix 2, kept: the tail DAC's reference is three fingers of W 3.65 against the sinks' 4.015, so
+  full scale is 10 % higher in the schematic's ratio (4.28 to 4.30 mA on dac_dc, extracted, against
+  3.79 to 3.85 mA; the row allows 4.4). The stand-in at ss_cold reads 0.903 V with the unmended
+  bank (`signoff sim signoff/pewlc_loss.toml startup`, 2026-12-26).
+- Fix 3, kept: the bank's switch paths redrawn (note 31), 43.9 ohm a unit at the kit's high
+  values. The row fullscale_drawn_r (signoff/pewlc_loss.toml: every drawn series resistance at the
+  kit's high values at every corner) then reads 1.082 / 0.926 / 1.072 V at tt / ss_cold / ff_hot
+  (`signoff sim signoff/pewlc_loss.toml startup`, 2026-12-26), against its 0.9 V.
+- The wider PMOS pair was not kept: it gains about 0.02 V over RT alone and needs the pair and the
+  fixed capacitance redrawn.
+
+## 29. Drawing the detector (layout/pewlc_det.tcl)
+
+- The followers MF1, MF2 and the replica followers MR1, MR2 share one row of ten fingers with a
+  dummy at each end (dummy, MR1, MF1, MF2, MR2, dummy), so DET and REP share one centroid; the
+  sinks MSD1 and MSR1 share a second row between dummies. To share the row with every dummy on
+  VDD, the four followers are drawn as two fingers each (nf 2 in the schematic, W 8 L 0.5 as
+  before). The ten 20 x 20 um MIM units (CHD and CHR three each, CC1 to CC4) sit in a grid
+  mirrored about the OUTP/OUTN axis, and the bias resistors RB3 RB1 | RB2 RB4 likewise.
+- LVS first failed with the dummies' gates floating: with the gate contacts on top only, the kit's
+  generator puts the channel 0.155 um below the device's origin, so the tie bars missed their pads
+  (fixed with the offset measured from a generated cell). Then the REP followers' sources split off:
+  the trunk's via was mirrored at DET's height instead of REP's (one via at REP's height fixed it).
+  DRC met3.6: the m3 between a VDD via2 and via3 was under the minimum area (a 0.6 x 0.6 um pad).
+- Figures (`signoff run signoff/pewlc_det.toml`, extracted, 2026-12-26; schematic beside it from
+  `signoff sim ... --schematic`): droop 6.00 / 5.34 / 6.74 mV/ns at tt / ss_cold / ff_hot (schematic
+  6.27 / 5.55 / 7.09; row 3 or more); coupling ratio a 0.964 / 0.968 / 0.959 (schematic 0.984 /
+  0.986 / 0.982; row 0.95 or more). a falls by about 0.02 because each coupling capacitor's bottom
+  plate sits on its follower's gate and loads it with about 11 fF to VSS; turning the capacitors
+  round (top plate on the gate) would bring a to about 0.98, and was not done.
+- The drawn detector moves the trip point about 23 mV of swing up against the schematic (the trip
+  bench on a copy of signoff/pewlc.toml with the detector's layout, no mismatch: 1131.8 / 1100.0 /
+  1154.1 mV against 1108.7 / 1078.4 / 1129.4), mostly through a; the trip row stays on the
+  schematic (mismatch needs separate instances), so VREFP and VREFN are not set again here. The
+  drawn detector loads the tank with 22.5 fF differential against 10.6 fF on the schematic (AC at
+  2.45 GHz, tt), which the top cell's re-centring must take.
+
+## 30. Drawing the comparator (layout/pewlc_cmp.tcl)
+
+- The input pair M1/M2 is a 2 x 2 common centroid of four 4 um fingers a device (M1 M2 M2 M1 over
+  M2 M1 M1 M2), the kickback dummies MD1 and MD2 mirrored beside it, the latch (M3 to M6), the reset
+  switches, IA/IB, the NAND latch and IQ with its dummy ID mirrored about the cell's axis, and the
+  strobe buffer in two rows to one side. LVS merges the parallel fingers, so the schematic is
+  unchanged.
+- LVS first missed one dummy gate on each input (a sign error put MD1's gate bar on the wrong side).
+  DRC found m1 notches beside the NAND's series node and m3 spacing at oversized via3 pads.
+- The first extracted latch always chose OB: the CKB track ran beside OA's track only, and at the
+  strobe its falling edge pulled OA about 50 mV further than OB (a systematic offset of about
+  +1.5 mV). OA and OB now run side by side between Q1 and Q2 with the clock tracks symmetric over
+  the latch; MR4's drain line crossed OA where MR3's did not cross OB (both now run to the top
+  track), and a VSS shield took the 1.1 fF more that CKB coupled into Q1 than into Q2. The
+  remaining offset, by a bisection on the extracted netlist outside signoff: -0.03 / -0.01 /
+  +0.07 mV at tt / ss_cold / ff_hot.
+- The decision time at 1 mV (benches/cmp_decide.sp, both polarities, inputs at 0.29, 0.335 and
+  0.38 V; `signoff run signoff/pewlc_cmp.toml`, extracted, 2026-12-26): 1.66 / 4.06 / 1.14 ns at
+  tt / ss_cold / ff_hot against 0.95 / 2.10 / 0.69 ns on the schematic (row 5 ns or less). At
+  ss_cold the wiring doubles it: OA/OB's wiring costs about 0.9 ns (0.32 ns of it their mutual
+  1.46 fF), Q1/Q2 0.4 ns, the delayed reset clock CKBD 0.4 ns. An empty track between OA and OB and
+  the clocks under the VSS rail were tried and did not help.
+
+## 31. The bank's switch paths are the layout's loss, not the tool's (design review R22)
+
+- Seen: runs/rc/bank_geometry.py reads the bank's switch rows, strips, contacts, bars, vias and
+  plates from the GDS and gives a unit's series resistance from OUTP to OUTN, the channel left out:
+  39.85 ohm at the kit's typical values, 55.39 at ss_cold's high values, 28.81 at ff_hot's low
+  values, 40.49 at Magic's (geometry, 2026-12-26). Magic's rc mesh of the same bank gives
+  35.35 ohm a unit (runs/rc/paths.py and bank_geometry.py --mesh), 7 to 14 % under the geometry
+  at the same values, so note 27's reading was wrong: the rc loss is the layout's, and the rc
+  netlist, extracted at nominal values, understates it at ss_cold.
+- Cause: 56 to 76 % of it in the switches' diffusion strips, whose m1 covers the strip's own half
+  only, so half the strip's current runs up to 2.7 um along li; 16 to 28 % in the m2 bars to the
+  plates; 8 to 13 % in the via2 (bits 2 and 3 put four units on one bar behind five via2).
+- Fix (layout/pewlc_bank.tcl): each bar of bits 1 to 3 ends in a block over its plate's contact
+  strip with 54 via2 (5 before), bit 0 with 9 (3 before), and each strip carries its own mcon and
+  m1 from the centre out (7 mcon, via1 from 0.2 um). A unit is now 32.99 / 43.89 / 25.04 ohm
+  (typical / high / low, geometry), for 0.8 % more C(0) (bank_c, extracted: 172.7 fF at tt
+  against 171.3) and dc_lsb_ff within 0.2 %.
+- Tried and dropped: m1 over the whole length of every strip (39.6 ohm, but A and K side by side
+  on every strip add 31 fF to C(0), 18 %); li widened to 0.25 um (3.9 fF more, no gain seen);
+  quarter-length m1 segments under an m2 comb (5.1 fF more C(0) for a further 11 ohm, and
+  bank_geometry.py, which takes one m1 piece a strip, cannot read it). Below about 44 ohm every
+  ohm costs about a femtofarad of C(0), which the band edges cannot spare today.
+- bank_c's q_code15 on "c" does not move (it holds no wire resistance): 41.6 / 36.8 / 40.1. The
+  stand-in's and rc figures of the bank are in runs/rc/README.md.
+
+## 32. The pair's own gate resistance (seen with rc extraction, not mended)
+
+- Seen: the tank's AC bench (benches/tank_ac.sp, tail code 15) on the rc extraction of pair and
+  bank against "c" (`make rc`, runs/rc/README.md, 2026-12-26): the tank's frequency 46 to 55 MHz
+  lower at band 15 and 72 to 97 MHz lower at band 0 (103 to 137 fF more core capacitance), and
+  the core's negative conductance 0.5 to 1.1 mS smaller than a stand-in with the fixed
+  capacitance's and the bank's drawn resistances alone.
+- Cause: the pair's gates. At L 0.17 and 0.19 the kit's generator contacts each finger at one end
+  only, alternating, so each gate is a third of its poly (34 squares of PMOS, 32 of NMOS) behind
+  one poly contact: about 920 ohm a PMOS finger at the kit's high values (Magic's netlist: about
+  1 kohm, lumped at the finger's middle). The gate capacitance behind it loses Q, and the pair's gm
+  lags by about omega R C, which the tank sees as capacitance: 12 mS of gm delayed 6.6 ps at
+  2.6 GHz looks like about 80 fF (arithmetic).
+- What was done: spice/standin.py puts each pair device's gate behind that resistance
+  (a third of its squares, the neck to the contact pad and one poly contact, over its fingers:
+  23 ohm for each PMOS half, 54 ohm for each NMOS half at the kit's high values), so the row
+  fullscale_drawn_r counts the loss. It costs 0.04 V of full-scale swing at ss_cold (0.864 to
+  0.826 V before the DAC change). The lumped gate resistance alone also reproduces most of the rc
+  netlist's frequency shift: the tank's AC bench at ss_cold, tail code 15, puts band 0 at
+  2.585 GHz with it against 2.662 GHz on "c" and 2.563 GHz on the rc netlist (2026-12-26).
+- At tail code 8, where the band rows are taken, the shift is smaller: the band bench on the
+  stand-in (every drawn resistance, the kit's high values, the bank before note 31's mend) puts
+  band 0 at 2.6283 / 2.6276 / 2.6097 GHz at tt / ss_cold / ff_hot, 10 to 17 MHz under the "c"
+  figures (2.6418 / 2.6377 / 2.6269), and band 15 15 to 20 MHz lower, so every band row still
+  holds there (`signoff sim` of a copy of signoff/pewlc_loss.toml with the band bench). The same
+  figures at each corner's own values are in runs/rc/README.md. The top band's margin is the whole
+  macro's work (architecture, the band edges at 2.62 GHz or more): contacting every finger at both
+  ends (R/12 in place of R/3) would cut both effects by about four, and needs the pair redrawn.
+  Not mended here.
+
+## 33. CI time (design review R26)
+
+- Seen: CI took 24.9 minutes (signoff/pewlc.toml 1,249 s), with three more configurations (the
+  detector, the comparator, the drawn resistances) still to come, against the architecture's
+  budget of 20 minutes for signoff/pewlc.toml and 8 for the rest.
+- Cause: records with no row run at every corner in signoff/pewlc.toml (headroom, tailsweep,
+  trip_cmp), and two circuit faults that rebuilt and re-extracted a block and reran a bench of the
+  whole circuit at every corner (startup, and the band bench for band_step_min), about 240 s of
+  the 302 s of faults.
+- Fix: the three records move to runs/records/pewlc_records.toml (make sweep, make records); the
+  coupling-capacitor fault is caught by pewlc_xcp's own row xcp_gneg, and the bank fault by a new
+  row of pewlc_bank's bench, bank_carry_min (the smallest capacitance step of a major carry,
+  0.5 LSB or more), each in seconds on the block alone. The bank fault still moves the model's
+  f_b15_ghz (make fault-model). The times of the run that closes this work are in the README.
 
 ## Review findings: the evidence
 
