@@ -19,7 +19,7 @@ pewlc trip bench: detector and comparator trip point, binary search on the diffe
 .param fr = 2.45e9
 .param toff = {140/fr}
 
-* supply, IBIAS and the references VREFP, VREFN (0.415 V apart, R2): the benches' common fixture
+* supply, IBIAS and the references VREFP, VREFN (0.410 V apart, R2): the benches' common fixture
 .include fixture.spice
 VSS vss 0 0
 

@@ -26,7 +26,8 @@ at its end); "the sign-off run" is ``bash .ci/run`` in a fresh clone, whose tabl
    * - R2
      - the threshold is 2[(VREFP - VREFN) + dc]/a, not 2(VREFP - VREFN): 1.34 V at tt
      - high
-     - VREFP - VREFN = 0.415 V, set from the trip bench's mean at tt for 1.10 V
+     - VREFP - VREFN = 0.410 V, set from the trip bench's mean at tt for 1.10 V (0.415 V before the
+       DAC's reference changed, design notes 34)
      - trip bench at the three corners without mismatch: spread -28.8 / +22.2 mV
    * - R3
      - REP had no hold capacitor, so kickback biased every decision

@@ -669,6 +669,21 @@ pair itself stops at signoff's 30-minute limit, 42,290 resistors on 3,489 nodes)
   0.5 LSB or more), each in seconds on the block alone. The bank fault still moves the model's
   f_b15_ghz (make fault-model). The times of the run that closes this work are in the README.
 
+## 34. The trip point moved with the DAC's reference
+
+- Seen: the CI run in a fresh clone at commit 356e945 (2026-12-26, schematic detector and
+  comparator, 30 fixed-seed samples at tt): trip error mean +10.8 mV, sigma 14.8 mV, so
+  trip_3sigma read 55.2 mV (mean + 3 sigma) against 43.7 mV in the run before this work (mean
+  +0.5 mV). The row (80 mV) held, with less margin.
+- Cause, not separated by a run of its own: the DAC's reference fingers are narrower (note 28), so
+  NBIAS, its gate voltage at 50 uA, sits higher and the detector's sinks (one finger of a DAC unit
+  each, on NBIAS) carry about 10 % more, which moves the class-C followers' offset against their
+  replica; the followers' split into two fingers (note 29) moved the trip about 4.5 mV at tt
+  (a run of the schematic before and after the split).
+- Fix: the references are set again from the trip bench's mean, as R2 sets them: VREFN 0.640 V in
+  place of 0.635 V (VREFP - VREFN 0.410 V), from 2/a = 2.03 mV of swing a millivolt of reference.
+  The figures of the run that closes this work are in the README.
+
 ## Review findings: the evidence
 
 The review table is doc/design_review.rst. What follows is the evidence behind each finding that

@@ -48,7 +48,8 @@ interval 1.6 mV of swing) by alterparam + reset. Each step: op, then 63 ns trans
 strobe 50 to 55 ns, Q read at 56 ns, the RF cancelled exactly at 140 periods for the droop). The
 swing is measured at OUTP-OUTN (rms x sqrt 2 over 49 periods), not at the source. About 35 s a run.
 
-**Chosen references: VREFP = 1.050 V, VREFN = 0.635 V (VREFP - VREFN = 0.415 V)**, set once from the
+**References: VREFP = 1.050 V, VREFN = 0.640 V (VREFP - VREFN = 0.410 V)** since the DAC's reference
+changed (design notes 34); first chosen as VREFN = 0.635 V (0.415 V), set from the
 30-sample mean at tt (1096.1 mV with VREFN = 0.637 V; 2/a = 2.03 mV of swing per mV of reference).
 
 Printed figures:
