@@ -130,13 +130,17 @@ Other figures of the same run, from the benches' logs:
 
 Steps on their own: `make netlists` (xschem), `make layout` (the Magic scripts, into build/layout),
 `make extracted` (`signoff extract` of each drawn block and its merged netlist, build/merged),
+`make standin` (the merged pair and bank with every drawn series resistance, build/standin, for
+signoff/pewlc_loss.toml),
 `make model` (OpenVAF: build/model/pewlc_vco.osdi), `make layout-png` (the pictures in
 docs/layout). Longer records, outside CI:
 - `make size` (the Cuckoo Search on the core, records in runs/sizer/; `SIZER_OUT` and
   `SIZER_ARGS` choose the folder and options, e.g. `--random-start`: runs/sizer/random/),
   `make sizer-bench` (the search's benchmark in 9 dimensions, sizer/README.md);
 - `make sweep` (the band sweep at tail code 8 and the tail sweep at band code 8 at every corner on
-  the extracted blocks, runs/sweep/sweep.csv);
+  the extracted blocks, runs/sweep/sweep.csv) and `make records` (the stack at full-scale current
+  and the comparator's decision time and input range at every corner, build/records); both use
+  runs/records/pewlc_records.toml, which adds the benches with no row to signoff/pewlc.toml;
 - `make model-cal` (the model bench and the whole circuit at bands 0, 8, 15 at every corner; the
   model calibrated at every band code beside the transistors, runs/model/);
 - `make budget` (the band bench one cause at a time and the trip point at the corners,
@@ -144,8 +148,11 @@ docs/layout). Longer records, outside CI:
   and `python3 docs/datasheet/budget.py --signoff DIR` (docs/datasheet/budget.md);
 - `make fault-model` (the model bench at tt on a copy with the model-moving fault applied);
 - `make rc` (the drawn pair and bank on signoff's resistance extraction beside capacitance only,
-  the resistance paths, the fixed capacitance's geometry and one row of it on benches/cf_group.sp,
-  and the startup bench with the geometry's resistance standing in; runs/rc/README.md).
+  the resistance paths, the fixed capacitance's and the bank's geometry, one row of the fixed
+  capacitance on benches/cf_group.sp, the start-up and band benches with every drawn resistance
+  at each corner's own values, and the tank's AC bench on "c", on that stand-in and on the rc
+  extraction of pair and bank together; runs/rc/README.md; `TANK_CORNERS=none` leaves out the rc
+  AC runs, about 20 minutes of three cores).
 
 One bench at one corner while designing: `signoff sim signoff/pewlc.toml BENCH --corner tt`.
 
@@ -163,8 +170,10 @@ failing item is listed in signoff/pending with its reason; pewlc is not signed o
   $FLOW_HOME (the FSM's flow), OpenVAF (compiles the Verilog-A model), the sky130A kit in
   $PDK_ROOT; KLayout's Python module
   ($PYTHON_EXE) draws the layout pictures (`make layout-png`).
-- Python 3 with numpy, scipy, matplotlib and pytest (installed by .ci/run): the sizer imports numpy
-  and scipy, its convergence plot matplotlib.
+- Python 3 with numpy, scipy, matplotlib, pytest and KLayout's module klayout (installed by
+  .ci/run): the sizer imports numpy and scipy, its convergence plot matplotlib, and the geometry
+  scripts that `make standin` runs (runs/rc/geometry.py, runs/rc/bank_geometry.py) read the GDS
+  with klayout.db ($PYTHON_EXE, python3 unless set).
 
 A make target stops with `error: TOOL is not installed` when one of these is missing.
 
@@ -179,9 +188,11 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
   rise of EN starts a calibration, done 43 or 44 clock cycles later. Raise EN (or release RST_N)
   only once VDD, IBIAS, VREFP and VREFN have settled: each trial is judged against VREFP - VREFN
   as it is then.
-- pewlc_xcp, pewlc_dac and pewlc_bank are drawn (layout/*.tcl), each with its ports labelled on
-  metal in its top cell; the top level that joins the blocks, and pewlc_det and pewlc_cmp, are not
-  drawn yet, so spice/pewlc.spice carries estimated loads for the nets between blocks.
+- Every leaf is drawn (layout/*.tcl), each with its ports labelled on metal in its top cell. The
+  top level that joins them is not drawn yet, so spice/pewlc.spice carries estimated loads for the
+  nets between blocks. In signoff/pewlc.toml the pair, the DAC and the bank are simulated from
+  their extractions and the detector and comparator from their schematics, because the trip row's
+  mismatch needs separate device instances; their layouts are judged in their own configurations.
 - DONE and the tail code are valid only for the band code they were found at: after a band change,
   take EN low then high (or reset) so that the tail code is calibrated again.
 - For system simulation, model/pewlc_vco.va stands for the pair, DAC and bank (`make model`; ports
@@ -193,15 +204,15 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 | folder | what |
 |---|---|
 | xschem/ | the leaf cells: pewlc_xcp, pewlc_dac, pewlc_bank, pewlc_det, pewlc_cmp |
-| layout/ | one Magic Tcl script a drawn block: pewlc_xcp, pewlc_dac, pewlc_bank (`make layout`, into build/layout) |
-| spice/ | pewlc.spice (the macro above the leaves), coil.spice (the coil model), pewlc_cal_cosim.spice (the FSM in ngspice), merge_parallel.py (the extracted netlists' parallel fingers as one instance with m, `make extracted`) |
-| benches/ | ngspice decks, one a bench: band, startup, whole (and whole_b0, whole_b15, bandchange), trip, pnoise, pushing; the drawn blocks' own: xcp_gm, dac_dc, bank_c; records: headroom, tailsweep, trip_cmp, cf_group (one row of the fixed capacitance with its drawn resistance); the model bench: model.py with its decks model_core.sp and model_va.sp |
+| layout/ | one Magic Tcl script a drawn block: pewlc_xcp, pewlc_dac, pewlc_bank, pewlc_det, pewlc_cmp (`make layout`, into build/layout) |
+| spice/ | pewlc.spice (the macro above the leaves), coil.spice (the coil model), pewlc_cal_cosim.spice (the FSM in ngspice), merge_parallel.py (the extracted netlists' parallel fingers as one instance with m, `make extracted`), standin.py (the drawn series resistances written into the merged pair and bank, `make standin`) |
+| benches/ | ngspice decks, one a bench: band, startup, whole (and whole_b0, whole_b15, bandchange), trip, pnoise, pushing; the drawn blocks' own: xcp_gm, dac_dc, bank_c, det_droop, cmp_decide; records: headroom, tailsweep, trip_cmp, cf_group (one row of the fixed capacitance with its drawn resistance), tank_ac (the tank's admittance at bands 0 and 15); the model bench: model.py with its decks model_core.sp and model_va.sp |
 | model/ | the Verilog-A model of the VCO, pewlc_vco.va (OpenVAF), and its README |
 | rtl/, tb/, flow/ | the calibration FSM, its benches, its OpenROAD flow |
 | sizer/ | the Cuckoo Search sizer (python3 -m sizer) and its benchmark (python3 -m sizer.benchmark) |
-| signoff/ | the sign-off configurations (pewlc.toml, pewlc_crossings.toml, and the drawn blocks' pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml), the locked limits' copy, the pending list |
-| tests/ | the sizer's, the netlist merge's, the model's and the model bench's tests; tests/cases (inputs the project writes), tests/faults (planted faults) |
-| runs/ | recorded runs: the sizer's (runs/sizer, runs/sizer/random), the sweeps (runs/sweep), the crossings (runs/crossings), the model's parameters and calibration (runs/model), the budget (runs/budget), the resistance records (runs/rc), the kit's varactor as a fixed capacitance, rejected (runs/fixedcap); each generated file names its generator |
+| signoff/ | the sign-off configurations (pewlc.toml, pewlc_crossings.toml, pewlc_loss.toml, and the drawn blocks' pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml, pewlc_det.toml, pewlc_cmp.toml), the locked limits' copy, the pending list |
+| tests/ | the sizer's, the netlist merge's, the stand-in's, the model's and the model bench's tests; tests/cases (inputs the project writes), tests/faults (planted faults) |
+| runs/ | recorded runs: the sizer's (runs/sizer, runs/sizer/random), the sweeps (runs/sweep), the crossings (runs/crossings), the model's parameters and calibration (runs/model), the budget (runs/budget), the resistance records (runs/rc), the kit's varactor as a fixed capacitance, rejected (runs/fixedcap), and the configuration of the benches with no row (runs/records); each generated file names its generator |
 | docs/ | the datasheet (datasheet.md, with its plots and budget in docs/datasheet, drawn by plots.py and budget.py), design notes (with the review's evidence), the detector and comparator's notes, the layouts' pictures (docs/layout, drawn by docs/layout/render.py) |
 | doc/ | design_review.rst, the review table: each finding's failing case, severity, fix and the test or run that covers it |
 

@@ -215,20 +215,23 @@ The full tables are in [datasheet/budget.md](datasheet/budget.md). In short:
 ## 7. Area
 
 Measured on the drawn blocks' layouts (CELL.area_um2 of each block's own sign-off configuration,
-signoff/pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml, in the sign-off run):
+signoff/pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml, pewlc_det.toml, pewlc_cmp.toml, in the
+sign-off run):
 
 | block | area | wiring capacitance | what is drawn |
 |---|---|---|---|
 | pewlc_xcp | 9672.0 um2 | 1139.8 fF | 2 x 2 common-centroid PMOS and NMOS pairs with dummies, OUTP/OUTN mirrored; the fixed capacitance under them, 396 one-finger pfets a side between n-tap ring sides |
 | pewlc_dac | 6052.9 um2 | 731.4 fF | 15 units in one array, bits 3 and 2 common centroid, the reference at the centre, dummy rows |
-| pewlc_bank | 9132.7 um2 | 608.3 fF | OUTP and OUTN halves mirrored about the switch column, bits grouped, a ring of dummy units |
-| the three drawn blocks | 24857.6 um2 | | |
+| pewlc_bank | 9132.7 um2 | 614.3 fF | OUTP and OUTN halves mirrored about the switch column, bits grouped, a ring of dummy units; each bar meets its plates through a block of via2 |
+| pewlc_det | 5960.3 um2 | 485.2 fF | the followers and the replica followers interleaved in one row between end dummies, the sinks in a second row; hold, coupling and bias parts mirrored about the OUTP/OUTN axis |
+| pewlc_cmp | 759.6 um2 | 134.8 fF | the input pair as a 2 x 2 common centroid with the kickback dummies beside it, the latch, reset switches and SR latch mirrored about the cell's axis, the strobe buffer to one side |
+| the five leaves | 31577.5 um2 | | |
 
 Each block: zero DRC errors (the kit's KLayout deck and Magic's rules) and an LVS match in its own
 configuration, SIGNOFF PASS in the same run.
 
-The detector, the comparator and the top level that joins the blocks are not drawn, so no area is
-given for the whole macro.
+The top level that joins the blocks is not drawn, so no area is given for the whole macro; the
+leaves alone take 0.0316 mm2 of the architecture's 0.04 mm2.
 
 ## 8. Curves
 
@@ -246,6 +249,8 @@ The layouts (docs/layout/render.py, `make layout-png`):
 | pewlc_xcp | pewlc_dac | pewlc_bank |
 |---|---|---|
 | ![pewlc_xcp](layout/pewlc_xcp.png) | ![pewlc_dac](layout/pewlc_dac.png) | ![pewlc_bank](layout/pewlc_bank.png) |
+| **pewlc_det** | **pewlc_cmp** | |
+| ![pewlc_det](layout/pewlc_det.png) | ![pewlc_cmp](layout/pewlc_cmp.png) | |
 
 ## 9. The Verilog-A model
 
