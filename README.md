@@ -28,99 +28,116 @@ drives ngspice at the typical, slow and fast corners.
 
 ## Results
 
-Run: `bash .ci/run` (make test) in a fresh clone with no HOME on 2026-12-26 at commit 9dd2130 (run
-again at 26f9282, which changes only documents, records and comments: every figure the same), which
-runs `signoff run` on signoff/pewlc.toml, pewlc_crossings.toml, pewlc_xcp.toml, pewlc_dac.toml and
-pewlc_bank.toml. The worst value over the corners each row names (tt: tt, 1.8 V, 27 C; ss_cold: ss,
-1.62 V, -40 C, passives high; ff_hot: ff, 1.98 V, 85 C, passives low; the crossings: ss_caplow,
-ff_caphigh, ff_hot_lowv). Source "extracted" means the benches simulate the drawn pewlc_xcp,
-pewlc_dac and pewlc_bank from their extracted layouts (Magic, capacitance only, parallel fingers
-merged: design notes 19) together with pewlc_det and pewlc_cmp, which are not drawn and stay
-schematics; signoff prints these rows as "met on the schematic" because a schematic block is in
-every such bench. "model" means the Verilog-A model (model/pewlc_vco.va) with the parameters that
-the model bench made at that corner. Every configuration's last line is `SIGNOFF PASS`;
-signoff/pending lists what stays open outside the rows (the stretch row pushing, missed; the
-fixed capacitance's swing at ss_cold and the bank's Q with resistance; the start-up bench on the
-rc extraction, which the tool cannot finish). The datasheet (docs/datasheet.md) gives the same
-run's figures for a user of the core.
+Run: `bash .ci/run` (make test) in a fresh clone with no HOME on 2026-12-26 at commit daf4157,
+which runs `signoff run` on the eight configurations in signoff/: pewlc.toml (every locked row),
+pewlc_crossings.toml, pewlc_loss.toml (every drawn series resistance), and the drawn leaves'
+pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml, pewlc_det.toml and pewlc_cmp.toml. Every
+configuration's last line is `SIGNOFF PASS`. The worst value over the corners each row names is
+given (tt: tt, 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, passives high; ff_hot: ff, 1.98 V, 85 C,
+passives low; the crossings: ss_caplow, ff_caphigh, ff_hot_lowv).
+
+Source "extracted" means the benches simulate pewlc_xcp, pewlc_dac and pewlc_bank from their
+extracted layouts (Magic, capacitance only, parallel fingers merged: design notes 19) with
+pewlc_det and pewlc_cmp as schematics. The detector and comparator are drawn too, but the trip
+row's mismatch needs their devices as separate instances, so signoff/pewlc.toml keeps their
+schematics and their layouts are judged in their own configurations. signoff prints these rows as
+"met on the schematic" because a schematic block is in every such bench. "extracted, with R"
+means the merged "c" netlists with every drawn series resistance written in (spice/standin.py,
+`make standin`). "model" means the Verilog-A model with the parameters that the model bench made
+at that corner. signoff/pending lists what stays open outside the rows. The datasheet
+(docs/datasheet.md) gives the same run's figures for a user of the core.
 
 | row | limit | worst | corner of the worst | source | status |
 |---|---|---|---|---|---|
-| band_top: band code 0 (tail code 8) | at least 2.60 GHz | 2.6254 GHz | ss_cold | extracted | met |
-| band_bottom: band code 15 (tail code 8) | at most 2.30 GHz | 2.2574 GHz | ff_hot | extracted | met |
-| band_step_min: adjacent step, no inversion | at least 5 MHz | 18.37 MHz | ff_hot | extracted | met |
-| band_step_max | at most 45 MHz | 39.61 MHz | ss_cold | extracted | met |
-| band_settled: a band's drift between two windows in its slot | at most 0.2 MHz | 0.087 MHz | ss_cold | extracted | met |
-| startup: settling within 10%, tail code 15 | at most 150 ns | 38.9 ns | ss_cold | extracted | met |
-| main_tt: calibrated swing, whole circuit with the FSM | 0.8 to 1.4 V | 1.063 V (code 10) | tt | extracted | met |
-| main_freq_tt: frequency after calibration, band code 8 | 2.30 to 2.60 GHz | 2.384 GHz | tt | extracted | met |
-| cal_swing: calibrated swing, every corner | 0.8 to 1.4 V | 1.030 to 1.075 V | ss_cold / ff_hot | extracted | met |
+| band_top: band code 0 (tail code 8) | at least 2.60 GHz | 2.6259 GHz | ff_hot | extracted | met |
+| band_bottom: band code 15 (tail code 8) | at most 2.30 GHz | 2.2580 GHz | ff_hot | extracted | met |
+| band_step_min: adjacent step, no inversion | at least 5 MHz | 18.27 MHz | ff_hot | extracted | met |
+| band_step_max | at most 45 MHz | 39.26 MHz | ss_cold | extracted | met |
+| band_settled: a band's drift between two windows in its slot | at most 0.2 MHz | 0.083 MHz | ss_cold | extracted | met |
+| startup: settling within 10%, tail code 15 | at most 150 ns | 27.9 ns | ff_hot | extracted | met |
+| main_tt: calibrated swing, whole circuit with the FSM | 0.8 to 1.4 V | 1.096 V (code 9) | tt | extracted | met |
+| main_freq_tt: frequency after calibration, band code 8 | 2.30 to 2.60 GHz | 2.390 GHz | tt | extracted | met |
+| cal_swing: calibrated swing, every corner | 0.8 to 1.4 V | 1.061 to 1.096 V | ff_hot / tt | extracted | met |
 | power_tt: total power after calibration | at most 12 mW | 4.97 mW | tt | extracted | met |
-| trip_3sigma: trip error, 3 sigma about the mean, 30 samples | at most 80 mV | -42.6 to +43.7 mV | tt | schematic (detector, comparator) | met |
-| model_freq: model against a separate run of the extracted core, bands 0, 8, 15 at the calibrated code | at most 1 % | 0.432 % (0.231 tt, 0.060 ff_hot) | ss_cold | model against extracted | met |
+| trip_3sigma: trip error, 3 sigma about the mean, 30 samples | at most 80 mV | -44.8 to +44.2 mV | tt | schematic (detector, comparator) | met |
+| model_freq: model against a separate run of the extracted core, bands 0, 8, 15 at the calibrated code | at most 1 % | 0.351 % (0.099 tt, 0.035 ff_hot) | ss_cold | model against extracted | met |
 | fsm_bench: chosen code against an exhaustive sweep | 0 failures | 0 (281 calibrations, synthetic tables) | no corner | RTL, Icarus | met |
 | fsm_reset: unknown outputs after reset | 0 | 0 | no corner | RTL, Icarus | met |
 | model_fsm: the FSM on the model's tables, every band code, three thresholds, against the exhaustive sweep | 0 failures | 0 (48 calibrations a corner) | every corner | model, RTL, Icarus | met |
 | flow_violations: routing, DRC, antenna, slew, cap, fanout | 0 | 0 | slow and fast | routed FSM | met |
 | flow_setup_slack, 5% derate, 50 MHz | at least 0 | 10.75 ns | slow and fast | routed FSM | met |
 | flow_hold_slack, 5% derate | at least 0 | 0.10 ns | slow and fast | routed FSM | met |
-| phase_noise (stretch): Leeson ESTIMATE from .noise, 1 MHz | at most -110 dBc/Hz | -124.1 dBc/Hz | tt | extracted, estimate | met |
-| pushing (stretch): band 8, tail 8 | at most 50 MHz/V | 70.5 MHz/V (64.3 ff_hot, 33.1 ss_cold) | tt | extracted | missed (stretch, gates nothing) |
-| edge_swing_b0: calibrated swing at band 0 | 0.8 to 1.4 V | 1.024 to 1.139 V | ss_cold / ff_hot | extracted | met |
-| edge_swing_b15: calibrated swing at band 15 | 0.8 to 1.4 V | 1.033 to 1.126 V | ss_cold / ff_hot | extracted | met |
-| edge_freq_b0: band 0 at the calibrated code | at least 2.60 GHz | 2.621 GHz | ss_cold | extracted | met |
+| phase_noise (stretch): Leeson ESTIMATE from .noise, 1 MHz | at most -110 dBc/Hz | -124.7 dBc/Hz | tt | extracted, estimate | met |
+| pushing (stretch): band 8, tail 8 | at most 50 MHz/V | 74.1 MHz/V (66.3 ff_hot, 42.9 ss_cold) | tt | extracted | missed (stretch, gates nothing) |
+| edge_swing_b0: calibrated swing at band 0 | 0.8 to 1.4 V | 0.996 to 1.116 V | ss_cold / ff_hot | extracted | met |
+| edge_swing_b15: calibrated swing at band 15 | 0.8 to 1.4 V | 1.055 to 1.133 V | tt / ff_hot | extracted | met |
+| edge_freq_b0: band 0 at the calibrated code | at least 2.60 GHz | 2.626 GHz | ff_hot | extracted | met |
 | edge_freq_b15: band 15 at the calibrated code | at most 2.30 GHz | 2.257 GHz | ff_hot | extracted | met |
-| recal_swing: swing after a band change and recalibration | 0.8 to 1.4 V | 1.086 V | tt | extracted | met |
-| cross_band_top (crossings) | at least 2.60 GHz | 2.6175 GHz | ff_caphigh | extracted | met |
-| cross_band_bottom (crossings) | at most 2.30 GHz | 2.2792 GHz | ss_caplow | extracted | met |
-| cross_band_step_min / max (crossings) | 5 to 45 MHz | 18.42 / 39.38 MHz | ss_caplow / ff_caphigh | extracted | met |
-| band_settled (crossings) | at most 0.2 MHz | 0.084 MHz | ss_caplow | extracted | met |
-| cross_startup (crossings) | at most 150 ns | 26.6 ns | ff_hot_lowv | extracted | met |
-| xcp_gneg (pewlc_xcp alone): negative conductance against the coil's loss, 4 mA | at least 2.5 | 3.60 | ff_hot | extracted, per finger | met |
-| dac_full_scale (pewlc_dac alone) | 3.6 to 4.4 mA | 3.788 to 3.854 mA | ss_cold / ff_hot | extracted, per finger | met |
-| dac_step_min (pewlc_dac alone): smallest step, 30 mismatch samples | at least 133 uA | 237.0 uA | tt, sample 9 | extracted, per finger | met |
-| bank_dc_lsb (pewlc_bank alone): capacitance step per LSB | 35 to 65 fF | 43.0 to 57.6 fF | ff_hot / ss_cold | extracted, per finger | met |
+| recal_swing: swing after a band change and recalibration | 0.8 to 1.4 V | 1.055 V | tt | extracted | met |
+| cross_band_top (crossings) | at least 2.60 GHz | 2.6172 GHz | ff_caphigh | extracted | met |
+| cross_band_bottom (crossings) | at most 2.30 GHz | 2.2859 GHz | ss_caplow | extracted | met |
+| cross_band_step_min / max (crossings) | 5 to 45 MHz | 18.45 / 39.38 MHz | ss_caplow / ff_caphigh | extracted | met |
+| band_settled (crossings) | at most 0.2 MHz | 0.070 MHz | ff_hot_lowv | extracted | met |
+| cross_startup (crossings) | at most 150 ns | 29.8 ns | ff_caphigh | extracted | met |
+| fullscale_drawn_r: full-scale swing, band 15, tail code 15, every drawn series resistance at the kit's high values | at least 0.9 V | 0.926 V (1.082 tt, 1.072 ff_hot) | ss_cold | extracted, with R | met |
+| xcp_gneg (pewlc_xcp alone): negative conductance against the coil's loss, full scale | at least 2.5 | 3.62 | ff_hot | extracted, per finger | met |
+| dac_full_scale (pewlc_dac alone) | 3.6 to 4.4 mA | 4.283 to 4.303 mA | ss_cold / ff_hot | extracted, per finger | met |
+| dac_step_min (pewlc_dac alone): smallest step, 30 mismatch samples | at least 133 uA | 257.5 uA | tt | extracted, per finger | met |
+| bank_dc_lsb (pewlc_bank alone): capacitance step per LSB | 35 to 65 fF | 42.9 to 57.5 fF | ff_hot / ss_cold | extracted, per finger | met |
+| bank_carry_min (pewlc_bank alone): smallest step of a major carry | at least 0.5 LSB | 0.965 LSB | ff_hot | extracted, per finger | met |
+| det_droop_rate (pewlc_det alone): DET's fall after the swing steps down | at least 3 mV/ns | 6.03 mV/ns | ss_cold | extracted, per finger | met |
+| det_ratio_a (pewlc_det alone): coupling ratio | at least 0.95 | 0.959 | ff_hot | extracted, per finger | met |
+| cmp_tdec (pewlc_cmp alone): decision time at 1 mV, both polarities, inputs at 0.29 to 0.38 V | at most 5 ns | 4.06 ns (1.66 tt, 1.14 ff_hot) | ss_cold | extracted, per finger | met |
 
-The rows band_settled, edge_*, recal_swing, model_fsm, cross_* and the drawn blocks' rows are the
-project's own (signoff/pewlc.toml, pewlc_crossings.toml, pewlc_xcp.toml, pewlc_dac.toml,
-pewlc_bank.toml): from the plan's reviews, the crossings and the architecture's budgets. The others
-are the specification's, locked. The band coverage is centred on the extracted blocks (design notes
-18 and 25): the rows judge the extracted blocks, not the schematic of the same sizes.
+The rows band_settled, edge_*, recal_swing, model_fsm, cross_*, fullscale_drawn_r and the drawn
+blocks' rows are the project's own (from the plan's reviews, the crossings and the architecture's
+budgets); the others are the specification's, locked. The band coverage is centred on the
+extracted blocks (design notes 18 and 25).
 
-The drawn blocks (each `SIGNOFF PASS` in its own configuration: zero DRC errors in the kit's
-KLayout deck and Magic's rules, LVS matched, planted layout fault caught):
+The drawn leaves (each `SIGNOFF PASS` in its own configuration: zero DRC errors in the kit's
+KLayout deck and Magic's rules, LVS matched, planted faults caught where listed):
 
 | block | area (CELL.area_um2) | wiring (CELL.wiring_fF) | layout |
 |---|---|---|---|
-| pewlc_xcp | 9672.0 um2 | 1139.8 fF | docs/layout/pewlc_xcp.png: 2 x 2 common-centroid PMOS and NMOS pairs with end dummies, OUTP/OUTN mirrored; under them the fixed capacitance, 396 one-finger pfets a side between n-tap ring sides, CF1 and CF2 mirrored about the axis with shared VSS straps |
-| pewlc_dac | 6052.9 um2 | 731.4 fF | docs/layout/pewlc_dac.png: 15 units in one array, bits 3 and 2 common centroid, reference at the centre, dummy rows |
-| pewlc_bank | 9132.7 um2 | 608.3 fF | docs/layout/pewlc_bank.png: OUTP and OUTN halves mirrored about the switch column, bits grouped, a ring of dummy units |
+| pewlc_xcp | 9672.0 um2 | 1139.4 fF | docs/layout/pewlc_xcp.png: 2 x 2 common-centroid PMOS and NMOS pairs with end dummies, OUTP/OUTN mirrored; under them the fixed capacitance, 396 one-finger pfets a side between n-tap ring sides, CF1 and CF2 mirrored about the axis with shared VSS straps |
+| pewlc_dac | 6052.9 um2 | 731.2 fF | docs/layout/pewlc_dac.png: 15 units in one array, bits 3 and 2 common centroid, reference at the centre, dummy rows |
+| pewlc_bank | 9132.7 um2 | 614.3 fF | docs/layout/pewlc_bank.png: OUTP and OUTN halves mirrored about the switch column, bits grouped, a ring of dummy units, each bar onto its plates through a block of via2 |
+| pewlc_det | 5960.3 um2 | 485.2 fF | docs/layout/pewlc_det.png: followers and replica followers interleaved in one row between end dummies, sinks in a second row, hold, coupling and bias parts mirrored about the OUTP/OUTN axis |
+| pewlc_cmp | 759.6 um2 | 134.8 fF | docs/layout/pewlc_cmp.png: input pair as a 2 x 2 common centroid with the kickback dummies beside it, latch, reset switches and SR latch mirrored, strobe buffer to one side |
 
-The tank with resistance (`make rc` on the same commit's layouts, 2026-12-26, runs/rc/README.md;
-outside CI):
+The tank with resistance (`make rc` on the same layouts, 2026-12-26, outside CI;
+runs/rc/README.md, which adds the loss up piece by piece at every corner):
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| pair's negative-conductance ratio at 4 mA (at least 2.5) | 3.49 (c 4.02) | 2.84 (c 3.70) | 3.08 (c 3.60) | extracted rc, xcp_gm |
-| fixed capacitance's Q at 2.45 GHz, a side (kit's sheet values at the corner) | 20.7 | 15.8 | 28.3 | geometry |
-| full-scale swing, band 15, with the fixed capacitance's resistance | 1.141 V (c 1.253) | 0.864 V kit high, 0.929 V Magic (c 1.034) | 1.219 V (c 1.318) | extracted c with the geometry's resistance (the rc pair itself exceeds signoff's 30 minutes) |
-| band bank's Q, every unit on | 17.8 (c 41.6) | 15.7 (c 36.8) | 18.9 (c 40.1) | extracted rc and c, bank_c |
+| pair's negative-conductance ratio at full scale (at least 2.5) | 3.55 (c 4.08) | 3.94 (c 4.52) | 3.10 (c 3.62) | extracted rc, xcp_gm |
+| a bank unit's switch path, channel left out | 33.0 ohm | 43.9 ohm | 25.0 ohm | geometry, the kit's values at the corner |
+| band bank's Q at 2.45 GHz, every unit on | 18.5 (c 41.6, rc 19.7) | 13.8 (c 36.8, rc 17.4) | 22.3 (c 40.1, rc 20.7) | extracted c with the geometry's resistance; extracted c and rc |
+| tank at band 15, tail 15: the core's conductance | -11.98 mS (c -13.19, rc -11.50) | -12.71 mS (c -14.28, rc -12.31) | -10.73 mS (c -11.63, rc -10.01) | tank_ac: extracted c with R / c / rc |
+| tank at band 0, tail 15: frequency | 2.583 GHz (c 2.638, rc 2.549) | 2.587 GHz (c 2.661, rc 2.557) | 2.580 GHz (c 2.620, rc 2.543) | tank_ac: extracted c with R / c / rc |
+| full-scale swing, band 15, every drawn resistance at the corner's own values | 1.140 V (c 1.379) | 0.926 V (c 1.230; 1.003 V at Magic's values) | 1.197 V (c 1.424) | extracted, with R; startup |
+| band 0 / band 15 (tail code 8), every drawn resistance at the corner's own values | 2.6308 / 2.2064 GHz | 2.6265 / 2.1588 GHz | 2.6157 / 2.2448 GHz | extracted, with R; band bench |
+
+The rc extraction's tank is lower in frequency at tail code 15 mostly because the pair's gate poly
+(contacted at one end of each finger) delays its gm (design notes 32); at tail code 8, where the
+band rows are taken, the stand-in with that resistance lowers band 0 by 10 to 11 MHz and every
+band row holds. The start-up bench on the rc netlist itself would take about two days a corner
+(signoff/pending, rc-startup).
 
 Other figures of the same run, from the benches' logs:
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| calibrated code, band 8 / band 0 / band 15 | 10 / 8 / 12 | 12 / 9 / 15 | 10 / 9 / 12 | extracted, whole benches |
-| calibrated code, band 8 / band 0 / band 15, the model at 1.10 V | 10 / 8 / 12 | 13 / 9 / 15 | 10 / 8 / 11 | model bench (the detector trips at 1.074 V at ss_cold, 1.125 V at ff_hot, runs/budget/trip.csv) |
-| the model's swing against the core's at those codes, largest | 0.27 % | 1.96 % | 0.64 % | model bench |
-| the model's frequency at band 0 / band 15 | 2.6389 / 2.2195 GHz | 2.6254 / 2.1624 GHz | 2.6273 / 2.2574 GHz | model bench (its own figures) |
+| calibrated code, band 8 / band 0 / band 15 | 9 / 7 / 10 | 10 / 7 / 12 | 9 / 8 / 11 | extracted, whole benches |
+| calibrated code, band 8 / band 0 / band 15, the model at 1.10 V | 9 / 7 / 10 | 10 / 7 / 12 | 9 / 7 / 10 | model bench |
+| the model's swing against the core's at those codes, largest | 0.53 % | 0.08 % | 0.58 % | model bench |
+| the model's frequency at band 0 / band 15 | 2.6408 / 2.2221 GHz | 2.6366 / 2.1730 GHz | 2.6259 / 2.2580 GHz | model bench (its own figures) |
 | DONE after reset release | 885.5 ns | 885.5 ns | 885.5 ns | whole bench (43 clock cycles from EN and reset) |
-| power after calibration, band 8 | 4.97 mW | 5.11 mW | 5.54 mW | extracted, whole bench |
+| power after calibration, band 8 / band 0 / band 15 | 4.97 / 3.95 / 5.48 mW | 4.79 / 3.47 / 5.66 mW | 5.47 / 4.92 / 6.59 mW | extracted, whole benches |
 | logic power, an estimate | 0.059 mW | | | flow bench: OpenSTA on the routed FSM, tt Liberty, inputs toggling one cycle in ten |
-| swing at band 15 on band 0's code, before recalibration | 0.756 V | | | extracted, bandchange bench: why a band change needs a recalibration |
-| full-scale swing, band 15 (start-up bench) | 1.253 V | 1.034 V | 1.318 V | extracted |
-| phase noise estimate: noise factor | F 8.1 | | | extracted, pnoise bench |
-| comparator's inner nodes at the strobe, lowest (trip_cmp) | -0.147 V | -0.091 V | | schematic, `signoff sim ... trip_cmp` (design notes 14), an earlier run |
+| swing at band 15 on band 0's code, before recalibration | 0.734 V | | | extracted, bandchange bench: why a band change needs a recalibration |
+| full-scale swing, band 15 (start-up bench) | 1.379 V | 1.230 V | 1.424 V | extracted |
+| phase noise estimate: noise factor | F 8.6 | | | extracted, pnoise bench |
 
 ## Commands
 
@@ -218,16 +235,25 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 
 ## Performance
 
-- `bash .ci/run` in a fresh clone with no HOME (its installs, then `make test`: netlists, the three
-  layouts and their extractions, the FSM's build, the model's build, 86 Python tests, the five
-  sign-off configurations with their planted faults) on this machine's 8 cores, at commit
-  9dd2130: 24.9 minutes wall, on 2026-12-26 (24.1 minutes at 26f9282, with the same figures). Each configuration's `signoff run`:
-  signoff/pewlc.toml 1249 s (the whole circuit at three corners and at the band edges, the
-  band-change bench, the model bench at three corners, 30 mismatch samples of the trip bench, the
-  flow, and three planted faults in 302 s, two of them rebuilding and re-extracting a drawn block),
-  pewlc_crossings.toml 154 s, pewlc_dac.toml 37 s (30 mismatch samples of the DAC's DC bench),
-  pewlc_xcp.toml 10 s, pewlc_bank.toml 9 s (with its layout fault).
-- The model bench: about 370 s a corner (at tt 369 s: the band sweep beside the tail sweep, then
+- `bash .ci/run` in a fresh clone with no HOME (its installs, then `make test`: netlists, the five
+  layouts, the three extractions that signoff/pewlc.toml simulates and their stand-ins with
+  resistance, the FSM's and the model's builds, 91 Python tests, the eight sign-off configurations
+  with their planted faults) on this machine's 8 cores, at commit daf4157: 24.2 minutes wall on
+  2026-12-26, while `make rc` ran beside it on three cores for most of the run. Each
+  configuration's `signoff run`: signoff/pewlc.toml 1077 s (the whole circuit at three corners
+  and at the band edges, the band-change bench, the model bench at three corners, 30 mismatch
+  samples of the trip bench, the flow, and the logic fault), pewlc_crossings.toml 161 s,
+  pewlc_loss.toml 59 s, pewlc_dac.toml 45 s (30 mismatch samples of the DAC's DC bench),
+  pewlc_xcp.toml 23 s and pewlc_bank.toml 10 s (each with its circuit faults), pewlc_det.toml
+  13 s, pewlc_cmp.toml 7 s. Building and the Python tests took about a minute.
+- Where the time went before, and what was done (design notes 33): signoff/pewlc.toml took
+  1249 s in the run that preceded this work. The three benches with no row (headroom, tailsweep,
+  trip_cmp, about 100 s of wall) moved to runs/records/pewlc_records.toml, and the two circuit
+  faults, which rebuilt and re-extracted a block and then reran the startup and band benches at
+  every corner (about 240 s), are now caught by the drawn blocks' own rows in seconds. The budget
+  of the architecture (signoff/pewlc.toml 20 minutes, every other configuration 8 minutes
+  together, building 2 minutes) holds: 18 minutes, 5.3 minutes and about a minute.
+- The model bench: about 370 s a corner in an earlier run (at tt 369 s: the band sweep beside the tail sweep, then
   the model at 256 band and tail codes, the FSM in Icarus, the core at three codes).
 - The extracted blocks as Magic writes them, a device a finger, make a bench about ten times slower
   (the band bench at tt: 736 s against 77 s on the schematic); merged (design notes 19) they run
@@ -237,7 +263,8 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
   generation of about 57 candidates in 5 to 6 minutes with the earlier search, 4 workers a
   generation of 37 in about 5 minutes with today's (runs/sizer/README.md, runs/sizer/random/). Its benchmark (`make sizer-bench`, ten
   searches in 9 dimensions, 300 generations) takes about a second of one core.
-- In the CI run above, on the extracted blocks (tt): one whole-circuit run (1 us with the FSM in
-  Icarus) took 186 s of one core, the band-change bench 400 s, the band bench (16 bands, 830 ns,
-  each band settled and counted twice) 152 s, the start-up bench 52 s.
-- `make rc` (STARTUP_CORNERS=none, JOBS=6): about 16 core-minutes.
+- In the CI run before this work, on the extracted blocks (tt): one whole-circuit run (1 us with
+  the FSM in Icarus) took 186 s of one core, the band-change bench 400 s, the band bench (16 bands,
+  830 ns, each band settled and counted twice) 152 s, the start-up bench 52 s.
+- `make rc` (STARTUP_CORNERS=none, JOBS=3): 3899 s of steps on a shared machine, 1428 s of them the
+  tank's AC bench on the rc netlist of pair and bank, three corners on three cores.
