@@ -3,7 +3,7 @@
 pewlc is the 2.4 GHz ISM-band LC VCO core of a low-power radio's frequency synthesizer, on the
 SKY130 kit (sky130A), for 1.62 to 1.98 V and -40 to 85 C. A complementary cross-coupled pair drives
 an off-chip 2 nH coil (Q 10); a 4-bit band bank of MIM capacitors tunes it from 2.30 GHz or below to
-2.60 GHz or above in sixteen bands; a 4-bit tail current DAC (about 4 mA full scale) sets its current.
+2.60 GHz or above in sixteen bands; a 4-bit tail current DAC (about 4.3 mA full scale) sets its current.
 At start-up a peak detector, a StrongARM comparator and a calibration FSM run a binary search on the
 tail code, so that the swing lands between 0.8 and 1.4 V differential peak at every corner with the
 least current that reaches it. The core's sizes come from a PVT-aware Cuckoo Search (sizer/) that

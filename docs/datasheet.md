@@ -3,22 +3,22 @@
 A user's guide to the pewlc VCO core: what it is, how to connect and start it, what it does at the
 corners, and how far to trust each figure. Every figure names its source (extracted: pewlc_xcp,
 pewlc_dac and pewlc_bank simulated from their extracted layouts, with pewlc_det and pewlc_cmp as
-schematics; schematic; model: the Verilog-A model) and the run that made it. "The sign-off run" is
-`bash .ci/run` (make test) in a fresh clone on 2026-12-26 at commit 9dd2130 (and again at 26f9282,
-with the same figures), which runs
-`signoff run` on every configuration in signoff/; the README's results table comes from the same
-run.
+schematics, which the trip row's mismatch needs; extracted with R: the same with every drawn
+series resistance written in; schematic; model: the Verilog-A model) and the run that made it.
+"The sign-off run" is `bash .ci/run` (make test) in a fresh clone on 2026-12-26 at commit daf4157,
+which runs `signoff run` on every configuration in signoff/; the README's results table comes from
+the same run.
 
 Sign-off: every configuration in signoff/ ends in SIGNOFF PASS in the sign-off run. What stays open
-(a stretch row missed, the tank's loss with resistance, blocks not drawn) is under "Status and
-limits" at the end.
+(a stretch row missed, aims for the fixed capacitance and the bank with resistance, the top level
+not drawn) is under "Status and limits" at the end.
 
 ## 1. The design
 
 pewlc is the LC VCO core of a 2.4 GHz ISM-band frequency synthesizer on sky130A, for 1.62 to
 1.98 V and -40 to 85 C. A complementary cross-coupled pair (pewlc_xcp) drives an off-chip 2 nH coil
 of Q 10. A 4-bit band bank of MIM capacitors (pewlc_bank) tunes it in sixteen bands from 2.30 GHz or
-below to 2.60 GHz or above. A 4-bit binary tail DAC (pewlc_dac, about 3.8 mA full scale) sets the
+below to 2.60 GHz or above. A 4-bit binary tail DAC (pewlc_dac, about 4.3 mA full scale) sets the
 current. At start-up a peak detector (pewlc_det), a StrongARM comparator (pewlc_cmp) and a
 calibration FSM (pewlc_cal) run a binary search on the tail code: the core settles on the largest
 code whose swing is at or below the detector's threshold (1.10 V differential peak), so it runs on
@@ -45,7 +45,10 @@ design, sections 2.3, 4.2 and 5.3), then were re-centred by hand for the extract
 (docs/design-notes.md, notes 12 and 18). The fixed capacitance was then redrawn so that its well's
 charge enters beside every gate, 396 one-finger pfets a side (W 1.85 L 0.35) between n-tap ring
 sides, and re-centred again (notes 23 to 25); the bank's pull-ups scale with each bit so that a
-band change settles (note 26).
+band change settles (note 26). With every drawn series resistance counted, the pair's replica sets
+the tail node lower (0.23 V at ss_cold), the DAC's full scale is 10 % higher and the bank's switch
+paths are redrawn, so that the full-scale swing at band 15 stays 0.9 V or more (notes 28 and 31).
+Every leaf is drawn; the top level that joins them is not.
 
 ## 2. Ports
 
@@ -101,11 +104,11 @@ ff_caphigh (ff, 1.98 V, 85 C, passives high), ff_hot_lowv (ff, 1.62 V, 85 C).
 3. Set the band code B3..B0 and release RST_N.
 4. Raise EN. pewlc_cal tries tail code 8, then 12 or 4, and so on (MSB first), holding each code
    for ten clock cycles (200 ns) and strobing the comparator in the tenth; the core starts from
-   noise at the first trial (at full tail code it settles within 40 ns, the startup row). DONE
+   noise at the first trial (at full tail code it settles within 30 ns, the startup row). DONE
    rises after the fourth trial: in the whole bench, EN rises at 10 ns, RST_N at 30 ns, and DONE
    at 885.5 ns, 43 clock cycles after RST_N's release.
 5. The tail code and DONE hold for that band only. After a band change, take EN low, then high,
-   to calibrate again (the bandchange bench: band 15 on band 0's code swings 0.742 V, below 0.8 V).
+   to calibrate again (the bandchange bench: band 15 on band 0's code swings 0.734 V, below 0.8 V).
 
 ## 5. Results
 
@@ -113,50 +116,53 @@ ff_caphigh (ff, 1.98 V, 85 C, passives high), ff_hot_lowv (ff, 1.62 V, 85 C).
 
 | quantity | condition | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| band 0 frequency (band_top) | tail code 8 | at least 2.60 GHz | 2.6389 | 2.6254 | 2.6273 GHz | extracted |
-| band 15 frequency (band_bottom) | tail code 8 | at most 2.30 GHz | 2.2195 | 2.1623 | 2.2574 GHz | extracted |
-| smallest adjacent band step (band_step_min) | tail code 8, no inversion | at least 5 MHz | 20.49 | 21.98 | 18.37 MHz | extracted |
-| largest adjacent band step (band_step_max) | tail code 8, each band settled | at most 45 MHz | 35.34 | 39.61 | 31.16 MHz | extracted |
-| start-up, settled within 10 % (startup) | band 15, tail code 15, from EN | at most 150 ns | 25.5 | 38.9 | 24.7 ns | extracted |
-| calibrated swing, differential peak (cal_swing, main_tt) | band 8, whole circuit with the FSM | 0.8 to 1.4 V | 1.063 (code 10) | 1.030 (code 12) | 1.074 V (code 10) | extracted |
-| frequency after calibration (main_freq_tt) | band 8 | | 2.3843 | 2.3363 | 2.4073 GHz | extracted |
-| total power after calibration (power_tt) | band 8, supply and IBIAS, logic not in it | at most 12 mW at tt | 4.97 | 5.11 | 5.54 mW | extracted |
-| trip error, 3 sigma about the mean (trip_3sigma) | 30 fixed-seed mismatch samples, untrimmed | at most 80 mV | -42.6 to +43.7 mV | | | schematic (detector, comparator) |
-| model frequency error (model_freq) | bands 0, 8, 15 at the calibrated code | at most 1 % | 0.23 | 0.43 | 0.06 % | model against extracted |
+| band 0 frequency (band_top) | tail code 8 | at least 2.60 GHz | 2.6408 | 2.6366 | 2.6259 GHz | extracted |
+| band 15 frequency (band_bottom) | tail code 8 | at most 2.30 GHz | 2.2221 | 2.1730 | 2.2580 GHz | extracted |
+| smallest adjacent band step (band_step_min) | tail code 8, no inversion | at least 5 MHz | 20.53 | 22.17 | 18.27 MHz | extracted |
+| largest adjacent band step (band_step_max) | tail code 8, each band settled | at most 45 MHz | 35.25 | 39.26 | 31.07 MHz | extracted |
+| start-up, settled within 10 % (startup) | band 15, tail code 15, from EN | at most 150 ns | 27.9 | 21.2 | 27.9 ns | extracted |
+| calibrated swing, differential peak (cal_swing, main_tt) | band 8, whole circuit with the FSM | 0.8 to 1.4 V | 1.096 (code 9) | 1.063 (code 10) | 1.061 V (code 9) | extracted |
+| frequency after calibration (main_freq_tt) | band 8 | | 2.3898 | 2.3506 | 2.4075 GHz | extracted |
+| total power after calibration (power_tt) | band 8, supply and IBIAS, logic not in it | at most 12 mW at tt | 4.97 | 4.79 | 5.47 mW | extracted |
+| trip error, 3 sigma about the mean (trip_3sigma) | 30 fixed-seed mismatch samples, untrimmed | at most 80 mV | -44.8 to +44.2 mV | | | schematic (detector, comparator) |
+| model frequency error (model_freq) | bands 0, 8, 15 at the calibrated code | at most 1 % | 0.10 | 0.35 | 0.03 % | model against extracted |
 | logic bench (fsm_bench) and reset test (fsm_reset) | 281 calibrations; Icarus | 0 failures, 0 unknown | 0, 0 | | | RTL |
 | flow (flow_violations, setup and hold slack) | sky130hd, 50 MHz, 5 % derate, slow and fast | 0, at least 0 ns | 0 violations, setup 10.75 ns, hold 0.10 ns | | | routed FSM |
-| phase noise at 1 MHz (stretch), a Leeson ESTIMATE from .noise | band 8, tail 8 | at most -110 dBc/Hz | -124.1 dBc/Hz | | | extracted, estimate |
-| supply pushing (stretch) | band 8, tail 8 | at most 50 MHz/V | 70.5 (missed) | 33.1 | 64.3 MHz/V (missed) | extracted |
+| phase noise at 1 MHz (stretch), a Leeson ESTIMATE from .noise | band 8, tail 8 | at most -110 dBc/Hz | -124.7 dBc/Hz | | | extracted, estimate |
+| supply pushing (stretch) | band 8, tail 8 | at most 50 MHz/V | 74.1 (missed) | 42.9 | 66.3 MHz/V (missed) | extracted |
 
 ### 5.2 The project's own rows
 
 | quantity | condition | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| a band's drift between two windows in its slot (band_settled) | band bench, every band | at most 0.2 MHz | 0.020 | 0.087 | 0.014 MHz | extracted |
-| calibrated swing, band 0 (edge_swing_b0) | whole circuit | 0.8 to 1.4 V | 1.062 (code 8) | 1.024 (code 9) | 1.139 V (code 9) | extracted |
-| calibrated swing, band 15 (edge_swing_b15) | whole circuit | 0.8 to 1.4 V | 1.086 (code 12) | 1.033 (code 15) | 1.126 V (code 12) | extracted |
-| band 0 at the calibrated code (edge_freq_b0) | whole circuit | at least 2.60 GHz | 2.6389 | 2.6210 | 2.6256 GHz | extracted |
-| band 15 at the calibrated code (edge_freq_b15) | whole circuit | at most 2.30 GHz | 2.2145 | 2.1551 | 2.2567 GHz | extracted |
-| swing after a band change 0 to 15 and EN low-high (recal_swing) | whole circuit | 0.8 to 1.4 V | 1.086 V | | | extracted |
+| a band's drift between two windows in its slot (band_settled) | band bench, every band | at most 0.2 MHz | 0.014 | 0.083 | 0.009 MHz | extracted |
+| calibrated swing, band 0 (edge_swing_b0) | whole circuit | 0.8 to 1.4 V | 1.073 (code 7) | 0.996 (code 7) | 1.116 V (code 8) | extracted |
+| calibrated swing, band 15 (edge_swing_b15) | whole circuit | 0.8 to 1.4 V | 1.055 (code 10) | 1.062 (code 12) | 1.133 V (code 11) | extracted |
+| band 0 at the calibrated code (edge_freq_b0) | whole circuit | at least 2.60 GHz | 2.6434 | 2.6425 | 2.6259 GHz | extracted |
+| band 15 at the calibrated code (edge_freq_b15) | whole circuit | at most 2.30 GHz | 2.2216 | 2.1655 | 2.2573 GHz | extracted |
+| swing after a band change 0 to 15 and EN low-high (recal_swing) | whole circuit | 0.8 to 1.4 V | 1.055 V | | | extracted |
 | logic on the model's tables (model_fsm) | 48 calibrations: 16 bands, 3 thresholds | 0 failures | 0 | 0 | 0 | model, RTL |
-| power after calibration, band 0 / band 15 | whole circuit | | 4.05 / 5.89 | 3.91 / 6.27 | 5.03 / 6.57 mW | extracted |
+| full-scale swing with every drawn series resistance (fullscale_drawn_r) | band 15, tail code 15, the kit's high sheet and contact values at every corner | at least 0.9 V | 1.082 | 0.926 | 1.072 V | extracted with R |
+| power after calibration, band 0 / band 15 | whole circuit | | 3.95 / 5.48 | 3.47 / 5.66 | 4.92 / 6.59 mW | extracted |
 
-At the crossings (signoff/pewlc_crossings.toml, same run): band 0 at 2.6175 GHz or more
-(ff_caphigh), band 15 at 2.2792 GHz or less (ss_caplow), steps 18.42 to 39.38 MHz, drift 0.084 MHz
-or less, start-up 26.6 ns or less (ff_hot_lowv); all met. The drawn blocks alone (their own
-configurations, per-finger extraction): the pair's negative conductance at 4 mA 3.60 to 4.02 times
-the coil's loss (at least 2.5); the DAC's full scale 3.788 to 3.854 mA (3.6 to 4.4) and its
-smallest step 237.0 uA over 30 mismatch samples (at least 133); the bank's LSB 43.0 to 57.6 fF
-(35 to 65).
+At the crossings (signoff/pewlc_crossings.toml, same run): band 0 at 2.6172 GHz or more
+(ff_caphigh), band 15 at 2.2859 GHz or less (ss_caplow), steps 18.45 to 39.38 MHz, drift 0.070 MHz
+or less, start-up 29.8 ns or less (ff_caphigh); all met. The drawn blocks alone (their own
+configurations, per-finger extraction): the pair's negative conductance at full scale 3.62 to
+4.52 times the coil's loss (at least 2.5); the DAC's full scale 4.283 to 4.303 mA (3.6 to 4.4)
+and its smallest step 257.5 uA over 30 mismatch samples (at least 133); the bank's LSB 42.9 to
+57.5 fF (35 to 65) and its smallest major-carry step 0.965 LSB (at least 0.5); the detector's
+droop 6.03 to 7.51 mV/ns (at least 3) and coupling ratio 0.959 to 0.968 (at least 0.95); the
+comparator's decision at 1 mV 1.14 to 4.06 ns (at most 5, ss_cold the slowest).
 
-With resistance extracted (`make rc` on the same layouts, 2026-12-26, outside CI; runs/rc/README.md)
-the tank loses more than these capacitance-only figures show. The pair's ratio falls to 3.49, 2.84
-and 3.08 at tt, ss_cold and ff_hot, still over 2.5. The fixed capacitance's drawn geometry gives it
-a Q of 20.7, 15.8 and 28.3 a side at 2.45 GHz with the kit's sheet values, and with that resistance
-the full-scale swing at band 15 is 1.141, 0.864 and 1.219 V against 1.253, 1.034 and 1.318 V
-(extracted "c" with the geometry's resistance; the start-up bench on the rc extraction itself is
-more than signoff can finish in 30 minutes). Expect the calibrated code at ss_cold to sit higher
-than the tables above say, up to code 15 at band 15.
+With resistance (`make rc` on the same layouts, 2026-12-26, outside CI; runs/rc/README.md) the
+tank loses more than the capacitance-only figures show. At band 15 and ss_cold the fixed
+capacitance's drawn resistance adds 0.80 mS and the bank's switch paths 0.53 mS to the coil's
+4.06 mS, and the pair's gate poly about 0.3 mS more. With all of it, at each corner's own sheet
+values, the full-scale swing at band 15 is 1.140, 0.926 and 1.197 V at tt, ss_cold and ff_hot,
+and the band bench puts band 0 at 2.6308, 2.6265 and 2.6157 GHz and band 15 at 2.2064, 2.1588
+and 2.2448 GHz (extracted with R). Expect the calibrated code to sit one or two codes higher than
+the tables above say; at ss_cold, band 15, code 15 still gives 0.93 V.
 
 DONE rises at 885.5 ns at every corner (whole benches: EN at 10 ns, RST_N at 30 ns). The logic's
 own power is not in the figures above: the flow bench's OpenSTA estimate on the routed FSM at tt is
@@ -166,14 +172,14 @@ own power is not in the figures above: the flow bench's OpenSTA estimate on the 
 
 | | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| calibrated code at bands 0 / 8 / 15, model (threshold 1.10 V) | 8 / 10 / 12 | 9 / 13 / 15 | 8 / 10 / 11 | model, RTL |
-| calibrated code at bands 0 / 8 / 15, whole circuit | 8 / 10 / 12 | 9 / 12 / 15 | 9 / 10 / 12 | extracted |
-| frequency error at those codes, largest | 0.23 % | 0.43 % | 0.06 % | model against a separate extracted run |
-| swing error at those codes, largest | 0.27 % | 1.96 % | 0.64 % | model against a separate extracted run |
+| calibrated code at bands 0 / 8 / 15, model (threshold 1.10 V) | 7 / 9 / 10 | 7 / 10 / 12 | 7 / 9 / 10 | model, RTL |
+| calibrated code at bands 0 / 8 / 15, whole circuit | 7 / 9 / 10 | 7 / 10 / 12 | 8 / 9 / 11 | extracted |
+| frequency error at those codes, largest | 0.10 % | 0.35 % | 0.03 % | model against a separate extracted run |
+| swing error at those codes, largest | 0.53 % | 0.08 % | 0.58 % | model against a separate extracted run |
 
-The two codes that differ come from the detector, which the model leaves out: the detector trips
-at 1073.8 mV at ss_cold and 1124.8 mV at ff_hot (runs/budget/trip.csv), not at 1.10 V. The model
-calibrated at every band code and corner is in runs/model/calibration.csv.
+The codes that differ at ff_hot come from the detector, which the model leaves out: the detector
+trips above 1.10 V at ff_hot (runs/budget/trip.csv). The model calibrated at every band code and
+corner is in runs/model/calibration.csv.
 
 ## 6. Error budgets
 
@@ -197,12 +203,11 @@ The full tables are in [datasheet/budget.md](datasheet/budget.md). In short:
   estimated 15 fF of wire each (spice/pewlc.spice). By f dC / 2C, each further 10 fF on each side
   (5 fF differential against the 1.81 pF tank at band 0) lowers band 0 by about 3.7 MHz
   (an estimate, computed, not simulated).
-- **Resistance.** These figures come from capacitance-only extraction. With the fixed
-  capacitance's drawn resistance the tank's Q falls, so the swing at a given code falls (section
-  5.2) and calibration picks a higher code. The pair's rc netlist also shows 7.7 % more
-  differential capacitance at 2.45 GHz than its "c" netlist (1738 against 1614 fF at tt, a
-  difference not traced, runs/rc/README.md); the band bench was not run on a resistive
-  extraction, so its effect on the band edges is not known.
+- **Resistance.** The rows come from capacitance-only extraction. With every drawn series
+  resistance (section 5.2) the tank's Q falls, so the swing at a given code falls and calibration
+  picks a higher code, and the pair's gate poly delays its gm, which the tank sees as about 100 fF
+  more at full scale: band 0 falls 10 to 11 MHz at tail code 8 on the stand-in, 2.6157 GHz at
+  ff_hot (runs/rc/README.md). The band bench cannot run on the rc extraction itself.
 - **Model.** The model's frequency lies within 0.43 % of the core at the calibrated codes: 11.4 MHz
   at band 0. A user who takes the coverage from the model should keep that in the budget.
 - **Swing.** Calibration keeps the largest code whose swing is at or below the trip point, so the
@@ -282,17 +287,21 @@ Its tests: tests/test_model.py (known answers in ngspice) and the model bench at
 
 ## 10. Status and limits
 
-- Every row of signoff/pewlc.toml is met in the sign-off run, and each configuration ends in
-  SIGNOFF PASS (pewlc, pewlc_crossings, pewlc_xcp, pewlc_dac, pewlc_bank). The stretch row pushing
-  is missed at tt and ff_hot (70.5 and 64.3 MHz/V against 50) and gates nothing: the fixed
-  capacitance's short gate follows the output common mode, and so the supply.
-- With resistance extracted, the full-scale swing at ss_cold falls 16.4 % (0.864 V) with the kit's
-  high sheet values, where the aim is 10 % (section 5.2); the start-up bench on the rc extraction
-  itself does not finish within signoff's 30 minutes (signoff/pending).
-- Not drawn: pewlc_det, pewlc_cmp and the top level that joins the blocks. Every figure marked
-  extracted simulates the drawn blocks from their layouts with these two as schematics, and the
-  nets between blocks with estimated wire loads.
-- The bank with every unit on has a Q of 36.8 at 2.45 GHz at ss_cold, under the architecture's
-  40 (docs/design-notes.md, notes 20 and 27; 15.7 on the rc extraction); no row holds it.
-- The band-0 margin is thin by nature: 17.5 MHz (0.67 %) at the worst crossing (ff_caphigh).
+- Every row of every configuration is met in the sign-off run, and each configuration ends in
+  SIGNOFF PASS (pewlc, pewlc_crossings, pewlc_loss, pewlc_xcp, pewlc_dac, pewlc_bank, pewlc_det,
+  pewlc_cmp). The stretch row pushing is missed at tt and ff_hot (74.1 and 66.3 MHz/V against 50)
+  and gates nothing: the fixed capacitance's short gate follows the output common mode, and so
+  the supply.
+- With the fixed capacitance's drawn resistance alone the full-scale swing at ss_cold falls 11.0 %
+  against "c" with the kit's high sheet values, where that aim is 10 %; with every drawn
+  resistance it is 0.926 V, over the 0.9 V budget (section 5.2). The start-up bench on the rc
+  extraction itself would take about two days a corner (signoff/pending).
+- The bank with every unit on has a Q of 36.8 at 2.45 GHz at ss_cold on "c" and 13.8 with its
+  drawn switch paths, under the architecture's 40 (docs/design-notes.md, notes 20 and 31).
+- Not drawn: the top level that joins the blocks. pewlc_det and pewlc_cmp are drawn and signed
+  off in their own configurations but are simulated as schematics in the whole-circuit rows, and
+  the nets between blocks carry estimated wire loads. The drawn detector loads the tank with about
+  12 fF more than its schematic (design notes 29).
+- The band-0 margin is thin by nature: 17.2 MHz (0.66 %) at the worst crossing (ff_caphigh) on
+  "c", and the pair's gate poly takes 10 to 11 MHz of it at tail code 8.
 - Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; see the README.
