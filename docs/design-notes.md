@@ -549,6 +549,10 @@ pair itself stops at signoff's 30-minute limit, 42,290 resistors on 3,489 nodes)
   (`signoff sim signoff/pewlc_loss.toml startup`, 2026-12-26), against its 0.9 V.
 - The wider PMOS pair was not kept: it gains about 0.02 V over RT alone and needs the pair and the
   fixed capacitance redrawn.
+- Cost: a tail-code step grows with the full scale. The largest, at ff_hot, band 0, code 7 to 8 on
+  the model, is 124 mV against the architecture's 120 mV (docs/datasheet/budget.md from
+  `make budget` and `make model-cal`, 2026-12-26); the calibrated swing's budget still spans
+  0.903 to 1.167 V, and the whole circuit calibrates to 0.996 to 1.133 V in the sign-off run.
 
 ## 29. Drawing the detector (layout/pewlc_det.tcl)
 
