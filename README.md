@@ -29,6 +29,7 @@ drives ngspice at the typical, slow and fast corners.
 ## Results
 
 Run: `bash .ci/run` (make test) in a fresh clone with no HOME on 2026-12-26 at commit daf4157,
+and again at 23f2cb6 (which changes only documents and records after it: every figure the same),
 which runs `signoff run` on the eight configurations in signoff/: pewlc.toml (every locked row),
 pewlc_crossings.toml, pewlc_loss.toml (every drawn series resistance), and the drawn leaves'
 pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml, pewlc_det.toml and pewlc_cmp.toml. Every
@@ -238,21 +239,21 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 - `bash .ci/run` in a fresh clone with no HOME (its installs, then `make test`: netlists, the five
   layouts, the three extractions that signoff/pewlc.toml simulates and their stand-ins with
   resistance, the FSM's and the model's builds, 91 Python tests, the eight sign-off configurations
-  with their planted faults) on this machine's 8 cores, at commit daf4157: 24.2 minutes wall on
-  2026-12-26, while `make rc` ran beside it on three cores for most of the run. Each
-  configuration's `signoff run`: signoff/pewlc.toml 1077 s (the whole circuit at three corners
-  and at the band edges, the band-change bench, the model bench at three corners, 30 mismatch
-  samples of the trip bench, the flow, and the logic fault), pewlc_crossings.toml 161 s,
-  pewlc_loss.toml 59 s, pewlc_dac.toml 45 s (30 mismatch samples of the DAC's DC bench),
-  pewlc_xcp.toml 23 s and pewlc_bank.toml 10 s (each with its circuit faults), pewlc_det.toml
-  13 s, pewlc_cmp.toml 7 s. Building and the Python tests took about a minute.
+  with their planted faults) on this machine's 8 cores, at commit 23f2cb6: 23.5 minutes wall on
+  2026-12-26, the machine otherwise idle (24.2 minutes at daf4157 with `make rc` beside it). Each
+  configuration's `signoff run` at 23f2cb6: signoff/pewlc.toml 1058 s (the whole circuit at three
+  corners and at the band edges, the band-change bench, the model bench at three corners, 30
+  mismatch samples of the trip bench, the flow, and the logic fault), pewlc_crossings.toml 146 s,
+  pewlc_loss.toml 53 s, pewlc_dac.toml 40 s (30 mismatch samples of the DAC's DC bench),
+  pewlc_xcp.toml 21 s and pewlc_bank.toml 11 s (each with its circuit faults), pewlc_det.toml
+  10 s, pewlc_cmp.toml 8 s. Building and the Python tests took about a minute.
 - Where the time went before, and what was done (design notes 33): signoff/pewlc.toml took
   1249 s in the run that preceded this work. The three benches with no row (headroom, tailsweep,
   trip_cmp, about 100 s of wall) moved to runs/records/pewlc_records.toml, and the two circuit
   faults, which rebuilt and re-extracted a block and then reran the startup and band benches at
   every corner (about 240 s), are now caught by the drawn blocks' own rows in seconds. The budget
   of the architecture (signoff/pewlc.toml 20 minutes, every other configuration 8 minutes
-  together, building 2 minutes) holds: 18 minutes, 5.3 minutes and about a minute.
+  together, building 2 minutes) holds: 17.6 minutes, 4.8 minutes and about a minute.
 - The model bench: about 370 s a corner in an earlier run (at tt 369 s: the band sweep beside the tail sweep, then
   the model at 256 band and tail codes, the FSM in Icarus, the core at three codes).
 - The extracted blocks as Magic writes them, a device a finger, make a bench about ten times slower
