@@ -91,10 +91,10 @@ C {lab_pin.sym} 420 370 0 0 {name=l41 lab=DET}
 C {lab_pin.sym} 380 400 0 0 {name=l42 lab=NBIAS}
 C {lab_pin.sym} 420 430 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 420 400 0 0 {name=l44 lab=VSS}
-T {MSD1: sink: one finger of a DAC unit (W 4 L 0.5) on NBIAS, about 16.7 uA: droop about 7 mV/ns, ripple about 1.4 mV} 340 445 0 0 0.15 0.15 {}
+T {MSD1: sink: one finger of a DAC unit (W 4 L 0.5) on NBIAS, about 18.3 uA since the DAC's reference narrowed: droop 6 to 7.5 mV/ns (det_droop), ripple about 1.4 mV} 340 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MSR1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l45 lab=REP}
 C {lab_pin.sym} 580 400 0 0 {name=l46 lab=NBIAS}
 C {lab_pin.sym} 620 430 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 620 400 0 0 {name=l48 lab=VSS}
-T {MSR1: sink: one finger of a DAC unit (W 4 L 0.5) on NBIAS, about 16.7 uA: droop about 7 mV/ns, ripple about 1.4 mV} 540 445 0 0 0.15 0.15 {}
+T {MSR1: sink: one finger of a DAC unit (W 4 L 0.5) on NBIAS, about 18.3 uA since the DAC's reference narrowed: droop 6 to 7.5 mV/ns (det_droop), ripple about 1.4 mV} 540 445 0 0 0.15 0.15 {}

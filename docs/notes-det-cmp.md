@@ -6,11 +6,11 @@ signoff). Nothing here is extracted; nothing is a model.
 ## The circuits
 
 **pewlc_det** (xschem/pewlc_det.sch). Ports OUTP OUTN VREFP VREFN NBIAS DET REP VDD VSS.
-- DET: followers MF1, MF2 (nfet_01v8 W 8 L 0.5, one instance each), gates AC-coupled to OUTP/OUTN by
+- DET: followers MF1, MF2 (nfet_01v8 W 8 L 0.5, one instance each, two fingers since the layout, design notes 29), gates AC-coupled to OUTP/OUTN by
   CC1/CC2 (cap_mim_m3_1 20 x 20 um, about 0.8 pF) and biased at VREFN by RB1/RB2 (res_high_po W 0.35
   L 15, about 13 kohm: bias time constant about 11 ns, 20 or less). Sources on the hold capacitor CHD
-  (3 units of 20 x 20 um, about 2.4 pF) with the sink MSD1 (one DAC unit, nfet_01v8 W 4 L 0.5 on NBIAS,
-  about 17 uA).
+  (3 units of 20 x 20 um, about 2.4 pF) with the sink MSD1 (one finger of a DAC unit, nfet_01v8 W 4 L 0.5 on NBIAS,
+  about 17 uA, 18.3 uA since the DAC's reference narrowed, design notes 28).
 - REP: a full replica: MR1, MR2 with gates at VREFP through RB3/RB4 and CC3/CC4 to VSS, hold CHR and sink
   MSR1 equal to DET's (R3).
 - Threshold, differential peak: 2 [(VREFP - VREFN) + dc] / a. Measured a = 0.984 (tt), 0.986 (ss_cold),
