@@ -9,7 +9,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all whole netlists layout layout-png extracted standin rtl model test pytest signoff tools size sizer-bench sweep records model-cal budget fault-model datasheet-png clean rc
+.PHONY: all whole netlists layout layout-png extracted standin rtl model test pytest signoff tools size sizer-bench sweep records model-cal budget fault-model datasheet-png clean rc corners
 comma := ,
 
 all: whole
@@ -176,3 +176,15 @@ clean:
 # (runs/rc/README.md); each step's end is in build/rc/status.txt, and a failed step fails the target.
 rc: netlists layout extracted rtl model
 	PYTHON_EXE=$(PYTHON_EXE) bash runs/rc/record.sh build/rc
+
+# The band and start-up benches at the sixteen corners of runs/corners/pewlc_corners.toml (the cells
+# of signoff/pewlc.toml), into build/corners; runs/corners/record.py writes corners.csv and
+# README.md (a corner with no figure is a failed row, and the target fails after writing), and
+# docs/datasheet/corners.py the datasheet's corner table. CORNERS narrows the run (names with
+# commas), and the datasheet's table is then left as it was.
+CORNERS    ?= all
+CORNER_SET  = $(if $(filter all,$(CORNERS)),$(shell $(PYTHON) runs/corners/record.py --list),$(CORNERS))
+corners: netlists layout extracted model
+	-signoff sim runs/corners/pewlc_corners.toml band startup --corner $(CORNER_SET) --out build/corners -j $(JOBS)
+	$(PYTHON) runs/corners/record.py build/corners/spec runs/corners --corners $(CORNER_SET)
+	$(if $(filter all,$(CORNERS)),$(PYTHON) docs/datasheet/corners.py,@echo "CORNERS narrows the run: docs/datasheet/corners.md is left as it was")
