@@ -6,16 +6,18 @@
 # right is its mirror image with OUTP and OUTN, GP and GN, CF1 and CF2, CC1 and CC2, RB1 and RB2
 # exchanged):
 #
-#                |OUTP|  [PMOS 2 x 2: MP1 MP2 / MP2 MP1]  |OUTN|
-#                |m5  |  RB2 [NMOS 2 x 2: MN1 MN2 / MN2 MN1] RB1  |m5  |
-#   [CC2]        |    |  [replica MRN MRP|MRM MRS, RT, CD]        |    |        [CC1]
-#   ------------------------------ VSS rail (m3) ---------------------------------
+#   OUTP trunk                 [PMOS 2 x 2: MP1 MP2 / MP2 MP1]                   OUTN trunk
+#   (m5 over m4, from       RB2 [NMOS 2 x 2: MN1 MN2 / MN2 MN1] RB1        (the mirror image)
+#   the cell's edge)  TAIL   [replica MRN MRP|MRM MRS, RT, CD]   TAIL, NBIAS
+#        [CC2]                                                            [CC1]
+#   OUTP port band ----------------- VSS rail (m3) ------------------ OUTN port band
 #   [CF1: one-finger pfets in tap rings, rows]  |  [CF2: the same, mirrored]
-#   (the trunks run down over CF1 and CF2 and drop onto every channel between rows)
+#   (the trunks widen over CF1 and CF2 and drop onto every channel between rows)
 #
 # Layers: m1 inside the devices (source/drain strips, gate bars); m2 straps across each row;
-# m3 risers that join the rows of one half; m4 buses that join the two halves; m5 trunks OUTP
-# (left) and OUTN (right), with the ports where they reach the fixed capacitance. A net that crosses the axis does so on an m4 bus; OUTP's and OUTN's
+# m3 risers that join the rows of one half; m4 buses that join the two halves; m5 and m4 trunks
+# OUTP (left) and OUTN (right), from the cell's bottom edge to its top edge, with the ports where
+# their two parts meet. A net that crosses the axis does so on an m4 bus; OUTP's and OUTN's
 # buses are mirror images of each other and differ only in height, and the PMOS block has OUTP
 # above OUTN where the NMOS block has OUTN above OUTP, so that both see the same surroundings.
 
@@ -262,18 +264,21 @@ foreach {yg dir} [list $yNtopring 1 $yNbotring -1] {
 }
 
 # =============================================================================================
-# Trunks (m5) and buses (m4). OUTP trunk left of the PMOS well, OUTN trunk its mirror image.
+# Buses (m4), and the trunks' inner edge: OUTP's left of the PMOS well, OUTN's its mirror image
+# (the trunks are drawn after CC1 and CC2).
 # =============================================================================================
 # (1.4 um outside the PMOS well, and no closer to the axis than 12.55 um, where the gate risers
 # below it keep 1.34 um from CD's MIM)
 set trx1 [expr {min(-$pring - 0.265 - 1.4, -12.55)}]
 set trx2 [expr {$trx1 - 2.4}]
 set trc  [expr {($trx1 + $trx2) / 2.0}]
-# PMOS buses: OUTP over the top row, OUTN over the bottom row.
+# PMOS buses: OUTP over the top row, OUTN over the bottom row, each as high as its row allows so
+# that the trunk's current enters it without crowding.
 set pxmax 0
 foreach x $prise n $pnet { if {$n eq "N"} { set pxmax [expr {max($pxmax, -$x + 0.3)}] } }
-R m4 [expr {$trc - 0.8}] [expr {$yPT - 0.8}] $pxmax [expr {$yPT + 0.8}]
-R m4 [expr {-$pxmax}] [expr {$yPB - 0.8}] [expr {-$trc + 0.8}] [expr {$yPB + 0.8}]
+set pbh 3.0
+R m4 [expr {$trc - 0.8}] [expr {$yPT - $pbh}] $pxmax [expr {$yPT + $pbh}]
+R m4 [expr {-$pxmax}] [expr {$yPB - $pbh}] [expr {-$trc + 0.8}] [expr {$yPB + $pbh}]
 foreach x $prise n $pnet {
     if {$n eq "P"} { v3 $x $yPT; v3 [expr {-$x}] $yPB } else { v3 $x $yPB; v3 [expr {-$x}] $yPT }
 }
@@ -295,7 +300,7 @@ foreach x $nrise n $nnet {
     set m [dict get {P N N P GP GN GN GP} $n]
     v3 $x $yb($n); v3 [expr {-$x}] $yb($m)
 }
-# Trunks, and the buses' vias onto them.
+# The buses' vias onto the trunks.
 foreach y [list $yPT $yb(P)] {
     V4 [expr {$trc - 0.59}] [expr {$y - 0.59}] [expr {$trc + 0.59}] [expr {$y + 0.59}]
 }
@@ -443,6 +448,11 @@ set cybot [expr {$cyc - $cgy}]
 proc cfcol {j} { global cgx cpx; return [expr {-$cgx - $j * $cpx}] }
 proc cfrow {k} { global cyc cf_rows cdy; return [expr {$cyc + ($k - ($cf_rows - 1) / 2.0) * $cdy}] }
 set cxout [expr {[cfcol [expr {$cf_cols - 1}]] - $cgx}]
+# (the trunk spans the half over the array, so its drops run down the half's middle, where they
+# also halve the m2 plates' longest run)
+set xedge [expr {$cxout - 0.3}]
+set xcfin -1.6
+set xdrop [expr {($xedge + $xcfin) / 2.0}]
 # (the rings' top and bottom sides, which only the array's ends have, keep their li alone: with
 # metal there the corners that neighbouring columns share break the contact and m1 rules)
 set cparams [list w $cf_w l $cf_l nf 1 m $cf_rows guard 1 viagl 100 viagr 100]
@@ -486,7 +496,7 @@ for {set k 0} {$k < $cf_rows} {incr k} {
         set ym [expr {($y1 + $y2) / 2.0}]
         RM m2 [expr {$cxout + 0.2}] [expr {min($y1, $ym - 0.3)}] -0.35 [expr {max($y2, $ym + 0.3)}]
         # trunk drop (m2 to m5)
-        foreach x [list $trc [expr {-$trc}]] {
+        foreach x [list $xdrop [expr {-$xdrop}]] {
             R m3 [expr {$x - 0.9}] [expr {$ym - 0.3}] [expr {$x + 0.9}] [expr {$ym + 0.3}]
             R m4 [expr {$x - 0.9}] [expr {$ym - 0.8}] [expr {$x + 0.9}] [expr {$ym + 0.8}]
             V2 [expr {$x - 0.8}] [expr {$ym - 0.2}] [expr {$x + 0.8}] [expr {$ym + 0.2}]
@@ -495,9 +505,6 @@ for {set k 0} {$k < $cf_rows} {incr k} {
         }
     }
 }
-# trunks down to the arrays, twice as wide over them; the ports sit where the two meet
-RM m5 $trx2 [expr {$yPT + $pgy + 0.2}] $trx1 [expr {$cybot - 0.6}]
-RM m5 [expr {$trx1 - 4.8}] [expr {$cybot - 0.6}] $trx1 [expr {$cytop + 1.0}]
 
 # =============================================================================================
 # Coupling capacitors CC2 (top OUTP, bottom GN, left) and CC1 (top OUTN, bottom GP, right),
@@ -521,6 +528,68 @@ foreach dx {-4.0 -1.5 1.0 3.0} {
 }
 
 # =============================================================================================
+# Trunks OUTP (left) and OUTN (right): m5 from the cell's bottom edge to its top edge, over the
+# array from the cell's edge to near the axis and beside the pair from the cell's edge to the
+# pair's well, with m4 under it wherever no other net's m4 is, joined by via4 arrays. The ports
+# are the bands where the two parts meet, over the VSS rail; m4 breaks there to keep off the rail.
+# =============================================================================================
+set ytop [expr {$yPT + $pgy + 0.265}]
+set ybot [expr {$cybot - 0.6}]
+# (0.4 um clear of the gate buses' ends at gvx1 - 0.1)
+set x4in [expr {$gvx1 - 0.6}]
+RM m5 $xedge $ybot $xcfin $yrail1
+RM m5 $xedge $yrail2 $trx1 $ytop
+RM m4 [expr {$xedge + 0.9}] [expr {$ybot + 0.3}] [expr {$xcfin - 0.3}] [expr {$yrail2 - 0.4}]
+RM m4 $xedge [expr {$yrail1 + 0.4}] $x4in [expr {$ytop - 0.3}]
+# (above CD both reach over the gate risers to 1.4 um from the pair's well, m4 except at the gate
+# buses; CD is not centred, and its plates would see OUTP closer than OUTN)
+set x5in [expr {$trx1 + 1.35}]
+set ygb1 [expr {min($yb(GN), $yb(GP)) - 1.2}]
+set ygb2 [expr {max($yb(GN), $yb(GP)) + 1.2}]
+RM m5 $trx1 [expr {$ycd + 10.6}] $x5in $ytop
+RM m4 $x4in [expr {$ycd + 10.6}] $x5in $ygb1
+RM m4 $x4in $ygb2 $x5in [expr {$ytop - 0.3}]
+
+# via4 arrays, mirrored
+proc V4A {x1 y1 x2 y2} { if {abs($x2 - $x1) >= 1.18 && abs($y2 - $y1) >= 1.18} { V4M $x1 $y1 $x2 $y2 } }
+# Keep via4 off CC2's own m4, and over the array at least 5.2 um from the drops: runs/rc/geometry.py
+# takes every via4 within 5 um of the port's centre over the array for a drop.
+set ccx1 [expr {$xcc - 7.0}]
+set ccy1 [expr {$ycc - 6.5}]
+set ccy2 [expr {$ycc + 5.6}]
+V4A [expr {$xedge + 0.2}] [expr {$yrail1 + 0.6}] [expr {$x4in - 0.2}] $ccy1
+V4A [expr {$xedge + 0.2}] $ccy1 $ccx1 $ccy2
+V4A [expr {$xedge + 0.2}] $ccy2 [expr {$x4in - 0.2}] [expr {$ytop - 0.5}]
+V4A [expr {$x4in - 0.2}] [expr {$ycd + 10.8}] [expr {$x5in - 0.2}] [expr {$ygb1 - 0.2}]
+V4A [expr {$x4in - 0.2}] [expr {$ygb2 + 0.2}] [expr {$x5in - 0.2}] [expr {$ytop - 0.5}]
+V4A [expr {$xedge + 1.1}] [expr {$ybot + 0.5}] [expr {$xdrop - 5.2}] [expr {$yrail2 - 0.6}]
+V4A [expr {$xdrop + 5.2}] [expr {$ybot + 0.5}] [expr {$xcfin - 0.5}] [expr {$yrail2 - 0.6}]
+# Arms: m5 over the pair's OUTP and OUTN buses, with via4 clear of the buses' via3; the NMOS
+# pair's buses grow by 1.6 um for them (OUTN upwards, OUTP downwards).
+set nxmax [expr {-[lindex $nrise 3] + 0.3}]
+R m4 $trc [expr {$yb(P) - 2.4}] $nxmax [expr {$yb(P) - 0.8}]
+R m4 [expr {-$nxmax}] [expr {$yb(N) + 0.8}] [expr {-$trc}] [expr {$yb(N) + 2.4}]
+# (each line: the arm's end, its height, and its via rows' heights, for OUTP and then for OUTN)
+foreach {xa pa1 pa2 pv1 pv2 pv3 pv4 na1 na2 nv1 nv2 nv3 nv4} [list \
+        $pxmax [expr {$yPT - $pbh + 0.6}] [expr {$yPT + $pbh}] \
+        [expr {$yPT - $pbh + 0.8}] [expr {$yPT - 0.55}] [expr {$yPT + 0.55}] [expr {$yPT + $pbh - 0.2}] \
+        [expr {$yPB - $pbh}] [expr {$yPB + $pbh - 0.6}] \
+        [expr {$yPB - $pbh + 0.2}] [expr {$yPB - 0.55}] [expr {$yPB + 0.55}] [expr {$yPB + $pbh - 0.8}] \
+        $nxmax [expr {$yb(P) - 2.4}] [expr {$yb(P) + 0.8}] \
+        [expr {$yb(P) - 2.2}] [expr {$yb(P) - 0.55}] {} {} \
+        [expr {$yb(N) - 0.8}] [expr {$yb(N) + 2.4}] \
+        {} {} [expr {$yb(N) + 0.55}] [expr {$yb(N) + 2.2}]] {
+    R m5 $trx1 $pa1 $xa $pa2
+    R m5 [expr {-$xa}] $na1 [expr {-$trx1}] $na2
+    foreach {y1 y2} [list $pv1 $pv2 $pv3 $pv4] {
+        if {$y1 ne {}} { V4 [expr {$x5in + 0.2}] $y1 [expr {$xa - 0.2}] $y2 }
+    }
+    foreach {y1 y2} [list $nv1 $nv2 $nv3 $nv4] {
+        if {$y1 ne {}} { V4 [expr {-$xa + 0.2}] $y1 [expr {-$x5in - 0.2}] $y2 }
+    }
+}
+
+# =============================================================================================
 # VSS: the rail (m3) under the pair block, which CD's bottom plate joins, and three risers (m3)
 # from it down through the fixed capacitance: its outer ring sides and the axis, each with a via
 # onto every row's VSS strap.
@@ -537,6 +606,35 @@ foreach xr [list $vsx 0] {
 }
 
 # =============================================================================================
+# Edge access: TAIL and NBIAS at the pair's height, VDD at both edges, each drawn on both sides
+# so that the trunks keep mirror-image surroundings. The VSS rail already spans the cell.
+# =============================================================================================
+# TAIL: the source straps' links out on m2 past the gate resistors, then m3 under the trunk,
+# clear of the gate risers' tops (2.2 um of m3 for the full tail current)
+set ytail1 [expr {max($yb(GN), $yb(GP)) + 0.3 + 0.3}]
+set ytail2 [expr {$ytail1 + 2.2}]
+set xtm [expr {$rbx + 0.6}]
+RM m2 $tailx $ytail1 [expr {$xtm + 1.3}] $ytail2
+V2M [expr {$xtm + 0.1}] [expr {$ytail1 + 0.1}] [expr {$xtm + 1.2}] [expr {$ytail2 - 0.1}]
+RM m3 $xtm $ytail1 [expr {-$xedge}] $ytail2
+# NBIAS: MRS's gate bar out past its ring on m1, up to m3 across the VSS drop (m2), down to m2
+# beyond the gate resistors and out to the right edge; an m2 loop under CD brings it to the left
+# edge too, for the divider, and gives the OUTP trunk the same m2 underneath.
+set ynb $rstop
+set xnb1 [expr {4.0 + 1.8}]
+set xnb2 [expr {$rbx + 1.8}]
+R m1 [expr {4.0 + $rp / 2}] [expr {$ynb - 0.115}] [expr {$xnb1 + 0.2}] [expr {$ynb + 0.115}]
+v1 $xnb1 $ynb; v2 $xnb1 $ynb
+R m3 [expr {$xnb1 - 0.3}] [expr {$ynb - 0.3}] [expr {$xnb2 + 0.3}] [expr {$ynb + 0.3}]
+v2 $xnb2 $ynb
+set ynl [expr {$yrail1 + 0.9}]
+RM m2 [expr {$xnb2 - 0.3}] [expr {$ynb - 0.3}] [expr {-$xedge}] [expr {$ynb + 0.3}]
+RM m2 [expr {$xnb2 - 0.3}] [expr {$ynl - 0.3}] [expr {$xnb2 + 0.3}] [expr {$ynb + 0.3}]
+R m2 [expr {-$xnb2 - 0.3}] [expr {$ynl - 0.3}] [expr {$xnb2 + 0.3}] [expr {$ynl + 0.3}]
+# VDD: the top PMOS row's source strap out to both edges
+RM m2 $xedge $PTs1 [expr {-$pring - 0.3}] $PTs2
+
+# =============================================================================================
 # Ports, on metal in the top cell.
 # =============================================================================================
 proc mkport {name layer x1 y1 x2 y2} {
@@ -544,13 +642,17 @@ proc mkport {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
-# (OUTP and OUTN at the top of the fixed capacitance, which carries most of the tank's current)
-mkport OUTP  m5 $trx2 [expr {$cytop}] $trx1 [expr {$cytop + 1.0}]
-mkport OUTN  m5 [expr {-$trx1}] [expr {$cytop}] [expr {-$trx2}] [expr {$cytop + 1.0}]
-mkport TAIL  m2 -$tailx [expr {($yNT + $yNB) / 2}] [expr {-$tailx - 0.5}] [expr {($yNT + $yNB) / 2 + 0.5}]
-mkport NBIAS m1 3.6 [expr {$yr + [dict get $RSG ypad] - 0.1}] 4.4 [expr {$yr + [dict get $RSG ypad] + 0.1}]
-mkport VDD   m2 -2.0 $PTs1 -1.0 $PTs2
-mkport VSS   m3 -1.5 $yrail2 1.5 $yrail1
+# (OUTP and OUTN: the trunks' bands over the VSS rail, where the coil's terminals land)
+mkport OUTP  m5 $xedge $yrail2 $xcfin $yrail1
+mkport OUTN  m5 [expr {-$xcfin}] $yrail2 [expr {-$xedge}] $yrail1
+# (TAIL and NBIAS at the right edge for the DAC, and at the left edge too, where the divider
+# takes NBIAS)
+foreach sgn {-1 1} {
+    mkport TAIL  m3 [expr {-$sgn * $xedge}] $ytail1 [expr {-$sgn * ($xedge + 1.0)}] $ytail2
+    mkport NBIAS m2 [expr {-$sgn * $xedge}] [expr {$ynb - 0.3}] [expr {-$sgn * ($xedge + 1.0)}] [expr {$ynb + 0.3}]
+    mkport VDD m2 [expr {$sgn * $xedge}] $PTs1 [expr {$sgn * ($xedge + 1.0)}] $PTs2
+    mkport VSS m3 [expr {$sgn * $xedge}] $yrail2 [expr {$sgn * ($xedge + 1.0)}] $yrail1
+}
 
 select top cell
 gds write pewlc_xcp.gds
