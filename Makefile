@@ -9,7 +9,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all whole netlists layout layout-png extracted standin rtl model test pytest signoff tools size sizer-bench sweep records model-cal budget fault-model datasheet-png clean rc corners
+.PHONY: all whole top netlists layout layout-png extracted standin rtl model test pytest signoff tools size sizer-bench sweep records model-cal budget fault-model datasheet-png clean rc corners
 comma := ,
 
 all: whole
@@ -52,22 +52,55 @@ build/merged/%.spice: build/layout/%.gds build/xschem/%.spice spice/merge_parall
 	@grep -q '^wrote build/extracted/$*.spice' build/merged/$*.extract.log || { cat build/merged/$*.extract.log; echo "error: signoff extract wrote no build/extracted/$*.spice"; exit 1; }
 	$(PYTHON) spice/merge_parallel.py build/extracted/$*.spice $@
 
+# The trunks' resistance from each coil terminal (the top cell's OUTP and OUTN on the pair's
+# trunks) to the points that layout/pewlc.tcl names, from the top cell's GDS at the kit's high
+# sheet and via values (runs/rc/trunk_geometry.py), both sides: build/top/trunks.txt.
+build/top/trunks.txt: build/layout/pewlc.gds runs/rc/trunk_geometry.py
+	@mkdir -p build/top
+	targets=$$(sed 's/^/--target=/' build/layout/pewlc_trunk_targets.txt) && \
+	  { $(PYTHON_EXE) runs/rc/trunk_geometry.py --gds $< --cell pewlc --terminal OUTP $$targets --pitch 0.2 && \
+	    $(PYTHON_EXE) runs/rc/trunk_geometry.py --gds $< --cell pewlc --terminal OUTN --mirror $$targets --pitch 0.2; } >$@.tmp || { cat $@.tmp; exit 1; }
+	@mv $@.tmp $@; grep 'ohm (' $@
+# the largest figure over both sides at a target: $(call trunk,NAME)
+trunk = $$(awk '/^trunk_geometry: $(1) / { for (i = 1; i < NF; i++) if ($$(i + 1) == "ohm") v = $$i; if (v + 0 > m) m = v + 0; n++ } END { if (n != 2) exit 1; print m }' build/top/trunks.txt)
+
 # The pair and the bank with their drawn series resistances (signoff/pewlc_loss.toml): the fixed
 # capacitance's gate and well paths (runs/rc/geometry.py), each bank unit's switch path
 # (runs/rc/bank_geometry.py), both from the GDS, and the pair's gate poly, all at the kit's high
-# sheet and contact values, and each tank port behind the trunk's budget of 0.1 ohm a side.
-TRUNK_OHM  := 0.1
+# sheet and contact values; the pair behind its trunk's drawn resistance to the PMOS pair's bus,
+# the bank behind the trunk's to its port (build/top/trunks.txt).
 KIT_HIGH   := $(PDK_ROOT)/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
 standin: build/standin/pewlc_xcp.spice build/standin/pewlc_bank.spice
-build/standin/pewlc_xcp.spice: build/merged/pewlc_xcp.spice build/layout/pewlc_xcp.gds spice/standin.py runs/rc/geometry.py
+build/standin/pewlc_xcp.spice: build/merged/pewlc_xcp.spice build/layout/pewlc_xcp.gds spice/standin.py runs/rc/geometry.py build/top/trunks.txt
 	@mkdir -p build/standin
 	cf=$$($(PYTHON_EXE) runs/rc/geometry.py --series high) && \
 	  gate=$$(awk -F= '/^\+ rp1=/ {s = $$2} /^\+ rcp1=/ {c = $$2} END {print s "," c}' $(KIT_HIGH)) && \
-	  $(PYTHON) spice/standin.py xcp $< $@ --trunk $(TRUNK_OHM) --cf $$cf --gate $$gate
-build/standin/pewlc_bank.spice: build/merged/pewlc_bank.spice build/layout/pewlc_bank.gds spice/standin.py runs/rc/bank_geometry.py
+	  trunk=$(call trunk,pair_pmos_bus) && \
+	  $(PYTHON) spice/standin.py xcp $< $@ --trunk $$trunk --cf $$cf --gate $$gate
+build/standin/pewlc_bank.spice: build/merged/pewlc_bank.spice build/layout/pewlc_bank.gds spice/standin.py runs/rc/bank_geometry.py build/top/trunks.txt
 	@mkdir -p build/standin
 	unit=$$($(PYTHON_EXE) runs/rc/bank_geometry.py --series high) && \
-	  $(PYTHON) spice/standin.py bank $< $@ --trunk $(TRUNK_OHM) --unit $$unit
+	  trunk=$(call trunk,bank_port) && \
+	  $(PYTHON) spice/standin.py bank $< $@ --trunk $$trunk --unit $$unit
+
+# The top cell places and wires the five leaves (layout/pewlc.tcl) and writes its LEF abstract
+# (build/layout/pewlc.lef) and the leaves as placed without its wiring (pewlc_placed.gds).
+# The benches simulate its own wiring around the leaves: Magic's hierarchical extraction of the
+# wired top less that of the bare placement (spice/top_wiring.tcl), as capacitors on the macro's
+# nets (spice/top_wiring.py), in build/top/pewlc.spice. signoff/pewlc_top.toml judges the top
+# cell flat against spice/pewlc.spice above the leaves' schematics (build/top/pewlc_lvs.spice).
+LEAF_GDS   := $(CELLS:%=build/layout/%.gds)
+build/layout/pewlc.gds: $(LEAF_GDS)
+top: build/top/pewlc.spice build/top/pewlc_lvs.spice
+build/top/pewlc.spice: build/layout/pewlc.gds spice/top_wiring.tcl spice/top_wiring.py spice/pewlc.spice $(NETLISTS)
+	@mkdir -p build/top
+	cd build/top && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/spice/top_wiring.tcl </dev/null >extract.log 2>&1
+	@test -s build/top/pewlc.hier.spice -a -s build/top/pewlc_placed.hier.spice || { echo "error: Magic wrote no hierarchical netlist (see build/top/extract.log)"; exit 1; }
+	$(PYTHON) spice/top_wiring.py build/top/pewlc.hier.spice build/top/pewlc_placed.hier.spice spice/pewlc.spice $(NETLISTS) -o $@ >build/top/wiring.txt 2>&1 || { cat build/top/wiring.txt; rm -f $@; exit 1; }
+	@grep '^wiring: net OUT' build/top/wiring.txt
+build/top/pewlc_lvs.spice: spice/pewlc.spice $(NETLISTS)
+	@mkdir -p build/top
+	cat $(NETLISTS) spice/pewlc.spice > $@
 
 # The committed pictures of the layouts (docs/layout/*.png), from the GDS by KLayout.
 layout-png: layout
@@ -87,18 +120,18 @@ build/model/pewlc_vco.osdi: model/pewlc_vco.va | tools
 	@test -s $@ || { echo "error: openvaf wrote no $@ (see build/model/openvaf.log)"; exit 1; }
 
 # --- the whole circuit at typical ------------------------------------------------------------
-whole: netlists layout extracted rtl model
+whole: netlists layout extracted top rtl model
 	signoff sim signoff/pewlc.toml whole --corner tt
 
 # --- CI ---------------------------------------------------------------------------------------
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout extracted standin rtl model
+signoff: netlists layout extracted top standin rtl model
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; t0=$$SECONDS; signoff run $$c || rc=1; \
 	  echo "== signoff run $$c: $$((SECONDS - t0)) s"; done; exit $$rc
 
-test: tools netlists layout extracted standin rtl model pytest signoff
+test: tools netlists layout extracted top standin rtl model pytest signoff
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
 # --- longer records, outside CI ---------------------------------------------------------------
@@ -116,7 +149,7 @@ sizer-bench:
 # runs/sweep/sweep.csv from the benches' "sweep:" lines (failures are recorded too: a run that
 # gave no line leaves its corner out of the file, and the target fails).
 SWEEP_CORNERS := tt ss_cold ff_hot
-sweep: netlists layout extracted
+sweep: netlists layout extracted top
 	-signoff sim runs/records/pewlc_records.toml band tailsweep --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) --out build/sweep -j $(JOBS)
 	@mkdir -p runs/sweep
 	@{ echo "# generated by make sweep from the band and tailsweep benches (pewlc_xcp, pewlc_dac, pewlc_bank extracted; pewlc_det, pewlc_cmp schematic); corner,bench,band,tail,f_ghz,swing_v"; \
@@ -127,13 +160,13 @@ sweep: netlists layout extracted
 
 # The records with no row (runs/records/pewlc_records.toml): the stack at full-scale current and
 # the comparator's decision time and input range, at every corner, into build/records.
-records: netlists layout extracted model
+records: netlists layout extracted top model
 	signoff sim runs/records/pewlc_records.toml headroom trip_cmp --corner $(subst $(eval) ,$(comma),$(SWEEP_CORNERS)) --out build/records -j $(JOBS)
 
 # The model calibrated by the logic at every band code and corner, beside the whole circuit's
 # calibration on transistors at bands 8, 0 and 15 (whole, whole_b0, whole_b15), recorded in
 # runs/model/ by runs/model/record.py; a failed run is recorded as a failed row and fails the target.
-model-cal: netlists layout extracted rtl model
+model-cal: netlists layout extracted top rtl model
 	-signoff sim signoff/pewlc.toml model whole whole_b0 whole_b15 --corner tt,ss_cold,ff_hot --out build/modelcal -j $(JOBS)
 	$(PYTHON) runs/model/record.py build/modelcal/spec runs/model
 
@@ -142,7 +175,7 @@ model-cal: netlists layout extracted rtl model
 # runs/budget/pewlc_budget.toml), at the passive crossings, and on the schematic at tt; and the trip
 # bench without mismatch at the three corners; runs/budget/band.csv and trip.csv
 # (runs/budget/record.py), failures recorded too.
-budget: netlists layout extracted model
+budget: netlists layout extracted top model
 	-signoff sim signoff/pewlc.toml band --corner tt,ss_cold,ff_hot --out build/budget/corners -j $(JOBS)
 	-signoff sim signoff/pewlc.toml band --corner tt --at vdd=1.62,1.98 --out build/budget/vdd -j $(JOBS)
 	-signoff sim signoff/pewlc.toml band --corner tt --at temp=-40,85 --out build/budget/temp -j $(JOBS)
@@ -174,7 +207,7 @@ clean:
 # of their rc netlists, the fixed capacitance's geometry figures and the one-row bench, and the
 # start-up bench with the rc pair (STARTUP_CORNERS, ss_cold unless set), into build/rc
 # (runs/rc/README.md); each step's end is in build/rc/status.txt, and a failed step fails the target.
-rc: netlists layout extracted rtl model
+rc: netlists layout extracted top rtl model
 	PYTHON_EXE=$(PYTHON_EXE) bash runs/rc/record.sh build/rc
 
 # The band and start-up benches at the sixteen corners of runs/corners/pewlc_corners.toml (the cells
@@ -184,7 +217,7 @@ rc: netlists layout extracted rtl model
 # commas), and the datasheet's table is then left as it was.
 CORNERS    ?= all
 CORNER_SET  = $(if $(filter all,$(CORNERS)),$(shell $(PYTHON) runs/corners/record.py --list),$(CORNERS))
-corners: netlists layout extracted model
+corners: netlists layout extracted top model
 	-signoff sim runs/corners/pewlc_corners.toml band startup --corner $(CORNER_SET) --out build/corners -j $(JOBS)
 	$(PYTHON) runs/corners/record.py build/corners/spec runs/corners --corners $(CORNER_SET)
 	$(if $(filter all,$(CORNERS)),$(PYTHON) docs/datasheet/corners.py,@echo "CORNERS narrows the run: docs/datasheet/corners.md is left as it was")

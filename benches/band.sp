@@ -8,8 +8,7 @@
 * Prints f_top_ghz (band 0), f_bottom_ghz (band 15), step_min_mhz and step_max_mhz
 * (adjacent steps f(b) - f(b+1); a negative step is an inversion), drift_max_mhz (the largest
 * |drift| over the sixteen bands), and each band's frequency and drift.
-.include ../spice/pewlc.spice
-.include ../spice/coil.spice
+.include macro.spice
 .param vdd=1.8
 .include fixture.spice
 * Stimulus edges are tanh ramps of B-sources (10-90% in 66 ps), which set no breakpoints.

@@ -5,7 +5,7 @@
 * Vgs, its gate on the replica bias), vtail, vds_n, and stack_dc_v = vsg_p + vgs_n + vtail (what
 * a DC-coupled NMOS pair would need) against the supply, and the outputs' common mode.
 * A record with no row (doc/design_review.rst, R7).
-.include ../spice/pewlc.spice
+.include macro.spice
 .param vdd=1.8
 .include fixture.spice
 vhi hi0 0 {vdd}

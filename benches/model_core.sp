@@ -12,8 +12,7 @@
 * and tail codes are read back from B3..B0 and T3..T0. Each slot prints a line
 *   check: band B tail T f_ghz F swing_v S drift_mv D
 * with B and T as read back; the model bench compares them with the codes it asked for.
-.include ../spice/pewlc.spice
-.include ../spice/coil.spice
+.include macro.spice
 .param vdd=1.8
 .param c0=8 c8=10 c15=12
 .include fixture.spice

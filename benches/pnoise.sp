@@ -10,8 +10,7 @@
 *      F = 1 + Si / (4kT/Rp); the carrier power in the tank is Ps = A^2 / (2 Rp);
 *   4. Leeson: L(df) = 10 log10( 2 F k T / Ps * (f0 / (2 Q df))^2 ), Q = 10, df = 1 MHz.
 * It leaves out the cyclostationary shaping and the up-conversion of 1/f noise.
-.include ../spice/pewlc.spice
-.include ../spice/coil.spice
+.include macro.spice
 .param vdd=1.8
 .include fixture.spice
 * EN high from the start: the noise run needs it in its operating point

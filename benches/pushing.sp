@@ -2,8 +2,7 @@
 * Holds the analog macro and the coil model. The frequency is measured at the corner's supply,
 * then with the supply source raised by 50 mV, each after 40 ns of start-up from the coil's noise.
 * pushing.mhz_per_v = |f(vdd + 50 mV) - f(vdd)| / 50 mV.
-.include ../spice/pewlc.spice
-.include ../spice/coil.spice
+.include macro.spice
 .param vdd=1.8
 .include fixture.spice
 * Stimulus edges are tanh ramps of B-sources (10-90% in 66 ps), which set no breakpoints.

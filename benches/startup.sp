@@ -9,8 +9,7 @@
 * from 220 to 260 ns, well after the 150 ns that the row judges, so that an oscillator still
 * growing at 150 ns cannot set its own final value and pass (the first cut took it from 140 to
 * 160 ns).
-.include ../spice/pewlc.spice
-.include ../spice/coil.spice
+.include macro.spice
 .param vdd=1.8
 .include fixture.spice
 * Stimulus edges are tanh ramps of B-sources (10-90% in 66 ps), which set no breakpoints.

@@ -6,8 +6,7 @@
 * A record for the datasheet and the model (make sweep), with no row of its own: it prints
 * swing_min_step_mv and swing_max_step_mv, the smallest and largest rise of the swing from one
 * code to the next (the binary search needs the swing not to fall as the code rises).
-.include ../spice/pewlc.spice
-.include ../spice/coil.spice
+.include macro.spice
 .param vdd=1.8
 .include fixture.spice
 * Stimulus edges are tanh ramps of B-sources (10-90% in 66 ps), which set no breakpoints.

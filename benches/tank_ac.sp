@@ -1,6 +1,5 @@
 * tank_ac: the tank's differential admittance and loss at bands 0 and 15
-.include ../spice/pewlc.spice
-.include ../spice/coil.spice
+.include macro.spice
 .param vdd=1.8
 .include fixture.spice
 

@@ -7,8 +7,7 @@
 * edges. The including deck defines, once each and before this file, the parameters band, band2,
 * tsw (the band code and its change), ton, toff and ton2 (the enable's edges): a parameter that
 * an expression uses must not be given twice, or the expression may keep the first value.
-.include ../spice/pewlc.spice
-.include ../spice/coil.spice
+.include macro.spice
 .include ../spice/pewlc_cal_cosim.spice
 .param vdd=1.8
 .include fixture.spice

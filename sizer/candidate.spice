@@ -48,8 +48,8 @@ xxcp  outp outn tailx nbias vdd vss pewlc_xcp
 vtail tailx tail 0
 xdac  tail ibias nbias t3 t2 t1 t0 en vdd vss pewlc_dac
 xbank outp outn b3 b2 b1 b0 vdd vss pewlc_bank
-* Estimated loads (no layout and no detector in this deck): wiring as in spice/pewlc.spice
-* (15 fF a tank node, 20 fF on TAIL) and the detector's input, 85 fF a tank node, so that the
+* Estimated loads (no layout and no detector in this deck): the wiring estimates made before the
+* top cell was drawn (15 fF a tank node, 20 fF on TAIL) and the detector's input, 85 fF a tank node, so that the
 * two make the architecture's 50 fF differential detector and wiring load.
 cwoutp outp vss 15f
 cwoutn outn vss 15f

@@ -2,14 +2,16 @@
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "trunk"
+# (the cases are drawn by the tests themselves, into a folder of their own run)
+CASES = Path(tempfile.mkdtemp(prefix="trunk_cases_"))
 SCRIPT = ROOT / "runs" / "rc" / "trunk_geometry.py"
 KIT_HIGH = {"rm5": 0.03361, "rm4": 0.0533, "rcvia4": 0.7377}
 LAYERS = {"m4": (71, 20), "via4": (71, 44), "m5": (72, 20)}
