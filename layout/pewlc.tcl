@@ -73,12 +73,13 @@ leaves
 # sheet, and rises into the detector's input plate.
 set yPairBot [expr {$yXcp - 114.82}]
 set yPairTop [expr {$yXcp + 7.735}]
-RM m5 -67.05 [expr {$yBank - 13.89}] -1.6 [expr {$yPairBot + 0.5}]
+RM m5 -67.05 [expr {$yBank - 13.89}] -24.75 [expr {$yPairBot + 0.5}]
+RM m5 -24.75 [expr {$yBank - 8.89}] -1.6 [expr {$yPairBot + 0.5}]
 # (and round the plate's sides and far edge, over the bank's dummy units, to feed its far units
 # from every side)
-RM m5 -74.0 [expr {$yBank - 50.0}] -66.5 [expr {$yPairBot + 0.5}]
-RM m5 -74.0 [expr {$yBank - 50.0}] -21.0 [expr {$yBank - 43.45}]
-RM m5 -29.0 [expr {$yBank - 50.0}] -21.0 [expr {$yBank - 13.0}]
+RM m5 -72.5 [expr {$yBank - 49.0}] -66.5 [expr {$yPairBot + 0.5}]
+RM m5 -72.5 [expr {$yBank - 49.0}] -24.75 [expr {$yBank - 43.45}]
+RM m5 -28.25 [expr {$yBank - 49.0}] -24.75 [expr {$yBank - 13.0}]
 set yDetBot [expr {$yDet - 53.4}]
 RM m5 -22.965 [expr {$yPairTop - 0.5}] -11.205 [expr {$yDetBot + 0.6}]
 # Reserve the divider's taps: mirrored m5 stubs off the trunks' outer edges near their tops.
@@ -273,7 +274,7 @@ R m3 $dxL [expr {$yXv - 0.8}] -40.2 [expr {$yXv + 0.8}]
 via 3 $dxL $yXv 0.5 1.4
 
 # ---- ports ----------------------------------------------------------------------------------
-set yPort [expr {$yXcp - 57.5}]
+set yPort [expr {$yXcp - 59.0}]
 pin OUTP m5 -39.46 [expr {$yPort - 0.5}] -1.6 [expr {$yPort + 0.5}] 3
 pin OUTN m5 1.6 [expr {$yPort - 0.5}] 39.46 [expr {$yPort + 0.5}] 4
 pin VDD m4 [expr {$dx1 + 10.0}] [expr {$dy2 - 2.0}] [expr {$dx1 + 14.0}] $dy2 1
