@@ -44,7 +44,12 @@ proc net {name layer x1 y1 x2 y2} { setbox $x1 $y1 $x2 $y2; label $name c $layer
 #   bottom  the band bank (flipped, its logic pins on the macro's bottom row)
 # Logic pins leave on the right edge, the references and IBIAS on the top edge; OUTP and OUTN
 # (the coil's terminals) are on the pair's trunks between the transistors and the bank.
-set yBank 58.89   ;# bank origin (flipped): the bank spans y 0 to 58.89
+# The bank's own geometry (layout/pewlc_bank.tcl): half width, height, and its OUTP plate's x
+# and y extent and its port's place in its own coordinates.
+set bankHalf 77.54
+set bankH    58.89
+set plIn 27.75; set plOut 67.05; set plBot 9.03; set plTop 43.95; set plPortX 42.16; set plPort 31.0
+set yBank $bankH  ;# bank origin (flipped): the bank spans y 0 to its height
 set yXcp  175.21  ;# pair origin: its bottom edge 1.5 um above the bank
 set yDet  [expr {$yXcp + 7.735 + 1.6 + 53.4}] ;# detector origin (flipped): 1.6 um above the pair
 set xDac  70.47   ;# DAC origin (flipped): its left edge 3 um right of the pair
@@ -73,13 +78,16 @@ leaves
 # sheet, and rises into the detector's input plate.
 set yPairBot [expr {$yXcp - 114.82}]
 set yPairTop [expr {$yXcp + 7.735}]
-RM m5 -67.05 [expr {$yBank - 13.89}] -24.75 [expr {$yPairBot + 0.5}]
-RM m5 -24.75 [expr {$yBank - 8.89}] -1.6 [expr {$yPairBot + 0.5}]
+set yPlTop [expr {$yBank - $plTop}]
+set yPlBot [expr {$yBank - $plBot}]
+set xStrip [expr {$plIn - 3.0}]
+RM m5 -$plOut [expr {$yPlBot - 4.86}] -$xStrip [expr {$yPairBot + 0.5}]
+RM m5 -$xStrip [expr {$yPlBot + 0.14}] -1.6 [expr {$yPairBot + 0.5}]
 # (and round the plate's sides and far edge, over the bank's dummy units, to feed its far units
 # from every side)
-RM m5 -72.5 [expr {$yBank - 49.0}] -66.5 [expr {$yPairBot + 0.5}]
-RM m5 -72.5 [expr {$yBank - 49.0}] -24.75 [expr {$yBank - 43.45}]
-RM m5 -28.25 [expr {$yBank - 49.0}] -24.75 [expr {$yBank - 13.0}]
+RM m5 [expr {-$plOut - 5.45}] [expr {$yPlTop - 5.05}] [expr {-$plOut + 0.55}] [expr {$yPairBot + 0.5}]
+RM m5 [expr {-$plOut - 5.45}] [expr {$yPlTop - 5.05}] -$xStrip [expr {$yPlTop + 0.5}]
+RM m5 [expr {-$plIn - 0.5}] [expr {$yPlTop - 5.05}] -$xStrip [expr {$yPlBot - 4.0}]
 set yDetBot [expr {$yDet - 53.4}]
 RM m5 -22.965 [expr {$yPairTop - 0.5}] -11.205 [expr {$yDetBot + 0.6}]
 # Reserve the divider's taps: mirrored m5 stubs off the trunks' outer edges near their tops.
@@ -118,8 +126,8 @@ net REP m4 20 [expr {$yR - 0.25}] 21 [expr {$yR + 0.25}]
 # ---- supply rings (m4): VSS inside, VDD outside ---------------------------------------------
 set ringW 2.0
 set yDetTop [expr {$yDet + 10.8}]
-set vssBox [list -80.14 -7.0 129.4 [expr {$yDetTop + 8.355}]]
-set vddBox [list -82.74 -9.6 132.0 [expr {$yDetTop + 10.955}]]
+set vssBox [list [expr {-$bankHalf - 2.6}] -7.0 129.4 [expr {$yDetTop + 8.355}]]
+set vddBox [list [expr {-$bankHalf - 5.2}] -9.6 132.0 [expr {$yDetTop + 10.955}]]
 proc ring {x1 y1 x2 y2 w} {
     R m4 $x1 $y1 $x2 [expr {$y1 + $w}]
     R m4 $x1 [expr {$y2 - $w}] $x2 $y2
@@ -138,10 +146,10 @@ set dxL [expr {$dx1 + 1.0}]; set dxR [expr {$dx2 - 1.0}]; set dyB [expr {$dy1 + 
 R m3 -13.95 $dyB -13.45 1.0
 via 3 -13.7 $dyB 0.5 0.5
 # VSS: both bars out to the ring's sides
-R m3 $sxL 52.0 -77.0 58.0
-via 3 $sxL 55.0 0.6 4.0
-R m3 77.0 52.0 $sxR 58.0
-via 3 $sxR 55.0 0.6 4.0
+R m3 $sxL [expr {$bankH - 6.89}] [expr {-$bankHalf + 0.54}] [expr {$bankH - 0.89}]
+via 3 $sxL [expr {$bankH - 3.89}] 0.6 4.0
+R m3 [expr {$bankHalf - 0.54}] [expr {$bankH - 6.89}] $sxR [expr {$bankH - 0.89}]
+via 3 $sxR [expr {$bankH - 3.89}] 0.6 4.0
 # B3..B0: down out of the bank, then along its bottom to the right edge
 set k 0
 foreach b {B0 B1 B2 B3} x {9.16 4.0 -2.74 -12.64} {
@@ -284,9 +292,9 @@ pin VSS m4 [expr {$sx1 + 10.0}] [expr {$sy2 - 2.0}] [expr {$sx1 + 14.0}] $sy2 2
 # The bank plate's two far units and its port at the plate's centre, the detector's input
 # plate's far end, and where the PMOS pair's OUTP bus leaves the pair's trunk.
 set fh [open pewlc_trunk_targets.txt w]
-puts $fh "bank_far_outer=-67.05,[expr {$yBank - 43.95}],-62.05,[expr {$yBank - 38.95}]:m5"
-puts $fh "bank_far_inner=-32.75,[expr {$yBank - 43.95}],-27.75,[expr {$yBank - 38.95}]:m5"
-puts $fh "bank_port=-43.16,[expr {$yBank - 32.0}],-41.16,[expr {$yBank - 30.0}]:m5"
+puts $fh "bank_far_outer=-$plOut,$yPlTop,[expr {-$plOut + 5.0}],[expr {$yPlTop + 5.0}]:m5"
+puts $fh "bank_far_inner=[expr {-$plIn - 5.0}],$yPlTop,-$plIn,[expr {$yPlTop + 5.0}]:m5"
+puts $fh "bank_port=[expr {-$plPortX - 1.0}],[expr {$yBank - $plPort - 1.0}],[expr {-$plPortX + 1.0}],[expr {$yBank - $plPort + 1.0}]:m5"
 puts $fh "det_far=-22.965,[expr {$yDet - 35.845}],-3.355,[expr {$yDet - 33.395}]:m5"
 puts $fh "pair_pmos_bus=-12.005,[expr {$yXcp + 1.5}],-11.205,[expr {$yXcp + 6.5}]"
 close $fh
