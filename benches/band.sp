@@ -2,9 +2,11 @@
 * Holds the analog macro (pewlc_xcp, pewlc_dac, pewlc_bank, with the detector and comparator
 * as its load) and the coil model; tail code 8, comparator idle (STROBE low).
 * The oscillator starts from the coil's noise in band 0, which it holds until 170 ns; then the band
-* code steps every 44 ns as a running VCO's would. Each band is counted in two successive windows
+* code steps every 52 ns as a running VCO's would. Each band is counted in two successive windows
 * of 20 periods that end before the next code edge: the band's frequency is the later window's,
-* its drift the later less the earlier.
+* its drift the later less the earlier. The 52 ns slot lets a bit that turns off settle (its weak
+* pull-ups, slowest at ss and 85 C) to under 0.1 MHz before the windows; the product waits 16
+* reference cycles (320 ns) before it counts.
 * Prints f_top_ghz (band 0), f_bottom_ghz (band 15), step_min_mhz and step_max_mhz
 * (adjacent steps f(b) - f(b+1); a negative step is an inversion), drift_max_mhz (the largest
 * |drift| over the sixteen bands), and each band's frequency and drift.
@@ -20,12 +22,12 @@ vt3 t3 0 {vdd}
 vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
-* Band code steps 0, 1, ..., 15 in one run: band b from 170 + 44 (b - 1) ns, through 100 ohm.
+* Band code steps 0, 1, ..., 15 in one run: band b from 170 + 52 (b - 1) ns, through 100 ohm.
 * Each bit is a sum of its tanh edges.
-bb3 b3a 0 v = {vdd}*(0.5+0.5*(+tanh((time-478.05n)/30p)))
-bb2 b2a 0 v = {vdd}*(0.5+0.5*(+tanh((time-302.05n)/30p)-tanh((time-478.05n)/30p)+tanh((time-654.05n)/30p)))
-bb1 b1a 0 v = {vdd}*(0.5+0.5*(+tanh((time-214.05n)/30p)-tanh((time-302.05n)/30p)+tanh((time-390.05n)/30p)-tanh((time-478.05n)/30p)+tanh((time-566.05n)/30p)-tanh((time-654.05n)/30p)+tanh((time-742.05n)/30p)))
-bb0 b0a 0 v = {vdd}*(0.5+0.5*(+tanh((time-170.05n)/30p)-tanh((time-214.05n)/30p)+tanh((time-258.05n)/30p)-tanh((time-302.05n)/30p)+tanh((time-346.05n)/30p)-tanh((time-390.05n)/30p)+tanh((time-434.05n)/30p)-tanh((time-478.05n)/30p)+tanh((time-522.05n)/30p)-tanh((time-566.05n)/30p)+tanh((time-610.05n)/30p)-tanh((time-654.05n)/30p)+tanh((time-698.05n)/30p)-tanh((time-742.05n)/30p)+tanh((time-786.05n)/30p)))
+bb3 b3a 0 v = {vdd}*(0.5+0.5*(+tanh((time-534.05n)/30p)))
+bb2 b2a 0 v = {vdd}*(0.5+0.5*(+tanh((time-326.05n)/30p)-tanh((time-534.05n)/30p)+tanh((time-742.05n)/30p)))
+bb1 b1a 0 v = {vdd}*(0.5+0.5*(+tanh((time-222.05n)/30p)-tanh((time-326.05n)/30p)+tanh((time-430.05n)/30p)-tanh((time-534.05n)/30p)+tanh((time-638.05n)/30p)-tanh((time-742.05n)/30p)+tanh((time-846.05n)/30p)))
+bb0 b0a 0 v = {vdd}*(0.5+0.5*(+tanh((time-170.05n)/30p)-tanh((time-222.05n)/30p)+tanh((time-274.05n)/30p)-tanh((time-326.05n)/30p)+tanh((time-378.05n)/30p)-tanh((time-430.05n)/30p)+tanh((time-482.05n)/30p)-tanh((time-534.05n)/30p)+tanh((time-586.05n)/30p)-tanh((time-638.05n)/30p)+tanh((time-690.05n)/30p)-tanh((time-742.05n)/30p)+tanh((time-794.05n)/30p)-tanh((time-846.05n)/30p)+tanh((time-898.05n)/30p)))
 rb3 b3a b3 100
 rb2 b2a b2 100
 rb1 b1a b1 100
@@ -38,12 +40,12 @@ xcoil outp outn pewlc_coil
 .control
 let f = vector(16)
 let drift = vector(16)
-tran 5p 830n 0 5p
+tran 5p 950n 0 5p
 let vd = v(outp) - v(outn)
 let b = 0
 while b < 16
   * windows: 40 periods from 20 ns before the slot's end (at least 2.1 GHz fits)
-  let tend = 170n + b * 44n
+  let tend = 170n + b * 52n
   let tw = tend - 20n
   meas tran ta when vd=0 rise=1 from=$&tw
   meas tran tc when vd=0 rise=41 from=$&tw

@@ -36,6 +36,12 @@ proc pin {name layer x1 y1 x2 y2 idx} {
     port make $idx
 }
 proc net {name layer x1 y1 x2 y2} { setbox $x1 $y1 $x2 $y2; label $name c $layer }
+# (a leaf's bounding box in um, read from its GDS)
+proc bbox {cell} {
+    load $cell
+    select top cell
+    return [lmap v [box values] {expr {$v * 0.005}}]
+}
 
 # ---- floor plan (um): the tank's axis is x = 0, OUTP on the left ---------------------------
 #   top     the detector (flipped, its OUTP/OUTN facing the pair); the comparator to its right
@@ -46,11 +52,12 @@ proc net {name layer x1 y1 x2 y2} { setbox $x1 $y1 $x2 $y2; label $name c $layer
 # (the coil's terminals) are on the pair's trunks between the transistors and the bank.
 # The bank's own geometry (layout/pewlc_bank.tcl): half width, height, and its OUTP plate's x
 # and y extent and its port's place in its own coordinates.
-set bankHalf 77.54
-set bankH    58.89
-set plIn 27.75; set plOut 67.05; set plBot 9.03; set plTop 43.95; set plPortX 42.16; set plPort 31.0
+set bankHalf 78.92
+set bankH    59.925
+set plIn 27.98; set plOut 68.2; set plBot 9.26; set plTop 45.1; set plPortX 42.73; set plPort 31.81
 set yBank $bankH  ;# bank origin (flipped): the bank spans y 0 to its height
-set yXcp  175.21  ;# pair origin: its bottom edge 1.5 um above the bank
+set xcpBot [lindex [bbox pewlc_xcp] 1]
+set yXcp  [expr {$yBank + 1.5 - $xcpBot}] ;# pair origin: its bottom edge 1.5 um above the bank
 set yDet  [expr {$yXcp + 7.735 + 1.6 + 53.4}] ;# detector origin (flipped): 1.6 um above the pair
 set xDac  70.47   ;# DAC origin (flipped): its left edge 3 um right of the pair
 set yDac  120.0   ;#   and its TAIL bar level with the pair's tail
@@ -76,7 +83,7 @@ leaves
 # The pair's m5 trunks cover each half of it and reach both its edges (x 1.6 to 39.46 over the
 # fixed capacitance, 11.205 to 39.46 over the transistors). Each drops onto its bank plate in one
 # sheet, and rises into the detector's input plate.
-set yPairBot [expr {$yXcp - 114.82}]
+set yPairBot [expr {$yXcp + $xcpBot}]
 set yPairTop [expr {$yXcp + 7.735}]
 set yPlTop [expr {$yBank - $plTop}]
 set yPlBot [expr {$yBank - $plBot}]
@@ -161,10 +168,10 @@ foreach b {B0 B1 B2 B3} x {9.16 4.0 -2.74 -12.64} {
 }
 
 # ---- the pair's VSS, out to both sides under the divider's slot and the DAC ----------------
-R m3 $sxL 63.5 -39.0 67.5
-via 3 $sxL 65.5 0.6 3.0
-R m3 39.0 63.5 $sxR 67.5
-via 3 $sxR 65.5 0.6 3.0
+R m3 $sxL [expr {$yPairBot + 2.0}] -39.0 [expr {$yPairBot + 6.0}]
+via 3 $sxL [expr {$yPairBot + 4.0}] 0.6 3.0
+R m3 39.0 [expr {$yPairBot + 2.0}] $sxR [expr {$yPairBot + 6.0}]
+via 3 $sxR [expr {$yPairBot + 4.0}] 0.6 3.0
 
 # ---- the detector's supplies, references and bias -------------------------------------------
 # VSS from its m2 strip, VDD from its m4 riser down to m3 and up under the VSS ring
@@ -207,8 +214,8 @@ R m3 47.8 181.8 48.2 $dyT
 via 3 48.0 $dyT 0.4 0.5
 # VSS: from its left riser into the gap and down onto the pair's VSS
 R m3 39.8 [expr {$yDac + 20.0}] [expr {$xDac - 26.7}] [expr {$yDac + 21.0}]
-R m3 39.8 110.0 40.6 [expr {$yDac + 21.0}]
-R m3 39.0 110.0 40.6 112.0
+R m3 39.8 [expr {$yXcp - 62.0}] 40.6 [expr {$yDac + 21.0}]
+R m3 39.0 [expr {$yXcp - 62.0}] 40.6 [expr {$yXcp - 60.0}]
 # T3..T0 and EN: up out of the DAC, then right to the right edge
 set k 0
 foreach b {EN T0 T1 T2 T3} x {18.6 10.69 0.05 -10.59 -25.23} idx {8 16 15 14 13} {
@@ -262,8 +269,8 @@ R m2 39.0 [expr {$yXn - 0.3}] 41.8 [expr {$yXn + 0.3}]
 R m3 -42.8 [expr {$yDac + 35.5}] -41.2 [expr {$yXt + 1.1}]
 R m3 -42.8 [expr {$yXt - 1.1}] -39.0 [expr {$yXt + 1.1}]
 R m2 -41.8 [expr {$yXn - 0.3}] -39.0 [expr {$yXn + 0.3}]
-R m3 -40.6 110.0 -39.8 [expr {$yDac + 21.0}]
-R m3 -40.6 110.0 -39.0 112.0
+R m3 -40.6 [expr {$yXcp - 62.0}] -39.8 [expr {$yDac + 21.0}]
+R m3 -40.6 [expr {$yXcp - 62.0}] -39.0 [expr {$yXcp - 60.0}]
 R m2 -46.47 [expr {$yDac + 35.5}] -41.0 [expr {$yDac + 38.5}]
 via 2 -42.0 [expr {$yDac + 37.0}] 1.4 2.6
 stack -41.6 $yXn 2 4 0.4 0.4

@@ -11,7 +11,7 @@
 # ONk, Bk); m2 = the row bars from the switches to the plates; m4 = MIM top plates;
 # m5 = the OUTP and OUTN plates over the active units.
 
-set unit 7.43   ;# MIM unit side (um); equal to W and L of CA*/CB* in xschem/pewlc_bank.sch
+set unit 7.66   ;# MIM unit side (um); equal to W and L of CA*/CB* in xschem/pewlc_bank.sch
 
 drc off
 snap internal

@@ -24,7 +24,7 @@
 # ---- Numbers a designer may retune (keep the schematic's sizes equal) -------------------------
 set cf_cols    22     ;# fixed capacitance: columns of one-finger pfets a side (CF1, CF2 m = cols x rows)
 set cf_rows    18     ;# rows of the fixed capacitance
-set cf_w       1.85   ;# finger width (um): sets C(0); the gate path grows as its square
+set cf_w       1.68   ;# finger width (um): sets C(0); the gate path grows as its square
 set cf_l       0.35   ;# finger length (um): a shorter gate charges its well faster, a longer one holds C flat in bias
 set p_fingers  40     ;# fingers of MP1 and of MP2 (each): a multiple of 4 for the 2 x 2 split
 set n_fingers  16     ;# fingers of MN1 and of MN2 (each): a multiple of 4

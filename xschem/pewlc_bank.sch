@@ -16,11 +16,11 @@ C {iopin.sym} -400 -460 0 0 {name=p7 lab=VSS}
 T {#1 Unit: two MIM caps in series with an NMOS switch; on, about Cu/2 = 52 fF differential; off, the switch junctions leave about 6 fF.} -400 -800 0 0 0.25 0.25 {}
 T {#2 Off: the inner nodes are pulled to VDD by weak PMOS, so no junction forward-biases under the swing; on: pulled to VSS with the switch.} -400 -830 0 0 0.25 0.25 {}
 T {#3 Bit k is 2^k units: MIM multiplied by MF, switch, pull-downs and pull-ups scaled in width.} -400 -860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CA0 model=cap_mim_m3_1 W=7.43 L=7.43 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CA0 model=cap_mim_m3_1 W=7.66 L=7.66 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=OUTP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=A0}
-T {CA0: bit 0: 1 units of 7.43 um square, about 116 fF (the sizer's 6.84, widened for band 15 at ss with low passives, design notes 12, and for the extracted layout, design notes 18)} -60 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CB0 model=cap_mim_m3_1 W=7.43 L=7.43 MF=1 spiceprefix=X}
+T {CA0: bit 0: 1 units of 7.66 um square, about 123 fF a unit (the sizer's 6.84, widened for band 15 at ss with low passives, design notes 12, for the extracted layout, design notes 18, and by 6 % for the band edges' margin, design notes 37)} -60 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CB0 model=cap_mim_m3_1 W=7.66 L=7.66 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=OUTN}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=K0}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MSW0 L=0.15 W=29.25 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -73,11 +73,11 @@ C {lab_pin.sym} 820 230 0 0 {name=l37 lab=ON0}
 C {lab_pin.sym} 780 200 0 0 {name=l38 lab=BB0}
 C {lab_pin.sym} 820 170 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 820 200 0 0 {name=l40 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CA1 model=cap_mim_m3_1 W=7.43 L=7.43 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CA1 model=cap_mim_m3_1 W=7.66 L=7.66 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 0 {name=l41 lab=OUTP}
 C {lab_pin.sym} 1000 230 0 0 {name=l42 lab=A1}
-T {CA1: bit 1: 2 units of 7.43 um square, about 116 fF (the sizer's 6.84, widened for band 15 at ss with low passives, design notes 12, and for the extracted layout, design notes 18)} 940 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CB1 model=cap_mim_m3_1 W=7.43 L=7.43 MF=2 spiceprefix=X}
+T {CA1: bit 1: 2 units of 7.66 um square, about 123 fF a unit (the sizer's 6.84, widened for band 15 at ss with low passives, design notes 12, for the extracted layout, design notes 18, and by 6 % for the band edges' margin, design notes 37)} 940 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CB1 model=cap_mim_m3_1 W=7.66 L=7.66 MF=2 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l43 lab=OUTN}
 C {lab_pin.sym} 0 430 0 0 {name=l44 lab=K1}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MSW1 L=0.15 W=58.5 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -130,11 +130,11 @@ C {lab_pin.sym} 620 630 0 0 {name=l77 lab=ON1}
 C {lab_pin.sym} 580 600 0 0 {name=l78 lab=BB1}
 C {lab_pin.sym} 620 570 0 0 {name=l79 lab=VDD}
 C {lab_pin.sym} 620 600 0 0 {name=l80 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=CA2 model=cap_mim_m3_1 W=7.43 L=7.43 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=CA2 model=cap_mim_m3_1 W=7.66 L=7.66 MF=4 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 0 {name=l81 lab=OUTP}
 C {lab_pin.sym} 800 630 0 0 {name=l82 lab=A2}
-T {CA2: bit 2: 4 units of 7.43 um square, about 116 fF (the sizer's 6.84, widened for band 15 at ss with low passives, design notes 12, and for the extracted layout, design notes 18)} 740 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=CB2 model=cap_mim_m3_1 W=7.43 L=7.43 MF=4 spiceprefix=X}
+T {CA2: bit 2: 4 units of 7.66 um square, about 123 fF a unit (the sizer's 6.84, widened for band 15 at ss with low passives, design notes 12, for the extracted layout, design notes 18, and by 6 % for the band edges' margin, design notes 37)} 740 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=CB2 model=cap_mim_m3_1 W=7.66 L=7.66 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l83 lab=OUTN}
 C {lab_pin.sym} 1000 630 0 0 {name=l84 lab=K2}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MSW2 L=0.15 W=117.0 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -187,11 +187,11 @@ C {lab_pin.sym} 420 1030 0 0 {name=l117 lab=ON2}
 C {lab_pin.sym} 380 1000 0 0 {name=l118 lab=BB2}
 C {lab_pin.sym} 420 970 0 0 {name=l119 lab=VDD}
 C {lab_pin.sym} 420 1000 0 0 {name=l120 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1000 0 0 {name=CA3 model=cap_mim_m3_1 W=7.43 L=7.43 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1000 0 0 {name=CA3 model=cap_mim_m3_1 W=7.66 L=7.66 MF=8 spiceprefix=X}
 C {lab_pin.sym} 600 970 0 0 {name=l121 lab=OUTP}
 C {lab_pin.sym} 600 1030 0 0 {name=l122 lab=A3}
-T {CA3: bit 3: 8 units of 7.43 um square, about 116 fF (the sizer's 6.84, widened for band 15 at ss with low passives, design notes 12, and for the extracted layout, design notes 18)} 540 1045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1000 0 0 {name=CB3 model=cap_mim_m3_1 W=7.43 L=7.43 MF=8 spiceprefix=X}
+T {CA3: bit 3: 8 units of 7.66 um square, about 123 fF a unit (the sizer's 6.84, widened for band 15 at ss with low passives, design notes 12, for the extracted layout, design notes 18, and by 6 % for the band edges' margin, design notes 37)} 540 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1000 0 0 {name=CB3 model=cap_mim_m3_1 W=7.66 L=7.66 MF=8 spiceprefix=X}
 C {lab_pin.sym} 800 970 0 0 {name=l123 lab=OUTN}
 C {lab_pin.sym} 800 1030 0 0 {name=l124 lab=K3}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MSW3 L=0.15 W=234.0 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

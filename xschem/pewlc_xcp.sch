@@ -57,13 +57,13 @@ T {RB2: as RB1, to GN} 140 245 0 0 0.15 0.15 {}
 C {lab_pin.sym} 200 170 0 0 {name=l24 lab=VGN}
 C {lab_pin.sym} 200 230 0 0 {name=l25 lab=GN}
 C {lab_pin.sym} 180 200 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=CF1 L=0.35 W=1.85 nf=1 mult=396 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=CF1 L=0.35 W=1.68 nf=1 mult=396 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 230 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 380 200 0 0 {name=l28 lab=OUTP}
 C {lab_pin.sym} 420 170 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 420 200 0 0 {name=l30 lab=VSS}
-T {CF1: fixed tank capacitance, accumulation mode; 396 one-finger copies of W 1.85 L 0.35, each between two n-tap ring sides, so that the well's charge enters beside every gate (design notes 23 to 25): L 0.35: a shorter gate charges from the well faster but holds its capacitance less flat in bias, W sets C(0) (the coverage re-centred on the extracted blocks); the layout's cf_cols x cf_rows, cf_w and cf_l (layout/pewlc_xcp.tcl) must equal this m, W and L} 340 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=CF2 L=0.35 W=1.85 nf=1 mult=396 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {CF1: fixed tank capacitance, accumulation mode; 396 one-finger copies of W 1.68 L 0.35, each between two n-tap ring sides, so that the well's charge enters beside every gate (design notes 23 to 25): L 0.35: a shorter gate charges from the well faster but holds its capacitance less flat in bias, W sets C(0) (the coverage re-centred on the extracted blocks); the layout's cf_cols x cf_rows, cf_w and cf_l (layout/pewlc_xcp.tcl) must equal this m, W and L} 340 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=CF2 L=0.35 W=1.68 nf=1 mult=396 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {CF2: as CF1} 540 245 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 230 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 580 200 0 0 {name=l32 lab=OUTN}
