@@ -279,7 +279,7 @@ R m4 -45.0 [expr {$yXn - 0.3}] -41.0 [expr {$yXn + 0.3}]
 R m2 -41.0 [expr {$yDv - 0.2}] -40.6 182.2
 R m2 -48.2 181.8 -40.6 182.2
 # (and a VSS strip where the DAC's edge faces OUTN's trunk, until the divider fills the flank)
-R m3 -47.0 [expr {$yDac - 20.11}] -43.1 [expr {$yDac + 52.0}]
+R m3 -47.0 [expr {$yDac - 20.11}] -43.2 [expr {$yDac + 52.0}]
 R m3 -43.6 [expr {$yDac + 19.0}] -40.4 [expr {$yDac + 21.0}]
 # VDD: the right pin onto the DAC's VDD route, the left pin out to the ring under VSS
 R m2 39.0 [expr {$yXv - 1.0}] 41.0 [expr {$yXv + 1.0}]
