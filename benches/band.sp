@@ -5,8 +5,7 @@
 * code steps every 52 ns as a running VCO's would. Each band is counted in two successive windows
 * of 20 periods that end before the next code edge: the band's frequency is the later window's,
 * its drift the later less the earlier. The 52 ns slot lets a bit that turns off settle (its weak
-* pull-ups, slowest at ss and 85 C) to under 0.1 MHz before the windows; the product waits 16
-* reference cycles (320 ns) before it counts.
+* pull-ups, slowest at ss and 85 C) to under 0.1 MHz before the windows.
 * Prints f_top_ghz (band 0), f_bottom_ghz (band 15), step_min_mhz and step_max_mhz
 * (adjacent steps f(b) - f(b+1); a negative step is an inversion), drift_max_mhz (the largest
 * |drift| over the sixteen bands), and each band's frequency and drift.

@@ -1,7 +1,7 @@
 pewlc design review
 ===================
 
-The findings of the plan's reviews (R1 to R26, and the five cases of the second review of the plan),
+The findings of the plan's reviews (R1 to R26 and R28, and the five cases of the second review of the plan),
 each with the case that fails, its severity, the fix or the reason for none, and the test or run
 that covers it. Severity is *high* where a row of the specification fails or the circuit does not
 work, *medium* where a figure or a margin is wrong without failing a row, and *low* where only a
@@ -124,8 +124,14 @@ at its end); "the sign-off run" is ``bash .ci/run`` in a fresh clone, whose tabl
    * - R16
      - OUTP and OUTN trunks budgeted by capacitance only: 0.94 ohm a side costs the swing at ss_cold
      - high
-     - open: waits for the drawn top cell, whose trunks are held to 0.1 ohm a side
-     - none yet for the top cell (signoff/pending); pewlc_xcp's own resistance in runs/rc
+     - the pair's trunks widened to m5 over m4 across each half; in the top cell each trunk drops
+       onto its bank plate in one sheet round the plate's sides; the coil terminals sit on the
+       pair's trunks between its transistors and the bank: 0.0996 ohm a side to the farthest tank
+       capacitance at the kit's high values, and the stand-in takes the drawn figures (design notes
+       36); the wiring's 60 fF budget is missed by about 5 fF a side (signoff/pending)
+     - ``make top`` (build/top/trunks.txt, runs/rc/trunk_geometry.py on the top cell's GDS, tested);
+       row fullscale_drawn_r with the trunks' drawn resistance; build/top/wiring.txt for the
+       capacitance
    * - R17
      - band selection in every whole run would not fit CI's time
      - medium
@@ -174,9 +180,12 @@ at its end); "the sign-off run" is ``bash .ci/run`` in a fresh clone, whose tabl
    * - R23
      - the crossings miss the worst cases of the sixteen corners
      - medium
-     - open: waits for the whole macro's work (the four corners join the crossings with the
-       2.28 and 2.62 GHz edge rows)
-     - none yet
+     - the four corners join signoff/pewlc_crossings.toml (seven crossings) with the 2.62 and
+       2.28 GHz edge rows there and in signoff/pewlc.toml; the bank 6 % wider and the fixed
+       capacitance re-centred; the band bench's slot 52 ns, so the drift stays under 0.15 MHz
+       (design notes 37)
+     - rows band_top_margin, band_bottom_margin and their crossings; ``make corners`` records the
+       sixteen corners (runs/corners)
    * - R24
      - the open-items list left out the parts of the specification not yet built
      - low
@@ -186,12 +195,23 @@ at its end); "the sign-off run" is ``bash .ci/run`` in a fresh clone, whose tabl
    * - R25
      - listing the drawn top cell would hide the leaves that the locked rows name
      - high
-     - open: waits for the top cell; pewlc_det and pewlc_cmp are drawn and judged in their own
-       configurations, and stay schematics in signoff/pewlc.toml for the trip row's mismatch
-     - signoff/pewlc_det.toml, signoff/pewlc_cmp.toml (DRC, LVS and one row each)
+     - the leaves stay listed and the top unlisted in signoff/pewlc.toml; ``make top`` extracts the
+       top cell's own wiring (the wired top less the bare placement, design notes 35) and the decks
+       include it (benches/macro.spice); pewlc_det and pewlc_cmp stay schematics there for the trip
+       row's mismatch; the top's flat DRC, LVS, LEF and row macro_gneg in signoff/pewlc_top.toml
+     - every locked row's verdict read on the band bench before the other decks moved (design notes
+       35); signoff/pewlc_top.toml, pewlc_det.toml, pewlc_cmp.toml
    * - R26
      - the next pieces of work would overrun CI's time
      - medium
      - records with no row leave CI (runs/records/pewlc_records.toml); the circuit faults are
        caught by block-alone rows in seconds (design notes 33)
      - each configuration's time in CI's log and the README (Performance)
+   * - R28
+     - the top cell was floorplanned with no room for the divider
+     - medium
+     - the top cell reserves the divider's slot in the left flank of the pair and mirrored m5 tap
+       stubs on both trunks; the benches carry 20 fF a side at the taps (benches/macro.spice), and
+       the band was re-centred with it; the macro's area counts the slot (design notes 38)
+     - the top cell's picture (docs/layout/pewlc.png) and pewlc.area_um2; the band rows with the
+       placeholder

@@ -146,8 +146,11 @@ Other figures of the same run, from the benches' logs:
     make test     # CI: netlists, layouts, extracted netlists, logic, the Python tests, `signoff run` on
                   # every configuration in signoff/ (each one's time printed), then signoff/pending
 
-Steps on their own: `make netlists` (xschem), `make layout` (the Magic scripts, into build/layout),
-`make extracted` (`signoff extract` of each drawn block and its merged netlist, build/merged),
+Steps on their own: `make netlists` (xschem), `make layout` (the Magic scripts, into build/layout;
+the top cell also writes its LEF abstract there), `make extracted` (`signoff extract` of each drawn
+block and its merged netlist, build/merged), `make top` (the top cell's own wiring around the
+leaves, build/top/pewlc.spice, which the benches include through benches/macro.spice, and the
+trunks' resistance from the top cell's GDS, build/top/trunks.txt),
 `make standin` (the merged pair and bank with every drawn series resistance, build/standin, for
 signoff/pewlc_loss.toml),
 `make model` (OpenVAF: build/model/pewlc_vco.osdi), `make layout-png` (the pictures in
@@ -165,6 +168,9 @@ docs/layout). Longer records, outside CI:
   runs/budget/), `make datasheet-png` (docs/datasheet/*.png from a sign-off run and runs/model),
   and `python3 docs/datasheet/budget.py --signoff DIR` (docs/datasheet/budget.md);
 - `make fault-model` (the model bench at tt on a copy with the model-moving fault applied);
+- `make corners` (the band and start-up benches on the whole macro at the sixteen corners of
+  ss/ff, 1.62/1.98 V, -40/85 C and passives low/high, runs/corners/ and the datasheet's corner
+  table; `CORNERS=a,b` narrows it to a trial; about 50 minutes of one core);
 - `make rc` (the drawn pair and bank on signoff's resistance extraction beside capacitance only,
   the resistance paths, the fixed capacitance's and the bank's geometry, one row of the fixed
   capacitance on benches/cf_group.sp, the start-up and band benches with every drawn resistance
@@ -181,7 +187,8 @@ failing item is listed in signoff/pending with its reason; pewlc is not signed o
 
 - `signoff`, the sign-off command installed on this machine (`signoff help`): it judges every row of
   the specification (signoff/pewlc.limits.toml, a copy of the locked limits) on the benches, and
-  the drawn blocks' DRC, LVS and extraction. Only a last line of `SIGNOFF PASS` is signed off.
+  the drawn blocks' and the top cell's DRC, LVS, extraction and LEF abstract. Only a last line of
+  `SIGNOFF PASS` is signed off.
 - ngspice 45 with XSPICE and d_cosim (the whole-circuit bench runs the FSM on Icarus inside it),
   xschem (netlists the leaf cells), Magic (draws the layouts, layout/*.tcl) and Netgen (signoff's
   LVS), Icarus Verilog 13 (iverilog, vvp), Yosys, OpenROAD and the stock OpenROAD flow in
@@ -190,8 +197,8 @@ failing item is listed in signoff/pending with its reason; pewlc is not signed o
   ($PYTHON_EXE) draws the layout pictures (`make layout-png`).
 - Python 3 with numpy, scipy, matplotlib, pytest and KLayout's module klayout (installed by
   .ci/run): the sizer imports numpy and scipy, its convergence plot matplotlib, and the geometry
-  scripts that `make standin` runs (runs/rc/geometry.py, runs/rc/bank_geometry.py) read the GDS
-  with klayout.db ($PYTHON_EXE, python3 unless set).
+  scripts that `make top` and `make standin` run (runs/rc/trunk_geometry.py, runs/rc/geometry.py,
+  runs/rc/bank_geometry.py) read the GDS with klayout.db ($PYTHON_EXE, python3 unless set).
 
 A make target stops with `error: TOOL is not installed` when one of these is missing.
 
@@ -206,11 +213,18 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
   rise of EN starts a calibration, done 43 or 44 clock cycles later. Raise EN (or release RST_N)
   only once VDD, IBIAS, VREFP and VREFN have settled: each trial is judged against VREFP - VREFN
   as it is then.
-- Every leaf is drawn (layout/*.tcl), each with its ports labelled on metal in its top cell. The
-  top level that joins them is not drawn yet, so spice/pewlc.spice carries estimated loads for the
-  nets between blocks. In signoff/pewlc.toml the pair, the DAC and the bank are simulated from
-  their extractions and the detector and comparator from their schematics, because the trip row's
-  mismatch needs separate device instances; their layouts are judged in their own configurations.
+- The macro is drawn as one cell, pewlc (layout/pewlc.tcl, picture docs/layout/pewlc.png). OUTP
+  and OUTN, the coil's terminals, are m5 pins on the pair's trunks between its transistors and the
+  band bank; bring the coil's leads to them on m5. The logic pins (B3..B0, T3..T0, EN, STROBE,
+  CMPQ) leave on the right edge on m3, IBIAS (m5) and VREFP, VREFN (m3) on the top edge, and VDD
+  and VSS are the two m4 rings. The left flank of the pair is the CML divider's reserved slot, with
+  mirrored m5 tap stubs on both trunks. Its LEF abstract is build/layout/pewlc.lef.
+- The benches simulate the leaves (the pair, the DAC and the bank from their extractions, the
+  detector and the comparator from their schematics, because the trip row's mismatch needs
+  separate device instances) inside the top cell's extracted wiring (build/top/pewlc.spice).
+  signoff/pewlc.toml lists the leaves and never the top cell, because the locked rows name leaves.
+  The detector's and comparator's layouts, and the whole flat macro, are judged in their own
+  configurations (signoff/pewlc_det.toml, pewlc_cmp.toml, pewlc_top.toml).
 - DONE and the tail code are valid only for the band code they were found at: after a band change,
   take EN low then high (or reset) so that the tail code is calibrated again.
 - For system simulation, model/pewlc_vco.va stands for the pair, DAC and bank (`make model`; ports
@@ -222,15 +236,15 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 | folder | what |
 |---|---|
 | xschem/ | the leaf cells: pewlc_xcp, pewlc_dac, pewlc_bank, pewlc_det, pewlc_cmp |
-| layout/ | one Magic Tcl script a drawn block: pewlc_xcp, pewlc_dac, pewlc_bank, pewlc_det, pewlc_cmp (`make layout`, into build/layout) |
-| spice/ | pewlc.spice (the macro above the leaves), coil.spice (the coil model), pewlc_cal_cosim.spice (the FSM in ngspice), merge_parallel.py (the extracted netlists' parallel fingers as one instance with m, `make extracted`), standin.py (the drawn series resistances written into the merged pair and bank, `make standin`) |
-| benches/ | ngspice decks, one a bench: band, startup, whole (and whole_b0, whole_b15, bandchange), trip, pnoise, pushing; the drawn blocks' own: xcp_gm, dac_dc, bank_c, det_droop, cmp_decide; records: headroom, tailsweep, trip_cmp, cf_group (one row of the fixed capacitance with its drawn resistance), tank_ac (the tank's admittance at bands 0 and 15); the model bench: model.py with its decks model_core.sp and model_va.sp |
+| layout/ | one Magic Tcl script a drawn block: pewlc_xcp, pewlc_dac, pewlc_bank, pewlc_det, pewlc_cmp, and the top cell pewlc (`make layout`, into build/layout) |
+| spice/ | pewlc.spice (the macro's schematic above the leaves, the top cell's LVS reference), top_wiring.tcl and top_wiring.py (the top cell's own wiring, `make top`), coil.spice (the coil model), pewlc_cal_cosim.spice (the FSM in ngspice), merge_parallel.py (the extracted netlists' parallel fingers as one instance with m, `make extracted`), standin.py (the drawn series resistances written into the merged pair and bank, `make standin`) |
+| benches/ | ngspice decks, one a bench, with macro.spice (the drawn macro, the coil and the divider's reserved load, which every macro bench includes): band, startup, whole (and whole_b0, whole_b15, bandchange), trip, pnoise, pushing; the drawn blocks' own: xcp_gm, dac_dc, bank_c, det_droop, cmp_decide; records: headroom, tailsweep, trip_cmp, cf_group (one row of the fixed capacitance with its drawn resistance), tank_ac (the tank's admittance at bands 0 and 15); the whole flat macro's: macro_ac; the model bench: model.py with its decks model_core.sp and model_va.sp |
 | model/ | the Verilog-A model of the VCO, pewlc_vco.va (OpenVAF), and its README |
 | rtl/, tb/, flow/ | the calibration FSM, its benches, its OpenROAD flow |
 | sizer/ | the Cuckoo Search sizer (python3 -m sizer) and its benchmark (python3 -m sizer.benchmark) |
-| signoff/ | the sign-off configurations (pewlc.toml, pewlc_crossings.toml, pewlc_loss.toml, and the drawn blocks' pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml, pewlc_det.toml, pewlc_cmp.toml), the locked limits' copy, the pending list |
+| signoff/ | the sign-off configurations (pewlc.toml, pewlc_crossings.toml, pewlc_loss.toml, the top cell's pewlc_top.toml, and the drawn leaves' pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml, pewlc_det.toml, pewlc_cmp.toml), the locked limits' copy, the pending list |
 | tests/ | the sizer's, the netlist merge's, the stand-in's, the model's and the model bench's tests; tests/cases (inputs the project writes), tests/faults (planted faults) |
-| runs/ | recorded runs: the sizer's (runs/sizer, runs/sizer/random), the sweeps (runs/sweep), the crossings (runs/crossings), the model's parameters and calibration (runs/model), the budget (runs/budget), the resistance records (runs/rc), the kit's varactor as a fixed capacitance, rejected (runs/fixedcap), and the configuration of the benches with no row (runs/records); each generated file names its generator |
+| runs/ | recorded runs: the sizer's (runs/sizer, runs/sizer/random), the sweeps (runs/sweep), the crossings (runs/crossings), the model's parameters and calibration (runs/model), the budget (runs/budget), the resistance records (runs/rc, with the trunks' geometry runs/rc/trunk_geometry.py), the sixteen corners (runs/corners), the kit's varactor as a fixed capacitance, rejected (runs/fixedcap), and the configuration of the benches with no row (runs/records); each generated file names its generator |
 | docs/ | the datasheet (datasheet.md, with its plots and budget in docs/datasheet, drawn by plots.py and budget.py), design notes (with the review's evidence), the detector and comparator's notes, the layouts' pictures (docs/layout, drawn by docs/layout/render.py) |
 | doc/ | design_review.rst, the review table: each finding's failing case, severity, fix and the test or run that covers it |
 

@@ -10,8 +10,9 @@ series resistance written in; schematic; model: the Verilog-A model) and the run
 the same run.
 
 Sign-off: every configuration in signoff/ ends in SIGNOFF PASS in the sign-off run. What stays open
-(a stretch row missed, aims for the fixed capacitance and the bank with resistance, the top level
-not drawn) is under "Status and limits" at the end.
+(a stretch row missed, aims for the fixed capacitance and the bank with resistance, the macro's
+area and its trunks' wiring capacitance over their budgets) is under "Status and limits" at the
+end.
 
 ## 1. The design
 
@@ -48,23 +49,28 @@ sides, and re-centred again (notes 23 to 25); the bank's pull-ups scale with eac
 band change settles (note 26). With every drawn series resistance counted, the pair's replica sets
 the tail node lower (0.23 V at ss_cold), the DAC's full scale is 10 % higher and the bank's switch
 paths are redrawn, so that the full-scale swing at band 15 stays 0.9 V or more (notes 28 and 31).
-Every leaf is drawn; the top level that joins them is not.
+The whole macro is drawn as one cell (section 7): the pair's m5 trunks cover each half of it and
+reach the bank and the detector, at 0.1 ohm a side or less from the coil's terminals to the
+farthest tank capacitance. To give both band edges 20 MHz of margin at every corner, the bank's
+unit grew to 7.66 um and the fixed capacitance's fingers were narrowed to W 1.68 for the trunks,
+the top cell's wiring and the divider's reserved load (notes 35 to 37).
 
 ## 2. Ports
 
-The analog macro (spice/pewlc.spice, subcircuit pewlc):
+The analog macro (subcircuit and drawn cell pewlc: layout/pewlc.tcl, its LEF abstract
+build/layout/pewlc.lef; schematic spice/pewlc.spice):
 
-| port | direction | what |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| OUTP, OUTN | analog out | the tank nodes; the coil joins them off chip; any load adds to the tank (about 1.8 pF differential at band 0) |
-| IBIAS | current in | 50 uA from the reference block (into the DAC's diode) |
-| VREFP, VREFN | analog in | the detector's references, VREFP - VREFN = 0.410 V (1.050 and 0.640 V) for a 1.10 V threshold; from a reference through about 1 kohm with 10 pF |
-| EN | logic in | enables the tail DAC (low: every bit off, no oscillation) and, at pewlc_cal, starts a calibration on each rise |
-| B3..B0 | logic in | band code; a high bit adds capacitance, so band 0 is the highest frequency |
-| T3..T0 | logic in | tail code, from pewlc_cal |
-| STROBE | logic in | comparator clock, from pewlc_cal |
-| CMPQ | logic out | comparator decision, high when the swing is above the threshold |
+| port | direction | where on the drawn macro | what |
+|---|---|---|---|
+| VDD, VSS | supply | the outer (VDD) and inner (VSS) m4 rings | 1.62 to 1.98 V |
+| OUTP, OUTN | analog out | m5 pins on the pair's trunks, between its transistors and the band bank | the tank nodes and the coil's terminals; bring the coil's leads to them on m5; any load adds to the tank (about 1.8 pF differential at band 0) |
+| IBIAS | current in | top edge, m5 | 50 uA from the reference block (into the DAC's diode) |
+| VREFP, VREFN | analog in | top edge, m3 | the detector's references, VREFP - VREFN = 0.410 V (1.050 and 0.640 V) for a 1.10 V threshold; from a reference through about 1 kohm with 10 pF |
+| EN | logic in | right edge, m3 | enables the tail DAC (low: every bit off, no oscillation) and, at pewlc_cal, starts a calibration on each rise |
+| B3..B0 | logic in | right edge, m3, along the bank's bottom | band code; a high bit adds capacitance, so band 0 is the highest frequency |
+| T3..T0 | logic in | right edge, m3 | tail code, from pewlc_cal |
+| STROBE | logic in | right edge, m3 | comparator clock, from pewlc_cal |
+| CMPQ | logic out | right edge, m3 | comparator decision, high when the swing is above the threshold |
 
 Logic inputs have on-cell inverters; drive them with a logic gate (the benches use 100 ohm and
 66 ps edges). The calibration FSM (rtl/pewlc_cal.sv, synthesisable SystemVerilog):

@@ -688,6 +688,123 @@ pair itself stops at signoff's 30-minute limit, 42,290 resistors on 3,489 nodes)
   place of 0.635 V (VREFP - VREFN 0.410 V), from 2/a = 2.03 mV of swing a millivolt of reference.
   The figures of the run that closes this work are in the README.
 
+## 35. Drawing the top cell (layout/pewlc.tcl)
+
+The five leaves are placed and wired by one Magic script: the band bank (flipped) at the bottom,
+the pair above it, the detector (flipped) above the pair, the DAC in the flank right of the pair's
+transistors, the comparator right of the detector, and the divider's slot in the left flank. The
+coil's terminals (OUTP, OUTN) are the top cell's m5 pins on the pair's trunks, between the pair's
+transistors and the bank. `signoff run signoff/pewlc_top.toml` judges the flat macro (DRC, LVS,
+Magic's LEF, and the row macro_gneg on the flat extraction). Failures met while drawing it:
+
+- The detector's DET and REP plates reach its edge only as two m5 tabs at x = -13 and +13. The
+  first wiring landed at x = -7 and +7 and joined the comparator to nothing. spice/top_wiring.py
+  refuses a leaf pin whose net has no label in the top cell, which caught it ("the net of
+  pewlc_det pin REP has no label"). The wires now land on the tabs, and REP carries a jog so that
+  DET and REP have the same length on the same layer.
+- Magic's hierarchical extraction of the placed leaves puts large negative capacitances on leaf
+  nets, with no top-level wiring drawn at all: -37.6 fF on the DAC's IBIAS and -57 fF on OUTP in
+  the bare placement (leaves read from their GDS). They belong to Magic's hierarchical netlist of
+  each leaf, not to signoff's flat leaf netlists that the benches simulate. So the top cell's own
+  wiring is taken as the wired top's extraction less that of the same placement without wiring
+  (pewlc_placed), pair by pair of nets, and written as capacitors on the macro's nets
+  (`make top`, build/top/wiring.txt).
+- Writing the leaves back out from Magic's reading of their GDS turned every res_high_po into
+  res_generic_po: LVS of the flat top found 8 resistors of the wrong kind, and the flat macro's
+  negative-conductance ratio read 2.05 at ff_hot, because the gate-bias resistors were about 40
+  times too low. The leaves are now read with `gds readonly true`, so their GDS is copied out
+  unchanged: LVS matches and the ratio reads 3.25 / 3.41 / 2.96.
+- The pair's height follows its fixed capacitance's finger width (W 1.68 made it 3.06 um
+  shorter), and the joint to the bank opened (the bank's OUTN had no label). The script reads
+  the pair's bounding box from its GDS.
+- OUTP's and OUTN's wiring differed by 3.7 %: the DAC and the TAIL, NBIAS and VDD entries sit beside
+  OUTN's trunk only. Their ends are mirrored at the pair's left edge, and a VSS strip mirrors the
+  DAC's edge beside OUTP's trunk (until the divider fills that flank): 65.1 against 65.7 fF,
+  0.92 % (build/top/wiring.txt, final layout).
+- DRC on the way: m5 width where a via4 pad met a 1.6 um pad, m3 spacing and minimum area at the
+  strap stacks, wide-metal m3 spacing (0.4 um beside m3 over 3 um wide).
+
+## 36. The trunks' resistance (design review R16)
+
+- Seen: the pair's own trunk from its port up to the PMOS pair was 64 um of 2.4 um m5, about
+  0.86 ohm at the kit's high values (runs/rc/trunk_geometry.py on the old GDS), against the budget
+  of 0.1 ohm a side from each coil terminal to the farthest tank capacitance.
+- Fix in the pair (layout/pewlc_xcp.tcl): each trunk is m5 over m4 across its whole half, 37.9 um
+  wide over the fixed capacitance and 27 um beside the transistors, with via4 arrays between them,
+  the PMOS output buses as tall as their rows and m5 arms over every output bus. From the port to
+  where the PMOS bus leaves the trunk: 0.066 / 0.056 ohm (OUTP / OUTN), to the bottom of the fixed
+  capacitance 0.035 ohm. Drawing the arms with the mirroring helper shorted OUTP to OUTN (each
+  PMOS bus's image is mirrored in y too), and via4 over via3 broke the via arrays; both fixed.
+  Cost: 60 fF more to VSS a side and 12 fF between OUTP and OUTN, re-centred (note 37).
+- Fix in the top cell: each trunk drops onto its bank plate in one m5 sheet and runs round the
+  plate's sides and far edge over the bank's dummy units, and the coil terminals sit 1.5 um below
+  the pair's port band. The figures trade resistance against the wiring's capacitance; every
+  attempt is the trunk geometry at the kit's high values, worst of the bank's far units and the
+  detector's plate's far end (0.4 um grid, the last at 0.2 um), and build/top/wiring.txt:
+
+| attempt | worst resistance, ohm | OUTP / OUTN wiring, fF |
+|---|---|---|
+| one sheet from the pair to the plate's near edge (bank 7.43 um) | 0.112 (bank) | about 29 / 31 |
+| and down the plate's outer side | 0.102 | not extracted |
+| round the plate on three sides, 7.5 um strips | 0.093 (0.098 detector) | 84.5 / 85.1 |
+| 5 um strips, two sides | 0.102 | 53.8 / 55.3 |
+| 6 um strips round three sides | 0.098 | 66.9 / 67.7 |
+| the sheet over the bank's switch column cut back | 0.107 | 57.2 / 57.3 |
+| cut back less | 0.101 | 62.5 / 62.7 |
+| and the coil terminals 1.5 um lower (kept; bank 7.66 um) | 0.0996 (detector), 0.0987 (bank) | 65.1 / 65.7 |
+
+- Result (`make top`, build/top/trunks.txt, final layout): 0.0996 ohm to the detector's plate's
+  far end, 0.0987 to the bank's far unit, 0.085 to the bank's port and 0.064 to the PMOS bus, each
+  side; the start-up stand-in takes 0.064 ohm for the pair and 0.085 ohm for the bank in place of
+  the 0.1 ohm budget. The wiring budget of 60 fF a side is missed by about 5 fF: under the bank's
+  top row of dummy units the sheet cannot shrink without leaving 0.1 ohm (signoff/pending).
+- Not a tool figure: signoff's rc extraction of the whole flat macro is in runs/rc/README.md where
+  it was run.
+
+## 37. Margin on both band edges (design review R23)
+
+- Seen: the sixteen corners of ss/ff, 1.62/1.98 V, -40/85 C and passives low/high put band 15 at
+  2.2942 GHz at ss, 1.62 V, 85 C, passives low and band 0 at 2.6176 GHz at ss, 1.98 V, 85 C,
+  passives high (band bench, tail code 8, extracted, before this work); and the drift at
+  ss, 1.62 V, 85 C with the passives high read 0.229 MHz in the 44 ns slots, over the 0.2 MHz row.
+- Cause of the drift: a bit that turns off is pulled up by its weak pull-ups, slowest at ss and
+  85 C, and the frequency was still moving when the slot's windows were counted. The band-select
+  logic that the specification plans waits S reference cycles after each band change before it
+  counts (60 ns or more), so the bench's slot was lengthened to 52 ns rather than the pull-ups
+  widened, which would load the bank's off state further (note 26).
+- Fix: the bank's unit grows from 7.43 to 7.66 um (6 % more bank, schematic and layout alike), and
+  the fixed capacitance's fingers from W 1.85 to 1.68 take back the pair's wider trunks (note 36),
+  the top cell's wiring and the divider's 20 fF placeholder. The band bench at the ten corners of
+  signoff/pewlc.toml and pewlc_crossings.toml (extracted, 2026-12-26, at commit be1e555): band 0 at
+  2.6264 GHz or more (ff_caphigh), band 15 at 2.2747 GHz or less (ss_hot_caplow), steps 19.3 to
+  43.1 MHz, drift 0.068 MHz or less. The CI run's figures are in the README.
+
+## 38. The macro's area
+
+- Seen: the five leaves' bounding boxes add up to 31,662 um2 before the ring and the divider, and
+  the macro's box is 57,763 um2 (`signoff run signoff/pewlc_top.toml`, pewlc.area_um2), against a
+  budget of 0.04 mm2 with the divider's slot.
+- Cause: the leaves' shapes do not tile. The DAC (84 by 72 um) fits in no flank of the pair
+  (38 um wide beside the bank's width), and the tank's leaves must stack on one axis for mirrored
+  trunks (bank, pair and detector: 59 + 120 + 64 um tall), so the box is the stack's height by the
+  bank's width plus the DAC's.
+- Attempts, floorplans worked out from the leaves' boxes with a 5 um ring: the comparator above the
+  detector on the axis (about 59,000 um2); the comparator beside the detector and the DAC beside
+  the pair's transistors (drawn, 57,763 um2); the DAC turned a quarter turn into the flank (about
+  55,500 um2, with 60 um of TAIL across the DAC, against 4 um drawn). A box of 0.04 mm2 needs the
+  DAC redrawn as a column beside the pair. Open in signoff/pending.
+
+## 39. The corner record trusts no log that it cannot check
+
+- Seen: `signoff sim` keeps no verdict for each run, only its deck and log, and an old or voided
+  run can still hold figures; and the corners' configuration copies signoff/pewlc.toml's cells,
+  so it could fall behind it.
+- Fix: `make corners` empties build/corners first, and runs/corners/record.py checks each run's
+  conditions against its deck's first line, fails a run whose log holds an ngspice error or prints
+  a figure other than exactly once, and compares the configuration's cells and spice section with
+  signoff/pewlc.toml. Any of these gives a failed row or a failed target, after the record is
+  written.
+
 ## Review findings: the evidence
 
 The review table is doc/design_review.rst. What follows is the evidence behind each finding that

@@ -13,10 +13,10 @@ compare each figure with the row that judges it at the specification's corners.
 | item | value |
 |---|---|
 | command | `make corners` (signoff sim runs/corners/pewlc_corners.toml band startup, into build/corners) |
-| runs ended | 2026-12-26 12:35 UTC, commit be1e555 with uncommitted changes |
+| runs ended | 2026-12-26 12:57 UTC, commit 0ea5c87 with uncommitted changes |
 | corners | 16 of the 16 in the configuration |
 | leaf cells | extracted (Magic, capacitance only, parallel fingers merged): pewlc_xcp, pewlc_dac, pewlc_bank; schematic: pewlc_det, pewlc_cmp |
-| level above the leaves | the subcircuit pewlc (its source not named in the decks): 5 leaf instances, 86 capacitors (426.6 fF in all), 0 resistors, 0 other elements |
+| level above the leaves | the subcircuit pewlc (its source not named in the decks): 5 leaf instances, 86 capacitors (426.9 fF in all), 0 resistors, 0 other elements |
 
 corners.csv holds the same figures, a row a corner. A corner whose bench printed no figure, or
 reported an error, is a row with status "failed" and its reason, and `make corners` then fails.
@@ -36,22 +36,22 @@ reported an error, is a row with status "failed" and its reason, and `make corne
 
 | corner | conditions | band 0, GHz | band 15, GHz | largest step, MHz | smallest step, MHz | largest drift, MHz | start-up, ns | full-scale swing, V | status |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_lv_cold_caplow | ss, 1.62 V, -40 C, passives low |  |  |  |  |  |  |  | failed: band: f_top_ghz printed 0 times; band: f_bottom_ghz printed 0 times; band: step_max_mhz printed 0 times; band: step_min_mhz printed 0 times; band: drift_max_mhz printed 0 times; startup: no run (build/corners/spec/startup/ss_lv_cold_caplow/run.log missing) |
-| ss_lv_cold_caphigh | ss, 1.62 V, -40 C, passives high |  |  |  |  |  |  |  | failed: band: f_top_ghz printed 0 times; band: f_bottom_ghz printed 0 times; band: step_max_mhz printed 0 times; band: step_min_mhz printed 0 times; band: drift_max_mhz printed 0 times; startup: no run (build/corners/spec/startup/ss_lv_cold_caphigh/run.log missing) |
-| ss_lv_hot_caplow | ss, 1.62 V, 85 C, passives low |  |  |  |  |  |  |  | failed: band: f_top_ghz printed 0 times; band: f_bottom_ghz printed 0 times; band: step_max_mhz printed 0 times; band: step_min_mhz printed 0 times; band: drift_max_mhz printed 0 times; startup: no run (build/corners/spec/startup/ss_lv_hot_caplow/run.log missing) |
-| ss_lv_hot_caphigh | ss, 1.62 V, 85 C, passives high |  |  |  |  |  |  |  | failed: band: f_top_ghz printed 0 times; band: f_bottom_ghz printed 0 times; band: step_max_mhz printed 0 times; band: step_min_mhz printed 0 times; band: drift_max_mhz printed 0 times; startup: no run (build/corners/spec/startup/ss_lv_hot_caphigh/run.log missing) |
-| ss_hv_cold_caplow | ss, 1.98 V, -40 C, passives low |  |  |  |  |  |  |  | failed: band: f_top_ghz printed 0 times; band: f_bottom_ghz printed 0 times; band: step_max_mhz printed 0 times; band: step_min_mhz printed 0 times; band: drift_max_mhz printed 0 times; startup: no run (build/corners/spec/startup/ss_hv_cold_caplow/run.log missing) |
-| ss_hv_cold_caphigh | ss, 1.98 V, -40 C, passives high |  |  |  |  |  |  |  | failed: band: no run (build/corners/spec/band/ss_hv_cold_caphigh/run.log missing); startup: no run (build/corners/spec/startup/ss_hv_cold_caphigh/run.log missing) |
-| ss_hv_hot_caplow | ss, 1.98 V, 85 C, passives low |  |  |  |  |  |  |  | failed: band: no run (build/corners/spec/band/ss_hv_hot_caplow/run.log missing); startup: no run (build/corners/spec/startup/ss_hv_hot_caplow/run.log missing) |
-| ss_hv_hot_caphigh | ss, 1.98 V, 85 C, passives high |  |  |  |  |  |  |  | failed: band: no run (build/corners/spec/band/ss_hv_hot_caphigh/run.log missing); startup: no run (build/corners/spec/startup/ss_hv_hot_caphigh/run.log missing) |
-| ff_lv_cold_caplow | ff, 1.62 V, -40 C, passives low |  |  |  |  |  |  |  | failed: band: no run (build/corners/spec/band/ff_lv_cold_caplow/run.log missing); startup: no run (build/corners/spec/startup/ff_lv_cold_caplow/run.log missing) |
-| ff_lv_cold_caphigh | ff, 1.62 V, -40 C, passives high |  |  |  |  |  |  |  | failed: band: no run (build/corners/spec/band/ff_lv_cold_caphigh/run.log missing); startup: no run (build/corners/spec/startup/ff_lv_cold_caphigh/run.log missing) |
-| ff_lv_hot_caplow | ff, 1.62 V, 85 C, passives low |  |  |  |  |  |  |  | failed: band: no run (build/corners/spec/band/ff_lv_hot_caplow/run.log missing); startup: no run (build/corners/spec/startup/ff_lv_hot_caplow/run.log missing) |
-| ff_lv_hot_caphigh | ff, 1.62 V, 85 C, passives high |  |  |  |  |  |  |  | failed: band: no run (build/corners/spec/band/ff_lv_hot_caphigh/run.log missing); startup: no run (build/corners/spec/startup/ff_lv_hot_caphigh/run.log missing) |
-| ff_hv_cold_caplow | ff, 1.98 V, -40 C, passives low |  |  |  |  |  |  |  | failed: band: no run (build/corners/spec/band/ff_hv_cold_caplow/run.log missing); startup: no run (build/corners/spec/startup/ff_hv_cold_caplow/run.log missing) |
-| ff_hv_cold_caphigh | ff, 1.98 V, -40 C, passives high |  |  |  |  |  |  |  | failed: band: no run (build/corners/spec/band/ff_hv_cold_caphigh/run.log missing); startup: no run (build/corners/spec/startup/ff_hv_cold_caphigh/run.log missing) |
-| ff_hv_hot_caplow | ff, 1.98 V, 85 C, passives low |  |  |  |  |  |  |  | failed: band: no run (build/corners/spec/band/ff_hv_hot_caplow/run.log missing); startup: no run (build/corners/spec/startup/ff_hv_hot_caplow/run.log missing) |
-| ff_hv_hot_caphigh | ff, 1.98 V, 85 C, passives high |  |  |  |  |  |  |  | failed: band: no run (build/corners/spec/band/ff_hv_hot_caphigh/run.log missing); startup: no run (build/corners/spec/startup/ff_hv_hot_caphigh/run.log missing) |
+| ss_lv_cold_caplow | ss, 1.62 V, -40 C, passives low | 2.66306 | 2.26757 | 33.437 | 19.453 | 0.0401 | 21.97 | 1.3120 | ok |
+| ss_lv_cold_caphigh | ss, 1.62 V, -40 C, passives high | 2.64282 | 2.15166 | 42.123 | 23.152 | 0.0649 | 24.66 | 1.2093 | ok |
+| ss_lv_hot_caplow | ss, 1.62 V, 85 C, passives low | 2.67861 | 2.27469 | 34.283 | 19.736 | 0.0262 | 28.00 | 1.2593 | ok |
+| ss_lv_hot_caphigh | ss, 1.62 V, 85 C, passives high | 2.66105 | 2.16162 | 43.054 | 23.488 | 0.0531 | 29.23 | 1.1601 | ok |
+| ss_hv_cold_caplow | ss, 1.98 V, -40 C, passives low | 2.64760 | 2.25262 | 33.387 | 19.431 | 0.0081 | 23.09 | 1.5278 | ok |
+| ss_hv_cold_caphigh | ss, 1.98 V, -40 C, passives high | 2.63605 | 2.14355 | 42.003 | 23.269 | 0.0107 | 26.36 | 1.4127 | ok |
+| ss_hv_hot_caplow | ss, 1.98 V, 85 C, passives low | 2.63659 | 2.24648 | 32.948 | 19.254 | 0.0096 | 29.38 | 1.4359 | ok |
+| ss_hv_hot_caphigh | ss, 1.98 V, 85 C, passives high | 2.62648 | 2.13822 | 41.686 | 23.138 | 0.0079 | 32.32 | 1.3207 | ok |
+| ff_lv_cold_caplow | ff, 1.62 V, -40 C, passives low | 2.67329 | 2.27098 | 33.963 | 19.781 | 0.0202 | 22.80 | 1.3683 | ok |
+| ff_lv_cold_caphigh | ff, 1.62 V, -40 C, passives high | 2.65427 | 2.15667 | 42.610 | 23.479 | 0.0689 | 25.62 | 1.2738 | ok |
+| ff_lv_hot_caplow | ff, 1.62 V, 85 C, passives low | 2.68250 | 2.27040 | 35.108 | 19.971 | 0.0119 | 27.62 | 1.2834 | ok |
+| ff_lv_hot_caphigh | ff, 1.62 V, 85 C, passives high | 2.66638 | 2.15902 | 43.956 | 23.810 | 0.0165 | 27.42 | 1.1842 | ok |
+| ff_hv_cold_caplow | ff, 1.98 V, -40 C, passives low | 2.65181 | 2.25190 | 33.810 | 19.613 | 0.0067 | 24.91 | 1.5347 | ok |
+| ff_hv_cold_caphigh | ff, 1.98 V, -40 C, passives high | 2.64173 | 2.14328 | 42.656 | 23.477 | 0.0096 | 26.34 | 1.4297 | ok |
+| ff_hv_hot_caplow | ff, 1.98 V, 85 C, passives low | 2.63506 | 2.24259 | 33.206 | 19.296 | 0.0110 | 28.95 | 1.4053 | ok |
+| ff_hv_hot_caphigh | ff, 1.98 V, 85 C, passives high | 2.62640 | 2.13538 | 42.210 | 23.219 | 0.0090 | 30.49 | 1.2977 | ok |
 
 ## The worst corner of each figure
 
@@ -59,12 +59,10 @@ The row named beside a figure judges it at the specification's corners (signoff/
 
 | figure | worst | corner | row and limit | within the limit |
 |---|---|---|---|---|
-| band 0 (tail code 8), GHz | none | | band_top: at least 2.6 GHz | |
-| band 15 (tail code 8), GHz | none | | band_bottom: at most 2.3 GHz | |
-| largest adjacent step, MHz | none | | band_step_max: at most 45 MHz | |
-| smallest adjacent step, MHz | none | | band_step_min: at least 5 MHz | |
-| largest drift of a band in its slot, MHz | none | | band_settled: at most 0.2 MHz | |
-| start-up, settled within 10 % (tail code 15, band 15), ns | none | | startup: at most 150 ns | |
-| full-scale swing (tail code 15, band 15), V | none | | no row on this netlist | |
-
-16 of the 16 corners failed, so a worst figure above may lie at a corner that gave none.
+| band 0 (tail code 8), GHz | 2.62640 | ff_hv_hot_caphigh | band_top: at least 2.6 GHz | yes |
+| band 15 (tail code 8), GHz | 2.27469 | ss_lv_hot_caplow | band_bottom: at most 2.3 GHz | yes |
+| largest adjacent step, MHz | 43.956 | ff_lv_hot_caphigh | band_step_max: at most 45 MHz | yes |
+| smallest adjacent step, MHz | 19.254 | ss_hv_hot_caplow | band_step_min: at least 5 MHz | yes |
+| largest drift of a band in its slot, MHz | 0.0689 | ff_lv_cold_caphigh | band_settled: at most 0.2 MHz | yes |
+| start-up, settled within 10 % (tail code 15, band 15), ns | 32.32 | ss_hv_hot_caphigh | startup: at most 150 ns | yes |
+| full-scale swing (tail code 15, band 15), V | 1.1601 | ss_lv_hot_caphigh | no row on this netlist |  |
