@@ -180,7 +180,8 @@ at its end); "the sign-off run" is ``bash .ci/run`` in a fresh clone, whose tabl
    * - R23
      - the crossings miss the worst cases of the sixteen corners
      - medium
-     - the four corners join signoff/pewlc_crossings.toml (seven crossings) with the 2.62 and
+     - the four corners, and the sixteen's largest-step corner after the re-centring (ff, 1.62 V,
+       85 C, passives high), join signoff/pewlc_crossings.toml (eight crossings) with the 2.62 and
        2.28 GHz edge rows there and in signoff/pewlc.toml; the bank 6 % wider and the fixed
        capacitance re-centred; the band bench's slot 52 ns, so the drift stays under 0.15 MHz
        (design notes 37)

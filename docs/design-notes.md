@@ -777,7 +777,11 @@ Magic's LEF, and the row macro_gneg on the flat extraction). Failures met while 
   the top cell's wiring and the divider's 20 fF placeholder. The band bench at the ten corners of
   signoff/pewlc.toml and pewlc_crossings.toml (extracted, 2026-12-26, at commit be1e555): band 0 at
   2.6264 GHz or more (ff_caphigh), band 15 at 2.2747 GHz or less (ss_hot_caplow), steps 19.3 to
-  43.1 MHz, drift 0.068 MHz or less. The CI run's figures are in the README.
+  43.1 MHz, drift 0.068 MHz or less. The sixteen corners on the same design (`make corners`,
+  runs/corners) keep both edges too (band 0 at 2.6264 GHz or more, band 15 at 2.2747 GHz or
+  less), and put the largest step at 43.96 MHz at ff, 1.62 V, 85 C with the passives high, a
+  corner none of the crossings held: it joins them as ff_hot_lowv_caphigh. The CI run's figures
+  are in the README.
 
 ## 38. The macro's area
 
