@@ -58,9 +58,10 @@ build/merged/%.spice: build/layout/%.gds build/xschem/%.spice spice/merge_parall
 build/top/trunks.txt: build/layout/pewlc.gds runs/rc/trunk_geometry.py
 	@mkdir -p build/top
 	targets=$$(sed 's/^/--target=/' build/layout/pewlc_trunk_targets.txt) && \
-	  { $(PYTHON_EXE) runs/rc/trunk_geometry.py --gds $< --cell pewlc --terminal OUTP $$targets --pitch 0.2 && \
-	    $(PYTHON_EXE) runs/rc/trunk_geometry.py --gds $< --cell pewlc --terminal OUTN --mirror $$targets --pitch 0.2; } >$@.tmp || { cat $@.tmp; exit 1; }
-	@mv $@.tmp $@; grep 'ohm (' $@
+	  { OPENBLAS_NUM_THREADS=1 $(PYTHON_EXE) runs/rc/trunk_geometry.py --gds $< --cell pewlc --terminal OUTP $$targets --pitch 0.2 >$@.outp 2>&1 & \
+	    OPENBLAS_NUM_THREADS=1 $(PYTHON_EXE) runs/rc/trunk_geometry.py --gds $< --cell pewlc --terminal OUTN --mirror $$targets --pitch 0.2 >$@.outn 2>&1; \
+	    n=$$?; wait $$! && [ $$n -eq 0 ]; } || { cat $@.outp $@.outn; exit 1; }
+	@cat $@.outp $@.outn >$@; rm -f $@.outp $@.outn; grep 'ohm (' $@
 # the largest figure over both sides at a target: $(call trunk,NAME)
 trunk = $$(awk '/^trunk_geometry: $(1) / { for (i = 1; i < NF; i++) if ($$(i + 1) == "ohm") v = $$i; if (v + 0 > m) m = v + 0; n++ } END { if (n != 2) exit 1; print m }' build/top/trunks.txt)
 

@@ -28,40 +28,43 @@ drives ngspice at the typical, slow and fast corners.
 
 ## Results
 
-Run: `bash .ci/run` (make test) in a fresh clone with no HOME on 2026-12-26 at commit daf4157,
-and again at 23f2cb6 (which changes only documents and records after it: every figure the same),
-which runs `signoff run` on the eight configurations in signoff/: pewlc.toml (every locked row),
-pewlc_crossings.toml, pewlc_loss.toml (every drawn series resistance), and the drawn leaves'
-pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml, pewlc_det.toml and pewlc_cmp.toml. Every
-configuration's last line is `SIGNOFF PASS`. The worst value over the corners each row names is
-given (tt: tt, 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, passives high; ff_hot: ff, 1.98 V, 85 C,
-passives low; the crossings: ss_caplow, ff_caphigh, ff_hot_lowv).
+Run: `bash .ci/run` (make test) in a fresh clone with no HOME on 2026-12-26 at commit 730720d,
+which runs `signoff run` on the nine configurations in signoff/: pewlc.toml (every locked row),
+pewlc_crossings.toml, pewlc_loss.toml (every drawn series resistance), the top cell's
+pewlc_top.toml, and the drawn leaves' pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml,
+pewlc_det.toml and pewlc_cmp.toml. Every configuration's last line is `SIGNOFF PASS`. The worst
+value over the corners each row names is given (tt: tt, 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C,
+passives high; ff_hot: ff, 1.98 V, 85 C, passives low; the eight crossings are listed in
+runs/crossings/README.md).
 
 Source "extracted" means the benches simulate pewlc_xcp, pewlc_dac and pewlc_bank from their
-extracted layouts (Magic, capacitance only, parallel fingers merged: design notes 19) with
-pewlc_det and pewlc_cmp as schematics. The detector and comparator are drawn too, but the trip
-row's mismatch needs their devices as separate instances, so signoff/pewlc.toml keeps their
+extracted layouts (Magic, capacitance only, parallel fingers merged: design notes 19) inside the
+top cell's extracted wiring (design notes 35), with pewlc_det and pewlc_cmp as schematics and
+20 fF a side reserved at the divider's taps. The detector and comparator are drawn too, but the
+trip row's mismatch needs their devices as separate instances, so signoff/pewlc.toml keeps their
 schematics and their layouts are judged in their own configurations. signoff prints these rows as
 "met on the schematic" because a schematic block is in every such bench. "extracted, with R"
 means the merged "c" netlists with every drawn series resistance written in (spice/standin.py,
-`make standin`). "model" means the Verilog-A model with the parameters that the model bench made
-at that corner. signoff/pending lists what stays open outside the rows. The datasheet
-(docs/datasheet.md) gives the same run's figures for a user of the core.
+`make standin`), the trunks' from the top cell's geometry. "flat macro" is signoff's own
+extraction of the whole drawn top cell. "model" means the Verilog-A model with the parameters that
+the model bench made at that corner. signoff/pending lists what stays open outside the rows. The
+datasheet (docs/datasheet.md) gives the same run's figures for a user of the core.
 
 | row | limit | worst | corner of the worst | source | status |
 |---|---|---|---|---|---|
-| band_top: band code 0 (tail code 8) | at least 2.60 GHz | 2.6259 GHz | ff_hot | extracted | met |
-| band_bottom: band code 15 (tail code 8) | at most 2.30 GHz | 2.2580 GHz | ff_hot | extracted | met |
-| band_step_min: adjacent step, no inversion | at least 5 MHz | 18.27 MHz | ff_hot | extracted | met |
-| band_step_max | at most 45 MHz | 39.26 MHz | ss_cold | extracted | met |
-| band_settled: a band's drift between two windows in its slot | at most 0.2 MHz | 0.083 MHz | ss_cold | extracted | met |
-| startup: settling within 10%, tail code 15 | at most 150 ns | 27.9 ns | ff_hot | extracted | met |
-| main_tt: calibrated swing, whole circuit with the FSM | 0.8 to 1.4 V | 1.096 V (code 9) | tt | extracted | met |
-| main_freq_tt: frequency after calibration, band code 8 | 2.30 to 2.60 GHz | 2.390 GHz | tt | extracted | met |
-| cal_swing: calibrated swing, every corner | 0.8 to 1.4 V | 1.061 to 1.096 V | ff_hot / tt | extracted | met |
+| band_top: band code 0 (tail code 8) | at least 2.60 GHz | 2.6351 GHz | ff_hot | extracted | met |
+| band_bottom: band code 15 (tail code 8) | at most 2.30 GHz | 2.2426 GHz | ff_hot | extracted | met |
+| band_step_min: adjacent step, no inversion | at least 5 MHz | 19.30 MHz | ff_hot | extracted | met |
+| band_step_max | at most 45 MHz | 42.12 MHz | ss_cold | extracted | met |
+| band_settled: a band's drift between two windows in its slot | at most 0.2 MHz | 0.065 MHz | ss_cold | extracted | met |
+| band_top_margin / band_bottom_margin: the band edges with margin | at least 2.62 / at most 2.28 GHz | 2.6351 / 2.2426 GHz | ff_hot | extracted | met |
+| startup: settling within 10%, tail code 15 | at most 150 ns | 29.0 ns | ff_hot | extracted | met |
+| main_tt: calibrated swing, whole circuit with the FSM | 0.8 to 1.4 V | 1.085 V (code 9) | tt | extracted | met |
+| main_freq_tt: frequency after calibration, band code 8 | 2.30 to 2.60 GHz | 2.380 GHz | tt | extracted | met |
+| cal_swing: calibrated swing, every corner | 0.8 to 1.4 V | 1.049 to 1.085 V | ss_cold / tt | extracted | met |
 | power_tt: total power after calibration | at most 12 mW | 4.97 mW | tt | extracted | met |
 | trip_3sigma: trip error, 3 sigma about the mean, 30 samples | at most 80 mV | -44.8 to +44.2 mV | tt | schematic (detector, comparator) | met |
-| model_freq: model against a separate run of the extracted core, bands 0, 8, 15 at the calibrated code | at most 1 % | 0.351 % (0.099 tt, 0.035 ff_hot) | ss_cold | model against extracted | met |
+| model_freq: model against a separate run of the extracted core, bands 0, 8, 15 at the calibrated code | at most 1 % | 0.332 % (0.115 tt, 0.043 ff_hot) | ss_cold | model against extracted | met |
 | fsm_bench: chosen code against an exhaustive sweep | 0 failures | 0 (281 calibrations, synthetic tables) | no corner | RTL, Icarus | met |
 | fsm_reset: unknown outputs after reset | 0 | 0 | no corner | RTL, Icarus | met |
 | model_fsm: the FSM on the model's tables, every band code, three thresholds, against the exhaustive sweep | 0 failures | 0 (48 calibrations a corner) | every corner | model, RTL, Icarus | met |
@@ -69,45 +72,58 @@ at that corner. signoff/pending lists what stays open outside the rows. The data
 | flow_setup_slack, 5% derate, 50 MHz | at least 0 | 10.75 ns | slow and fast | routed FSM | met |
 | flow_hold_slack, 5% derate | at least 0 | 0.10 ns | slow and fast | routed FSM | met |
 | phase_noise (stretch): Leeson ESTIMATE from .noise, 1 MHz | at most -110 dBc/Hz | -124.7 dBc/Hz | tt | extracted, estimate | met |
-| pushing (stretch): band 8, tail 8 | at most 50 MHz/V | 74.1 MHz/V (66.3 ff_hot, 42.9 ss_cold) | tt | extracted | missed (stretch, gates nothing) |
-| edge_swing_b0: calibrated swing at band 0 | 0.8 to 1.4 V | 0.996 to 1.116 V | ss_cold / ff_hot | extracted | met |
-| edge_swing_b15: calibrated swing at band 15 | 0.8 to 1.4 V | 1.055 to 1.133 V | tt / ff_hot | extracted | met |
-| edge_freq_b0: band 0 at the calibrated code | at least 2.60 GHz | 2.626 GHz | ff_hot | extracted | met |
-| edge_freq_b15: band 15 at the calibrated code | at most 2.30 GHz | 2.257 GHz | ff_hot | extracted | met |
-| recal_swing: swing after a band change and recalibration | 0.8 to 1.4 V | 1.055 V | tt | extracted | met |
-| cross_band_top (crossings) | at least 2.60 GHz | 2.6172 GHz | ff_caphigh | extracted | met |
-| cross_band_bottom (crossings) | at most 2.30 GHz | 2.2859 GHz | ss_caplow | extracted | met |
-| cross_band_step_min / max (crossings) | 5 to 45 MHz | 18.45 / 39.38 MHz | ss_caplow / ff_caphigh | extracted | met |
-| band_settled (crossings) | at most 0.2 MHz | 0.070 MHz | ff_hot_lowv | extracted | met |
-| cross_startup (crossings) | at most 150 ns | 29.8 ns | ff_caphigh | extracted | met |
-| fullscale_drawn_r: full-scale swing, band 15, tail code 15, every drawn series resistance at the kit's high values | at least 0.9 V | 0.926 V (1.082 tt, 1.072 ff_hot) | ss_cold | extracted, with R | met |
-| xcp_gneg (pewlc_xcp alone): negative conductance against the coil's loss, full scale | at least 2.5 | 3.62 | ff_hot | extracted, per finger | met |
+| pushing (stretch): band 8, tail 8 | at most 50 MHz/V | 65.8 MHz/V (59.1 ff_hot, 31.4 ss_cold) | tt | extracted | missed (stretch, gates nothing) |
+| edge_swing_b0: calibrated swing at band 0 | 0.8 to 1.4 V | 1.001 to 1.124 V | ss_cold / ff_hot | extracted | met |
+| edge_swing_b15: calibrated swing at band 15 | 0.8 to 1.4 V | 1.035 to 1.115 V | tt / ff_hot | extracted | met |
+| edge_freq_b0: band 0 at the calibrated code | at least 2.60 GHz | 2.635 GHz | ff_hot | extracted | met |
+| edge_freq_b15: band 15 at the calibrated code | at most 2.30 GHz | 2.242 GHz | ff_hot | extracted | met |
+| recal_swing: swing after a band change and recalibration | 0.8 to 1.4 V | 1.035 V | tt | extracted | met |
+| cross_band_top, cross_band_top_margin (eight crossings) | at least 2.60 / 2.62 GHz | 2.6264 GHz | ff_caphigh | extracted | met |
+| cross_band_bottom, cross_band_bottom_margin (eight crossings) | at most 2.30 / 2.28 GHz | 2.2747 GHz | ss_hot_caplow | extracted | met |
+| cross_band_step_min / max (crossings) | 5 to 45 MHz | 19.45 / 43.96 MHz | ss_caplow / ff_hot_lowv_caphigh | extracted | met |
+| band_settled (crossings) | at most 0.2 MHz | 0.069 MHz | ff_cold_lowv_caphigh | extracted | met |
+| cross_startup (crossings) | at most 150 ns | 32.3 ns | ss_hot_highv_caphigh | extracted | met |
+| fullscale_drawn_r: full-scale swing, band 15, tail code 15, every drawn series resistance at the kit's high values | at least 0.9 V | 0.928 V (1.091 tt, 1.089 ff_hot) | ss_cold | extracted, with R | met |
+| macro_gneg (the whole flat macro): negative conductance against the coil's loss at the tank's resonance, band 15, tail code 15 | at least 2.5 | 2.98 (3.25 tt, 3.41 ss_cold) | ff_hot | flat macro, per finger | met |
+| xcp_gneg (pewlc_xcp alone): negative conductance against the coil's loss, full scale | at least 2.5 | 3.63 | ff_hot | extracted, per finger | met |
 | dac_full_scale (pewlc_dac alone) | 3.6 to 4.4 mA | 4.283 to 4.303 mA | ss_cold / ff_hot | extracted, per finger | met |
 | dac_step_min (pewlc_dac alone): smallest step, 30 mismatch samples | at least 133 uA | 257.5 uA | tt | extracted, per finger | met |
-| bank_dc_lsb (pewlc_bank alone): capacitance step per LSB | 35 to 65 fF | 42.9 to 57.5 fF | ff_hot / ss_cold | extracted, per finger | met |
-| bank_carry_min (pewlc_bank alone): smallest step of a major carry | at least 0.5 LSB | 0.965 LSB | ff_hot | extracted, per finger | met |
+| bank_dc_lsb (pewlc_bank alone): capacitance step per LSB | 35 to 65 fF | 46.0 to 61.5 fF | ff_hot / ss_cold | extracted, per finger | met |
+| bank_carry_min (pewlc_bank alone): smallest step of a major carry | at least 0.5 LSB | 0.966 LSB | ff_hot | extracted, per finger | met |
 | det_droop_rate (pewlc_det alone): DET's fall after the swing steps down | at least 3 mV/ns | 6.03 mV/ns | ss_cold | extracted, per finger | met |
 | det_ratio_a (pewlc_det alone): coupling ratio | at least 0.95 | 0.959 | ff_hot | extracted, per finger | met |
-| cmp_tdec (pewlc_cmp alone): decision time at 1 mV, both polarities, inputs at 0.29 to 0.38 V | at most 5 ns | 4.06 ns (1.66 tt, 1.14 ff_hot) | ss_cold | extracted, per finger | met |
+| cmp_tdec (pewlc_cmp alone): decision time at 1 mV, both polarities, inputs at 0.29 to 0.38 V | at most 5 ns | 4.06 ns (1.14 ff_hot) | ss_cold | extracted, per finger | met |
 
-The rows band_settled, edge_*, recal_swing, model_fsm, cross_*, fullscale_drawn_r and the drawn
-blocks' rows are the project's own (from the plan's reviews, the crossings and the architecture's
-budgets); the others are the specification's, locked. The band coverage is centred on the
-extracted blocks (design notes 18 and 25).
+The rows band_settled, band_*_margin, edge_*, recal_swing, model_fsm, cross_*, fullscale_drawn_r,
+macro_gneg and the drawn blocks' rows are the project's own (from the plan's reviews, the
+crossings and the architecture's budgets); the others are the specification's, locked. The band
+coverage is centred on the drawn macro (design notes 37).
 
-The drawn leaves (each `SIGNOFF PASS` in its own configuration: zero DRC errors in the kit's
+The drawn cells (each `SIGNOFF PASS` in its own configuration: zero DRC errors in the kit's
 KLayout deck and Magic's rules, LVS matched, planted faults caught where listed):
 
-| block | area (CELL.area_um2) | wiring (CELL.wiring_fF) | layout |
+| cell | area (CELL.area_um2) | wiring (CELL.wiring_fF) | layout |
 |---|---|---|---|
-| pewlc_xcp | 9672.0 um2 | 1139.4 fF | docs/layout/pewlc_xcp.png: 2 x 2 common-centroid PMOS and NMOS pairs with end dummies, OUTP/OUTN mirrored; under them the fixed capacitance, 396 one-finger pfets a side between n-tap ring sides, CF1 and CF2 mirrored about the axis with shared VSS straps |
+| pewlc (the top cell, flat) | 57763.5 um2 | 3806.3 fF (the whole flat macro) | docs/layout/pewlc.png: the bank at the bottom, the pair above it with the DAC to its right and the divider's reserved slot to its left, the detector above the pair and the comparator to its right; the pair's m5 trunks run from the bank's plates to the detector's inputs, OUTP and OUTN mirrored, and OUTP and OUTN (the coil's terminals) sit on them between the transistors and the bank; logic pins on the right edge; VDD and VSS rings on m4; LEF abstract build/layout/pewlc.lef |
+| pewlc_xcp | 9430.5 um2 | 1342.2 fF | docs/layout/pewlc_xcp.png: 2 x 2 common-centroid PMOS and NMOS pairs with end dummies, OUTP/OUTN mirrored, m5 over m4 trunks across each half; under them the fixed capacitance, 396 one-finger pfets a side between n-tap ring sides, CF1 and CF2 mirrored about the axis with shared VSS straps |
 | pewlc_dac | 6052.9 um2 | 731.2 fF | docs/layout/pewlc_dac.png: 15 units in one array, bits 3 and 2 common centroid, reference at the centre, dummy rows |
-| pewlc_bank | 9132.7 um2 | 614.3 fF | docs/layout/pewlc_bank.png: OUTP and OUTN halves mirrored about the switch column, bits grouped, a ring of dummy units, each bar onto its plates through a block of via2 |
+| pewlc_bank | 9458.6 um2 | 630.3 fF | docs/layout/pewlc_bank.png: OUTP and OUTN halves mirrored about the switch column, bits grouped, a ring of dummy units, each bar onto its plates through a block of via2 |
 | pewlc_det | 5960.3 um2 | 485.2 fF | docs/layout/pewlc_det.png: followers and replica followers interleaved in one row between end dummies, sinks in a second row, hold, coupling and bias parts mirrored about the OUTP/OUTN axis |
 | pewlc_cmp | 759.6 um2 | 134.8 fF | docs/layout/pewlc_cmp.png: input pair as a 2 x 2 common centroid with the kickback dummies beside it, latch, reset switches and SR latch mirrored, strobe buffer to one side |
 
-The tank with resistance (`make rc` on the same layouts, 2026-12-26, outside CI;
-runs/rc/README.md, which adds the loss up piece by piece at every corner):
+The top cell's own wiring around the leaves (`make top` on the same layouts, build/top/wiring.txt
+and build/top/trunks.txt; extracted, and geometry at the kit's high values):
+
+| figure | OUTP | OUTN | budget |
+|---|---|---|---|
+| wiring capacitance (to VSS and to the other nets) | 65.1 fF | 65.7 fF | 60 fF a side or less, equal within 1 % (0.92 %) |
+| resistance from the coil terminal to the farthest tank capacitance (the detector's input plate) | 0.0991 ohm | 0.0996 ohm | 0.1 ohm a side or less |
+| to the bank's farthest unit / the bank's port / the PMOS pair's bus | 0.0987 / 0.0852 / 0.0636 ohm | 0.0982 / 0.0849 / 0.0629 ohm | |
+
+The tank with resistance (`make rc`, outside CI; runs/rc/README.md, which adds the loss up piece
+by piece at every corner). These figures were made on the layouts of commit 432a7a0, before the
+pair's trunks were widened, the top cell drawn and the band re-centred; runs/rc/README.md says
+which of its sections were made again on the drawn macro:
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
@@ -131,14 +147,14 @@ Other figures of the same run, from the benches' logs:
 |---|---|---|---|---|
 | calibrated code, band 8 / band 0 / band 15 | 9 / 7 / 10 | 10 / 7 / 12 | 9 / 8 / 11 | extracted, whole benches |
 | calibrated code, band 8 / band 0 / band 15, the model at 1.10 V | 9 / 7 / 10 | 10 / 7 / 12 | 9 / 7 / 10 | model bench |
-| the model's swing against the core's at those codes, largest | 0.53 % | 0.08 % | 0.58 % | model bench |
-| the model's frequency at band 0 / band 15 | 2.6408 / 2.2221 GHz | 2.6366 / 2.1730 GHz | 2.6259 / 2.2580 GHz | model bench (its own figures) |
+| the model's swing against the core's at those codes, largest | 0.39 % | 0.03 % | 0.61 % | model bench |
+| the model's frequency at band 0 / band 15 | 2.6486 / 2.2035 GHz | 2.6428 / 2.1517 GHz | 2.6351 / 2.2426 GHz | model bench (its own figures) |
 | DONE after reset release | 885.5 ns | 885.5 ns | 885.5 ns | whole bench (43 clock cycles from EN and reset) |
-| power after calibration, band 8 / band 0 / band 15 | 4.97 / 3.95 / 5.48 mW | 4.79 / 3.47 / 5.66 mW | 5.47 / 4.92 / 6.59 mW | extracted, whole benches |
+| power after calibration, band 8 / band 0 / band 15 | 4.97 / 3.95 / 5.48 mW | 4.80 / 3.47 / 5.65 mW | 5.47 / 4.92 / 6.59 mW | extracted, whole benches |
 | logic power, an estimate | 0.059 mW | | | flow bench: OpenSTA on the routed FSM, tt Liberty, inputs toggling one cycle in ten |
-| swing at band 15 on band 0's code, before recalibration | 0.734 V | | | extracted, bandchange bench: why a band change needs a recalibration |
-| full-scale swing, band 15 (start-up bench) | 1.379 V | 1.230 V | 1.424 V | extracted |
-| phase noise estimate: noise factor | F 8.6 | | | extracted, pnoise bench |
+| swing at band 15 on band 0's code, before recalibration | 0.715 V | | | extracted, bandchange bench: why a band change needs a recalibration |
+| full-scale swing, band 15 (start-up bench) | 1.361 V | 1.209 V | 1.405 V | extracted |
+| phase noise estimate: noise factor | F 8.55 | | | extracted, pnoise bench |
 
 ## Commands
 

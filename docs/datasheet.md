@@ -2,11 +2,12 @@
 
 A user's guide to the pewlc VCO core: what it is, how to connect and start it, what it does at the
 corners, and how far to trust each figure. Every figure names its source (extracted: pewlc_xcp,
-pewlc_dac and pewlc_bank simulated from their extracted layouts, with pewlc_det and pewlc_cmp as
-schematics, which the trip row's mismatch needs; extracted with R: the same with every drawn
-series resistance written in; schematic; model: the Verilog-A model) and the run that made it.
-"The sign-off run" is `bash .ci/run` (make test) in a fresh clone on 2026-12-26 at commit daf4157
-(and again at 23f2cb6, with the same figures), which runs `signoff run` on every configuration in signoff/; the README's results table comes from
+pewlc_dac and pewlc_bank simulated from their extracted layouts inside the top cell's extracted
+wiring, with pewlc_det and pewlc_cmp as schematics, which the trip row's mismatch needs; extracted
+with R: the same with every drawn series resistance written in; flat macro: signoff's extraction
+of the whole drawn top cell; schematic; model: the Verilog-A model) and the run that made it.
+"The sign-off run" is `bash .ci/run` (make test) in a fresh clone on 2026-12-26 at commit 730720d,
+which runs `signoff run` on every configuration in signoff/; the README's results table comes from
 the same run.
 
 Sign-off: every configuration in signoff/ ends in SIGNOFF PASS in the sign-off run. What stays open
@@ -122,53 +123,57 @@ ff_caphigh (ff, 1.98 V, 85 C, passives high), ff_hot_lowv (ff, 1.62 V, 85 C).
 
 | quantity | condition | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| band 0 frequency (band_top) | tail code 8 | at least 2.60 GHz | 2.6408 | 2.6366 | 2.6259 GHz | extracted |
-| band 15 frequency (band_bottom) | tail code 8 | at most 2.30 GHz | 2.2221 | 2.1730 | 2.2580 GHz | extracted |
-| smallest adjacent band step (band_step_min) | tail code 8, no inversion | at least 5 MHz | 20.53 | 22.17 | 18.27 MHz | extracted |
-| largest adjacent band step (band_step_max) | tail code 8, each band settled | at most 45 MHz | 35.25 | 39.26 | 31.07 MHz | extracted |
-| start-up, settled within 10 % (startup) | band 15, tail code 15, from EN | at most 150 ns | 27.9 | 21.2 | 27.9 ns | extracted |
-| calibrated swing, differential peak (cal_swing, main_tt) | band 8, whole circuit with the FSM | 0.8 to 1.4 V | 1.096 (code 9) | 1.063 (code 10) | 1.061 V (code 9) | extracted |
-| frequency after calibration (main_freq_tt) | band 8 | | 2.3898 | 2.3506 | 2.4075 GHz | extracted |
-| total power after calibration (power_tt) | band 8, supply and IBIAS, logic not in it | at most 12 mW at tt | 4.97 | 4.79 | 5.47 mW | extracted |
+| band 0 frequency (band_top) | tail code 8 | at least 2.60 GHz | 2.6486 | 2.6428 | 2.6351 GHz | extracted |
+| band 15 frequency (band_bottom) | tail code 8 | at most 2.30 GHz | 2.2035 | 2.1517 | 2.2426 GHz | extracted |
+| smallest adjacent band step (band_step_min) | tail code 8, no inversion | at least 5 MHz | 21.56 | 23.15 | 19.30 MHz | extracted |
+| largest adjacent band step (band_step_max) | tail code 8, each band settled | at most 45 MHz | 37.55 | 42.12 | 33.21 MHz | extracted |
+| start-up, settled within 10 % (startup) | band 15, tail code 15, from EN | at most 150 ns | 28.9 | 24.7 | 29.0 ns | extracted |
+| calibrated swing, differential peak (cal_swing, main_tt) | band 8, whole circuit with the FSM | 0.8 to 1.4 V | 1.085 (code 9) | 1.049 (code 10) | 1.053 V (code 9) | extracted |
+| frequency after calibration (main_freq_tt) | band 8 | | 2.3804 | 2.3384 | 2.4008 GHz | extracted |
+| total power after calibration (power_tt) | band 8, supply and IBIAS, logic not in it | at most 12 mW at tt | 4.97 | 4.80 | 5.47 mW | extracted |
 | trip error, 3 sigma about the mean (trip_3sigma) | 30 fixed-seed mismatch samples, untrimmed | at most 80 mV | -44.8 to +44.2 mV | | | schematic (detector, comparator) |
-| model frequency error (model_freq) | bands 0, 8, 15 at the calibrated code | at most 1 % | 0.10 | 0.35 | 0.03 % | model against extracted |
+| model frequency error (model_freq) | bands 0, 8, 15 at the calibrated code | at most 1 % | 0.12 | 0.33 | 0.04 % | model against extracted |
 | logic bench (fsm_bench) and reset test (fsm_reset) | 281 calibrations; Icarus | 0 failures, 0 unknown | 0, 0 | | | RTL |
 | flow (flow_violations, setup and hold slack) | sky130hd, 50 MHz, 5 % derate, slow and fast | 0, at least 0 ns | 0 violations, setup 10.75 ns, hold 0.10 ns | | | routed FSM |
 | phase noise at 1 MHz (stretch), a Leeson ESTIMATE from .noise | band 8, tail 8 | at most -110 dBc/Hz | -124.7 dBc/Hz | | | extracted, estimate |
-| supply pushing (stretch) | band 8, tail 8 | at most 50 MHz/V | 74.1 (missed) | 42.9 | 66.3 MHz/V (missed) | extracted |
+| supply pushing (stretch) | band 8, tail 8 | at most 50 MHz/V | 65.8 (missed) | 31.4 | 59.1 MHz/V (missed) | extracted |
 
 ### 5.2 The project's own rows
 
 | quantity | condition | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| a band's drift between two windows in its slot (band_settled) | band bench, every band | at most 0.2 MHz | 0.014 | 0.083 | 0.009 MHz | extracted |
-| calibrated swing, band 0 (edge_swing_b0) | whole circuit | 0.8 to 1.4 V | 1.073 (code 7) | 0.996 (code 7) | 1.116 V (code 8) | extracted |
-| calibrated swing, band 15 (edge_swing_b15) | whole circuit | 0.8 to 1.4 V | 1.055 (code 10) | 1.062 (code 12) | 1.133 V (code 11) | extracted |
-| band 0 at the calibrated code (edge_freq_b0) | whole circuit | at least 2.60 GHz | 2.6434 | 2.6425 | 2.6259 GHz | extracted |
-| band 15 at the calibrated code (edge_freq_b15) | whole circuit | at most 2.30 GHz | 2.2216 | 2.1655 | 2.2573 GHz | extracted |
-| swing after a band change 0 to 15 and EN low-high (recal_swing) | whole circuit | 0.8 to 1.4 V | 1.055 V | | | extracted |
+| band 0 and band 15 with margin (band_top_margin, band_bottom_margin) | tail code 8 | at least 2.62 / at most 2.28 GHz | 2.6486 / 2.2035 | 2.6428 / 2.1517 | 2.6351 / 2.2426 GHz | extracted |
+| a band's drift between two windows in its slot (band_settled) | band bench, every band | at most 0.2 MHz | 0.010 | 0.065 | 0.011 MHz | extracted |
+| calibrated swing, band 0 (edge_swing_b0) | whole circuit | 0.8 to 1.4 V | 1.080 (code 7) | 1.001 (code 7) | 1.124 V (code 8) | extracted |
+| calibrated swing, band 15 (edge_swing_b15) | whole circuit | 0.8 to 1.4 V | 1.035 (code 10) | 1.039 (code 12) | 1.115 V (code 11) | extracted |
+| band 0 at the calibrated code (edge_freq_b0) | whole circuit | at least 2.60 GHz | 2.6517 | 2.6488 | 2.6351 GHz | extracted |
+| band 15 at the calibrated code (edge_freq_b15) | whole circuit | at most 2.30 GHz | 2.2034 | 2.1446 | 2.2417 GHz | extracted |
+| swing after a band change 0 to 15 and EN low-high (recal_swing) | whole circuit | 0.8 to 1.4 V | 1.035 V | | | extracted |
 | logic on the model's tables (model_fsm) | 48 calibrations: 16 bands, 3 thresholds | 0 failures | 0 | 0 | 0 | model, RTL |
-| full-scale swing with every drawn series resistance (fullscale_drawn_r) | band 15, tail code 15, the kit's high sheet and contact values at every corner | at least 0.9 V | 1.082 | 0.926 | 1.072 V | extracted with R |
-| power after calibration, band 0 / band 15 | whole circuit | | 3.95 / 5.48 | 3.47 / 5.66 | 4.92 / 6.59 mW | extracted |
+| full-scale swing with every drawn series resistance (fullscale_drawn_r) | band 15, tail code 15, the kit's high sheet and contact values at every corner, the trunks' drawn resistance | at least 0.9 V | 1.091 | 0.928 | 1.089 V | extracted with R |
+| the whole drawn macro's negative conductance over the coil's loss (macro_gneg, signoff/pewlc_top.toml) | band 15, tail code 15, at the tank's resonance | at least 2.5 | 3.25 | 3.41 | 2.98 | flat macro |
+| power after calibration, band 0 / band 15 | whole circuit | | 3.95 / 5.48 | 3.47 / 5.65 | 4.92 / 6.59 mW | extracted |
 
-At the crossings (signoff/pewlc_crossings.toml, same run): band 0 at 2.6172 GHz or more
-(ff_caphigh), band 15 at 2.2859 GHz or less (ss_caplow), steps 18.45 to 39.38 MHz, drift 0.070 MHz
-or less, start-up 29.8 ns or less (ff_caphigh); all met. The drawn blocks alone (their own
-configurations, per-finger extraction): the pair's negative conductance at full scale 3.62 to
-4.52 times the coil's loss (at least 2.5); the DAC's full scale 4.283 to 4.303 mA (3.6 to 4.4)
-and its smallest step 257.5 uA over 30 mismatch samples (at least 133); the bank's LSB 42.9 to
-57.5 fF (35 to 65) and its smallest major-carry step 0.965 LSB (at least 0.5); the detector's
-droop 6.03 to 7.51 mV/ns (at least 3) and coupling ratio 0.959 to 0.968 (at least 0.95); the
-comparator's decision at 1 mV 1.14 to 4.06 ns (at most 5, ss_cold the slowest).
+At the eight crossings (signoff/pewlc_crossings.toml, same run; runs/crossings/README.md): band 0
+at 2.6264 GHz or more (ff_caphigh), band 15 at 2.2747 GHz or less (ss_hot_caplow), steps 19.45
+to 43.96 MHz (the largest at ff, 1.62 V, 85 C with the passives high), drift 0.069 MHz or less,
+start-up 32.3 ns or less (ss, 1.98 V, 85 C with the passives high); all met, with both edge
+margins. The drawn blocks alone (their own configurations, per-finger extraction): the pair's
+negative conductance at full scale 3.63 to 4.53 times the coil's loss (at least 2.5); the DAC's
+full scale 4.283 to 4.303 mA (3.6 to 4.4) and its smallest step 257.5 uA over 30 mismatch samples
+(at least 133); the bank's LSB 46.0 to 61.5 fF (35 to 65) and its smallest major-carry step 0.966
+LSB (at least 0.5); the detector's droop 6.03 to 7.51 mV/ns (at least 3) and coupling ratio 0.959
+to 0.968 (at least 0.95); the comparator's decision at 1 mV 1.14 to 4.06 ns (at most 5, ss_cold
+the slowest).
 
-With resistance (`make rc` on the same layouts, 2026-12-26, outside CI; runs/rc/README.md) the
-tank loses more than the capacitance-only figures show. At band 15 and ss_cold the fixed
-capacitance's drawn resistance adds 0.80 mS and the bank's switch paths 0.53 mS to the coil's
-4.06 mS, and the pair's gate poly about 0.3 mS more. With all of it, at each corner's own sheet
-values, the full-scale swing at band 15 is 1.140, 0.926 and 1.197 V at tt, ss_cold and ff_hot,
-and the band bench puts band 0 at 2.6308, 2.6265 and 2.6157 GHz and band 15 at 2.2064, 2.1588
-and 2.2448 GHz (extracted with R). Expect the calibrated code to sit one or two codes higher than
-the tables above say; at ss_cold, band 15, code 15 still gives 0.93 V.
+With resistance the tank loses more than the capacitance-only figures show. On the layouts before
+the top cell was drawn (`make rc`, runs/rc/README.md, which says which of its sections were made
+again), at band 15 and ss_cold the fixed capacitance's drawn resistance added 0.80 mS and the
+bank's switch paths 0.53 mS to the coil's 4.06 mS, and the pair's gate poly about 0.3 mS more.
+With every drawn resistance at the kit's high values, the trunks' included, the full-scale swing
+at band 15 is 1.091, 0.928 and 1.089 V at tt, ss_cold and ff_hot (fullscale_drawn_r above).
+Expect the calibrated code to sit one or two codes higher than the tables above say; at ss_cold,
+band 15, code 15 still gives 0.93 V.
 
 DONE rises at 885.5 ns at every corner (whole benches: EN at 10 ns, RST_N at 30 ns). The logic's
 own power is not in the figures above: the flow bench's OpenSTA estimate on the routed FSM at tt is
@@ -180,12 +185,13 @@ own power is not in the figures above: the flow bench's OpenSTA estimate on the 
 |---|---|---|---|---|
 | calibrated code at bands 0 / 8 / 15, model (threshold 1.10 V) | 7 / 9 / 10 | 7 / 10 / 12 | 7 / 9 / 10 | model, RTL |
 | calibrated code at bands 0 / 8 / 15, whole circuit | 7 / 9 / 10 | 7 / 10 / 12 | 8 / 9 / 11 | extracted |
-| frequency error at those codes, largest | 0.10 % | 0.35 % | 0.03 % | model against a separate extracted run |
-| swing error at those codes, largest | 0.53 % | 0.08 % | 0.58 % | model against a separate extracted run |
+| frequency error at those codes, largest | 0.12 % | 0.33 % | 0.04 % | model against a separate extracted run |
+| swing error at those codes, largest | 0.39 % | 0.03 % | 0.61 % | model against a separate extracted run |
 
 The codes that differ at ff_hot come from the detector, which the model leaves out: the detector
 trips above 1.10 V at ff_hot (runs/budget/trip.csv). The model calibrated at every band code and
-corner is in runs/model/calibration.csv.
+corner is in runs/model/calibration.csv, made on the layouts before the top cell (`make
+model-cal`; not made again here).
 
 ### 5.4 The sixteen corners
 
@@ -196,14 +202,17 @@ smallest step and the largest drift at tail code 8, and the start-up time and fu
 band 15 and tail code 15. No row judges these corners, so use them to see how far each figure
 moves beyond the corners of section 3. docs/datasheet/corners.py writes the table, with the worst
 corner of each figure, from runs/corners/corners.csv into
-[datasheet/corners.md](datasheet/corners.md). The record has not been made yet on the finished
-macro.
+[datasheet/corners.md](datasheet/corners.md), made on the drawn macro at commit 0ea5c87
+(2026-12-26): both band edges keep their 20 MHz margins at all sixteen, the largest step is
+43.96 MHz (ff, 1.62 V, 85 C, passives high) and the largest drift 0.069 MHz.
 
 ## 6. Error budgets
 
 The budgets are generated by docs/datasheet/budget.py into docs/datasheet/budget.md from the
-records of `make budget` (runs/budget/, made again on 2026-12-26 on the layouts of the sign-off
-run), the model's calibration records (runs/model/, likewise) and the sign-off run's values.
+records of `make budget` (runs/budget/) and the model's calibration records (runs/model/), both
+made on 2026-12-26 on the layouts before the top cell was drawn and the band re-centred, and from
+that earlier sign-off run's values; they were not made again on the drawn macro. Today's worst
+figures are given beside them.
 
 The full tables are in [datasheet/budget.md](datasheet/budget.md). In short:
 
@@ -213,19 +222,21 @@ The full tables are in [datasheet/budget.md](datasheet/budget.md). In short:
   with the band code), then the supply (+18.9 / -13.2 MHz at band 0, +13.5 / -10.7 MHz at band
   15: the fixed capacitance follows the output common mode); the transistors' own corner and the
   temperature move either end by 2.4 MHz or less. The adverse shifts add to 23.0 MHz at band 0
-  and 69.5 MHz at band 15, inside both margins. The worst measured combinations are 2.6172 GHz at
-  band 0 (ff_caphigh) and 2.2859 GHz at band 15 (ss_caplow): 17.2 and 14.1 MHz of margin left.
+  and 69.5 MHz at band 15, inside both margins. On the drawn macro the worst measured combinations
+  of the sign-off run are 2.6264 GHz at band 0 (ff_caphigh) and 2.2747 GHz at band 15
+  (ss_hot_caplow): 26.4 and 25.3 MHz of margin to the specification, 6.4 and 5.3 MHz beyond the
+  20 MHz that the project keeps; the sixteen corners agree (section 5.4).
 - **Extraction** moved band 0 by -293 MHz and band 15 by -166 MHz at tt (extracted against
-  schematic); the band was re-centred for the extracted blocks, so this is in the nominal. What
-  stays uncertain is the top level that joins the blocks, not drawn: OUTP and OUTN carry an
-  estimated 15 fF of wire each (spice/pewlc.spice). By f dC / 2C, each further 10 fF on each side
+  schematic); the band was re-centred for the extracted blocks, so this is in the nominal. The top
+  cell's own wiring (65.1 and 65.7 fF on OUTP and OUTN, build/top/wiring.txt) and 20 fF a side
+  reserved for the divider are in the nominal too. By f dC / 2C, each further 10 fF on each side
   (5 fF differential against the 1.81 pF tank at band 0) lowers band 0 by about 3.7 MHz
   (an estimate, computed, not simulated).
 - **Resistance.** The rows come from capacitance-only extraction. With every drawn series
   resistance (section 5.2) the tank's Q falls, so the swing at a given code falls and calibration
   picks a higher code, and the pair's gate poly delays its gm, which the tank sees as about 100 fF
-  more at full scale: band 0 falls 10 to 11 MHz at tail code 8 on the stand-in, 2.6157 GHz at
-  ff_hot (runs/rc/README.md). The band bench cannot run on the rc extraction itself.
+  more at full scale: on the layouts before the top cell, band 0 fell 10 to 11 MHz at tail code 8
+  on the stand-in (runs/rc/README.md). The band bench cannot run on the rc extraction itself.
 - **Model.** The model's frequency lies within 0.43 % of the core at the calibrated codes: 11.4 MHz
   at band 0. A user who takes the coverage from the model should keep that in the budget.
 - **Swing.** Calibration keeps the largest code whose swing is at or below the trip point, so the
@@ -234,28 +245,29 @@ The full tables are in [datasheet/budget.md](datasheet/budget.md). In short:
   with mismatch (3 sigma); one code step is at most 124 mV (the model, ff_hot, band 0, code 7 to 8,
   over the architecture's 120 mV since the DAC's full scale rose, design notes 28). The sum puts
   the swing between 0.903 and 1.167 V, 103 mV above 0.8 V and 233 mV below 1.4 V. Measured on the
-  whole circuit at bands 0, 8 and 15 and the three corners: 0.996 to 1.133 V.
+  whole circuit at bands 0, 8 and 15 and the three corners (sign-off run, drawn macro): 1.001 to
+  1.124 V.
 
 ## 7. Area
 
-Measured on the drawn blocks' layouts (CELL.area_um2 of each block's own sign-off configuration,
-signoff/pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml, pewlc_det.toml, pewlc_cmp.toml, in the
+Measured on the drawn layouts (CELL.area_um2 of each cell's own sign-off configuration in the
 sign-off run):
 
-| block | area | wiring capacitance | what is drawn |
+| cell | area | wiring capacitance | what is drawn |
 |---|---|---|---|
-| pewlc_xcp | 9672.0 um2 | 1139.8 fF | 2 x 2 common-centroid PMOS and NMOS pairs with dummies, OUTP/OUTN mirrored; the fixed capacitance under them, 396 one-finger pfets a side between n-tap ring sides |
-| pewlc_dac | 6052.9 um2 | 731.4 fF | 15 units in one array, bits 3 and 2 common centroid, the reference at the centre, dummy rows |
-| pewlc_bank | 9132.7 um2 | 614.3 fF | OUTP and OUTN halves mirrored about the switch column, bits grouped, a ring of dummy units; each bar meets its plates through a block of via2 |
+| pewlc, the top cell | 57763.5 um2 | 3806.3 fF (the flat macro) | the five leaves, the pair's m5 trunks to the bank and the detector, DET and REP matched, VDD and VSS rings, logic pins on the right edge, the divider's reserved slot left of the pair (docs/layout/pewlc.png) |
+| pewlc_xcp | 9430.5 um2 | 1342.2 fF | 2 x 2 common-centroid PMOS and NMOS pairs with dummies, OUTP/OUTN mirrored, m5 over m4 trunks across each half; the fixed capacitance under them, 396 one-finger pfets a side between n-tap ring sides |
+| pewlc_dac | 6052.9 um2 | 731.2 fF | 15 units in one array, bits 3 and 2 common centroid, the reference at the centre, dummy rows |
+| pewlc_bank | 9458.6 um2 | 630.3 fF | OUTP and OUTN halves mirrored about the switch column, bits grouped, a ring of dummy units; each bar meets its plates through a block of via2 |
 | pewlc_det | 5960.3 um2 | 485.2 fF | the followers and the replica followers interleaved in one row between end dummies, the sinks in a second row; hold, coupling and bias parts mirrored about the OUTP/OUTN axis |
 | pewlc_cmp | 759.6 um2 | 134.8 fF | the input pair as a 2 x 2 common centroid with the kickback dummies beside it, the latch, reset switches and SR latch mirrored about the cell's axis, the strobe buffer to one side |
-| the five leaves | 31577.5 um2 | | |
+| the five leaves | 31661.9 um2 | | |
 
-Each block: zero DRC errors (the kit's KLayout deck and Magic's rules) and an LVS match in its own
-configuration, SIGNOFF PASS in the same run.
+Each cell: zero DRC errors (the kit's KLayout deck and Magic's rules) and an LVS match in its own
+configuration, SIGNOFF PASS in the same run; the top cell's LEF abstract passes signoff's lef check.
 
-The top level that joins the blocks is not drawn, so no area is given for the whole macro; the
-leaves alone take 0.0316 mm2 of the architecture's 0.04 mm2.
+The macro's box is 0.0578 mm2, over the architecture's 0.04 mm2: the leaves' shapes do not tile
+(design notes 38, signoff/pending).
 
 ## 8. Curves
 
@@ -307,20 +319,25 @@ Its tests: tests/test_model.py (known answers in ngspice) and the model bench at
 ## 10. Status and limits
 
 - Every row of every configuration is met in the sign-off run, and each configuration ends in
-  SIGNOFF PASS (pewlc, pewlc_crossings, pewlc_loss, pewlc_xcp, pewlc_dac, pewlc_bank, pewlc_det,
-  pewlc_cmp). The stretch row pushing is missed at tt and ff_hot (74.1 and 66.3 MHz/V against 50)
-  and gates nothing: the fixed capacitance's short gate follows the output common mode, and so
-  the supply.
-- With the fixed capacitance's drawn resistance alone the full-scale swing at ss_cold falls 11.0 %
-  against "c" with the kit's high sheet values, where that aim is 10 %; with every drawn
-  resistance it is 0.926 V, over the 0.9 V budget (section 5.2). The start-up bench on the rc
-  extraction itself would take about two days a corner (signoff/pending).
-- The bank with every unit on has a Q of 36.8 at 2.45 GHz at ss_cold on "c" and 13.8 with its
-  drawn switch paths, under the architecture's 40 (docs/design-notes.md, notes 20 and 31).
-- Not drawn: the top level that joins the blocks. pewlc_det and pewlc_cmp are drawn and signed
-  off in their own configurations but are simulated as schematics in the whole-circuit rows, and
-  the nets between blocks carry estimated wire loads. The drawn detector loads the tank with about
-  12 fF more than its schematic (design notes 29).
-- The band-0 margin is thin by nature: 17.2 MHz (0.66 %) at the worst crossing (ff_caphigh) on
-  "c", and the pair's gate poly takes 10 to 11 MHz of it at tail code 8.
+  SIGNOFF PASS (pewlc, pewlc_crossings, pewlc_loss, pewlc_top, pewlc_xcp, pewlc_dac, pewlc_bank,
+  pewlc_det, pewlc_cmp). The stretch row pushing is missed at tt and ff_hot (65.8 and 59.1 MHz/V
+  against 50) and gates nothing: the fixed capacitance's short gate follows the output common
+  mode, and so the supply.
+- With the fixed capacitance's drawn resistance alone the full-scale swing at ss_cold fell 11.0 %
+  against "c" with the kit's high sheet values on the layouts before the top cell (runs/rc), where
+  that aim is 10 %; with every drawn resistance it is 0.928 V, over the 0.9 V budget (section
+  5.2). The start-up bench on the rc extraction itself would take about two days a corner
+  (signoff/pending).
+- The bank with every unit on had a Q of 36.8 at 2.45 GHz at ss_cold on "c" and 13.8 with its
+  drawn switch paths (before its unit grew to 7.66 um), under the architecture's 40
+  (docs/design-notes.md, notes 20 and 31).
+- The macro's box is 57,763 um2 against a budget of 0.04 mm2, and the trunks' wiring is 65.1 and
+  65.7 fF against 60 fF a side (design notes 36 and 38; signoff/pending). The trunks meet their
+  0.1 ohm and are equal within 1 %.
+- pewlc_det and pewlc_cmp are drawn and signed off in their own configurations but are simulated
+  as schematics in the whole-circuit rows; the drawn detector loads the tank with about 12 fF more
+  than its schematic (design notes 29). The CML divider is not drawn: 20 fF a side stands at its
+  taps in the benches.
+- The band-0 margin: 26.4 MHz (1.0 %) at the worst crossing (ff_caphigh) on "c"; on the layouts
+  before the top cell the pair's gate poly took 10 to 11 MHz of it at tail code 8.
 - Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; see the README.
