@@ -206,7 +206,8 @@ at its end); "the sign-off run" is ``bash .ci/run`` in a fresh clone, whose tabl
      - the next pieces of work would overrun CI's time
      - medium
      - records with no row leave CI (runs/records/pewlc_records.toml); the circuit faults are
-       caught by block-alone rows in seconds (design notes 33)
+       caught by block-alone rows in seconds (design notes 33); with the drawn macro, the eight
+       crossings and the longer band slot the budget is missed (signoff/pending, ci-time)
      - each configuration's time in CI's log and the README (Performance)
    * - R28
      - the top cell was floorplanned with no room for the divider

@@ -29,7 +29,8 @@ drives ngspice at the typical, slow and fast corners.
 ## Results
 
 Run: `bash .ci/run` (make test) in a fresh clone with no HOME on 2026-12-26 at commit 730720d,
-which runs `signoff run` on the nine configurations in signoff/: pewlc.toml (every locked row),
+and again at 2e35019 (which changes only documents, the order of the benches in
+signoff/pewlc.toml and how the trunks' two solves run: every figure the same), which runs `signoff run` on the nine configurations in signoff/: pewlc.toml (every locked row),
 pewlc_crossings.toml, pewlc_loss.toml (every drawn series resistance), the top cell's
 pewlc_top.toml, and the drawn leaves' pewlc_xcp.toml, pewlc_dac.toml, pewlc_bank.toml,
 pewlc_det.toml and pewlc_cmp.toml. Every configuration's last line is `SIGNOFF PASS`. The worst
@@ -266,24 +267,35 @@ A make target stops with `error: TOOL is not installed` when one of these is mis
 
 ## Performance
 
-- `bash .ci/run` in a fresh clone with no HOME (its installs, then `make test`: netlists, the five
-  layouts, the three extractions that signoff/pewlc.toml simulates and their stand-ins with
-  resistance, the FSM's and the model's builds, 91 Python tests, the eight sign-off configurations
-  with their planted faults) on this machine's 8 cores, at commit 23f2cb6: 23.5 minutes wall on
-  2026-12-26, the machine otherwise idle (24.2 minutes at daf4157 with `make rc` beside it). Each
-  configuration's `signoff run` at 23f2cb6: signoff/pewlc.toml 1058 s (the whole circuit at three
-  corners and at the band edges, the band-change bench, the model bench at three corners, 30
-  mismatch samples of the trip bench, the flow, and the logic fault), pewlc_crossings.toml 146 s,
-  pewlc_loss.toml 53 s, pewlc_dac.toml 40 s (30 mismatch samples of the DAC's DC bench),
-  pewlc_xcp.toml 21 s and pewlc_bank.toml 11 s (each with its circuit faults), pewlc_det.toml
-  10 s, pewlc_cmp.toml 8 s. Building and the Python tests took about a minute.
-- Where the time went before, and what was done (design notes 33): signoff/pewlc.toml took
-  1249 s in the run that preceded this work. The three benches with no row (headroom, tailsweep,
-  trip_cmp, about 100 s of wall) moved to runs/records/pewlc_records.toml, and the two circuit
-  faults, which rebuilt and re-extracted a block and then reran the startup and band benches at
-  every corner (about 240 s), are now caught by the drawn blocks' own rows in seconds. The budget
-  of the architecture (signoff/pewlc.toml 20 minutes, every other configuration 8 minutes
-  together, building 2 minutes) holds: 17.6 minutes, 4.8 minutes and about a minute.
+- `bash .ci/run` in a fresh clone with no HOME (its installs, then `make test`: netlists, the six
+  layouts, the three extractions that signoff/pewlc.toml simulates, the top cell's wiring and its
+  trunks' resistance, the stand-ins with resistance, the FSM's and the model's builds, 104 Python
+  tests, the nine sign-off configurations with their planted faults) on this machine's 8 cores, at
+  commit 730720d on 2026-12-26: 43.7 minutes wall, with two other workers' simulations running
+  beside it (a load of about 9 to 13 on the 8 cores). Each configuration's `signoff run`:
+  signoff/pewlc.toml 1544 s, pewlc_crossings.toml 448 s (eight crossings, each with the 950 ns
+  band bench), pewlc_loss.toml 113 s, pewlc_dac.toml 67 s, pewlc_xcp.toml 52 s, pewlc_top.toml
+  35 s, pewlc_bank.toml 24 s, pewlc_det.toml 17 s, pewlc_cmp.toml 7 s. Building took 5 minutes,
+  3 of them the trunks' resistance solved on the top cell's GDS at a 0.2 um grid.
+- Where the time goes in signoff/pewlc.toml (wall time of each run in that CI run, under that load):
+  the model bench 650 s a corner (the band and tail sweeps side by side, about 470 s, then the
+  model and the core at three codes), the whole-circuit runs 360 to 500 s each (ten of them:
+  whole, whole_b0 and whole_b15 at three corners, the band-change bench at tt), the band bench
+  350 s a corner, 30 trip samples of about 56 s, the flow 180 s. They add to about 9,400 s of
+  one core. signoff starts the runs in the order of the rows that need them (the locked rows
+  first), so the model bench and the band-edge runs start late and finish last; listing the
+  benches longest first in the configuration did not change that order. The band bench's slot grew from 44 to 52 ns for the bank's settling (design notes 37), and the eight
+  crossings run it at every corner.
+- The second fresh-clone run, at 2e35019, took 52.1 minutes with the same kind of load beside it:
+  signoff/pewlc.toml 1885 s, pewlc_crossings.toml 625 s, pewlc_loss.toml 77 s, pewlc_dac.toml
+  68 s, pewlc_xcp.toml 43 s, pewlc_top.toml 27 s, pewlc_bank.toml 25 s, pewlc_det.toml 13 s,
+  pewlc_cmp.toml 10 s; building 5.5 minutes.
+- The architecture's time budget (signoff/pewlc.toml 20 minutes, every other configuration 8
+  minutes together, building 2 minutes) is missed in both runs, and no run was made on a machine
+  without other work (signoff/pending, ci-time).
+- The earlier reduction (design notes 33): the three benches with no row moved to
+  runs/records/pewlc_records.toml, and the two circuit faults are caught by the drawn blocks' own
+  rows in seconds.
 - The model bench: about 370 s a corner in an earlier run (at tt 369 s: the band sweep beside the tail sweep, then
   the model at 256 band and tail codes, the FSM in Icarus, the core at three codes).
 - The extracted blocks as Magic writes them, a device a finger, make a bench about ten times slower

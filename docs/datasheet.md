@@ -6,8 +6,8 @@ pewlc_dac and pewlc_bank simulated from their extracted layouts inside the top c
 wiring, with pewlc_det and pewlc_cmp as schematics, which the trip row's mismatch needs; extracted
 with R: the same with every drawn series resistance written in; flat macro: signoff's extraction
 of the whole drawn top cell; schematic; model: the Verilog-A model) and the run that made it.
-"The sign-off run" is `bash .ci/run` (make test) in a fresh clone on 2026-12-26 at commit 730720d,
-which runs `signoff run` on every configuration in signoff/; the README's results table comes from
+"The sign-off run" is `bash .ci/run` (make test) in a fresh clone on 2026-12-26 at commit 730720d
+(and again at 2e35019, with the same figures), which runs `signoff run` on every configuration in signoff/; the README's results table comes from
 the same run.
 
 Sign-off: every configuration in signoff/ ends in SIGNOFF PASS in the sign-off run. What stays open
