@@ -328,9 +328,10 @@ Its tests: tests/test_model.py (known answers in ngspice) and the model bench at
   that aim is 10 %; with every drawn resistance it is 0.928 V, over the 0.9 V budget (section
   5.2). The start-up bench on the rc extraction itself would take about two days a corner
   (signoff/pending).
-- The bank with every unit on had a Q of 36.8 at 2.45 GHz at ss_cold on "c" and 13.8 with its
-  drawn switch paths (before its unit grew to 7.66 um), under the architecture's 40
-  (docs/design-notes.md, notes 20 and 31).
+- The bank with every unit on has a Q of 34.7 at 2.45 GHz at ss_cold on "c" (39.2 at tt, 37.8 at
+  ff_hot, the sign-off run's bank_c bench with the 7.66 um unit), under the architecture's 40; with
+  its drawn switch paths it was 13.8 at ss_cold on the 7.43 um unit (docs/design-notes.md, notes
+  20 and 31).
 - The macro's box is 57,763 um2 against a budget of 0.04 mm2, and the trunks' wiring is 65.1 and
   65.7 fF against 60 fF a side (design notes 36 and 38; signoff/pending). The trunks meet their
   0.1 ohm and are equal within 1 %.
