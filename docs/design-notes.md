@@ -782,6 +782,12 @@ Magic's LEF, and the row macro_gneg on the flat extraction). Failures met while 
   less), and put the largest step at 43.96 MHz at ff, 1.62 V, 85 C with the passives high, a
   corner none of the crossings held: it joins them as ff_hot_lowv_caphigh. The CI run's figures
   are in the README.
+- Cost: the bank's switches are unchanged, so its Q with every unit on falls from 41.6 / 36.8 /
+  40.1 to 39.2 / 34.7 / 37.8 at tt / ss_cold / ff_hot (bank_c, the fresh-clone run at 2e35019),
+  and its area grows from 9132.7 to 9458.6 um2. With the bank alone widened and the old 0.1 ohm
+  trunk budget in the stand-in, fullscale_drawn_r fell to 0.903 V at ss_cold (a helper's run on
+  the bank before the top cell); with the trunks' drawn resistance it is 0.928 V (the CI run).
+  Wider switches in bits 2 and 3 are the next step if that margin is needed.
 
 ## 38. The macro's area
 
