@@ -1,7 +1,8 @@
 pewlc design review
 ===================
 
-The findings of the plan's reviews (R1 to R26 and R28, and the five cases of the second review of the plan),
+The findings of the plan's reviews (R1 to R26 and R28, and the five cases of the second review of the plan)
+and those found on the drawn macro (M1 on),
 each with the case that fails, its severity, the fix or the reason for none, and the test or run
 that covers it. Severity is *high* where a row of the specification fails or the circuit does not
 work, *medium* where a figure or a margin is wrong without failing a row, and *low* where only a
@@ -217,3 +218,9 @@ at its end); "the sign-off run" is ``bash .ci/run`` in a fresh clone, whose tabl
        the band was re-centred with it; the macro's area counts the slot (design notes 38)
      - the top cell's picture (docs/layout/pewlc.png) and pewlc.area_um2; the band rows with the
        placeholder
+   * - M1
+     - band-edge margins claimed for the drawn macro came from schematic detector and comparator;
+       flat, band 0 keeps under 20 MHz at 1.98 V, 85 C, passives high
+     - medium
+     - each claim narrowed to its conditions
+     - README; datasheet sections 1, 5.4, 6, 10

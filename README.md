@@ -58,7 +58,7 @@ datasheet (docs/datasheet.md) gives the same run's figures for a user of the cor
 | band_step_min: adjacent step, no inversion | at least 5 MHz | 19.30 MHz | ff_hot | extracted | met |
 | band_step_max | at most 45 MHz | 42.12 MHz | ss_cold | extracted | met |
 | band_settled: a band's drift between two windows in its slot | at most 0.2 MHz | 0.065 MHz | ss_cold | extracted | met |
-| band_top_margin / band_bottom_margin: the band edges with margin | at least 2.62 / at most 2.28 GHz | 2.6351 / 2.2426 GHz | ff_hot | extracted | met |
+| band_top_margin / band_bottom_margin: the band edges with margin, with pewlc_det and pewlc_cmp as schematics and the top cell's wiring extracted apart from its leaves | at least 2.62 / at most 2.28 GHz | 2.6351 / 2.2426 GHz | ff_hot | extracted | met |
 | startup: settling within 10%, tail code 15 | at most 150 ns | 29.0 ns | ff_hot | extracted | met |
 | main_tt: calibrated swing, whole circuit with the FSM | 0.8 to 1.4 V | 1.085 V (code 9) | tt | extracted | met |
 | main_freq_tt: frequency after calibration, band code 8 | 2.30 to 2.60 GHz | 2.380 GHz | tt | extracted | met |
@@ -98,7 +98,8 @@ datasheet (docs/datasheet.md) gives the same run's figures for a user of the cor
 The rows band_settled, band_*_margin, edge_*, recal_swing, model_fsm, cross_*, fullscale_drawn_r,
 macro_gneg and the drawn blocks' rows are the project's own (from the plan's reviews, the
 crossings and the architecture's budgets); the others are the specification's, locked. The band
-coverage is centred on the drawn macro (design notes 37).
+coverage is centred with pewlc_det and pewlc_cmp as schematics and the top cell's wiring
+extracted apart from its leaves (design notes 37).
 
 The drawn cells (each `SIGNOFF PASS` in its own configuration: zero DRC errors in the kit's
 KLayout deck and Magic's rules, LVS matched, planted faults caught where listed):

@@ -51,10 +51,10 @@ band change settles (note 26). With every drawn series resistance counted, the p
 the tail node lower (0.23 V at ss_cold), the DAC's full scale is 10 % higher and the bank's switch
 paths are redrawn, so that the full-scale swing at band 15 stays 0.9 V or more (notes 28 and 31).
 The whole macro is drawn as one cell (section 7): the pair's m5 trunks cover each half of it and
-reach the bank and the detector, at 0.1 ohm a side or less from the coil's terminals to the
-farthest tank capacitance. To give both band edges 20 MHz of margin at every corner, the bank's
-unit grew to 7.66 um and the fixed capacitance's fingers were narrowed to W 1.68 for the trunks,
-the top cell's wiring and the divider's reserved load (notes 35 to 37).
+reach the bank and the detector, at 0.1 ohm a side or less from the coil's terminals to the farthest
+tank capacitance. To give both band edges 20 MHz of margin with the detector and comparator as
+schematics, the bank's unit grew to 7.66 um and the fixed capacitance's fingers were narrowed to W
+1.68 for the trunks, the top cell's wiring and the divider's reserved load (notes 35 to 37).
 
 ## 2. Ports
 
@@ -154,17 +154,17 @@ ff_caphigh (ff, 1.98 V, 85 C, passives high), ff_hot_lowv (ff, 1.62 V, 85 C).
 | the whole drawn macro's negative conductance over the coil's loss (macro_gneg, signoff/pewlc_top.toml) | band 15, tail code 15, at the tank's resonance | at least 2.5 | 3.25 | 3.41 | 2.98 | flat macro |
 | power after calibration, band 0 / band 15 | whole circuit | | 3.95 / 5.48 | 3.47 / 5.65 | 4.92 / 6.59 mW | extracted |
 
-At the eight crossings (signoff/pewlc_crossings.toml, same run; runs/crossings/README.md): band 0
-at 2.6264 GHz or more (ff_caphigh), band 15 at 2.2747 GHz or less (ss_hot_caplow), steps 19.45
-to 43.96 MHz (the largest at ff, 1.62 V, 85 C with the passives high), drift 0.069 MHz or less,
-start-up 32.3 ns or less (ss, 1.98 V, 85 C with the passives high); all met, with both edge
-margins. The drawn blocks alone (their own configurations, per-finger extraction): the pair's
-negative conductance at full scale 3.63 to 4.53 times the coil's loss (at least 2.5); the DAC's
-full scale 4.283 to 4.303 mA (3.6 to 4.4) and its smallest step 257.5 uA over 30 mismatch samples
-(at least 133); the bank's LSB 46.0 to 61.5 fF (35 to 65) and its smallest major-carry step 0.966
-LSB (at least 0.5); the detector's droop 6.03 to 7.51 mV/ns (at least 3) and coupling ratio 0.959
-to 0.968 (at least 0.95); the comparator's decision at 1 mV 1.14 to 4.06 ns (at most 5, ss_cold
-the slowest).
+At the eight crossings (signoff/pewlc_crossings.toml, same run; runs/crossings/README.md): band 0 at
+2.6264 GHz or more (ff_caphigh), band 15 at 2.2747 GHz or less (ss_hot_caplow), steps 19.45 to 43.96
+MHz (the largest at ff, 1.62 V, 85 C with the passives high), drift 0.069 MHz or less, start-up 32.3
+ns or less (ss, 1.98 V, 85 C with the passives high); all met, with both edge margins, the detector
+and comparator as schematics. The drawn blocks alone (their own configurations, per-finger
+extraction): the pair's negative conductance at full scale 3.63 to 4.53 times the coil's loss (at
+least 2.5); the DAC's full scale 4.283 to 4.303 mA (3.6 to 4.4) and its smallest step 257.5 uA over
+30 mismatch samples (at least 133); the bank's LSB 46.0 to 61.5 fF (35 to 65) and its smallest
+major-carry step 0.966 LSB (at least 0.5); the detector's droop 6.03 to 7.51 mV/ns (at least 3) and
+coupling ratio 0.959 to 0.968 (at least 0.95); the comparator's decision at 1 mV 1.14 to 4.06 ns (at
+most 5, ss_cold the slowest).
 
 With resistance the tank loses more than the capacitance-only figures show. On the layouts before
 the top cell was drawn (`make rc`, runs/rc/README.md, which says which of its sections were made
@@ -195,16 +195,17 @@ model-cal`; not made again here).
 
 ### 5.4 The sixteen corners
 
-The band and start-up benches are also recorded on the whole macro at every combination of ss and
-ff transistors, 1.62 and 1.98 V, -40 and 85 C, and passives low and high (`make corners`, outside
-CI; runs/corners/README.md). The record gives, at each corner, band 0 and band 15, the largest and
+The band and start-up benches are also recorded on the whole macro at every combination of ss and ff
+transistors, 1.62 and 1.98 V, -40 and 85 C, and passives low and high (`make corners`, outside CI;
+runs/corners/README.md). The record gives, at each corner, band 0 and band 15, the largest and
 smallest step and the largest drift at tail code 8, and the start-up time and full-scale swing at
-band 15 and tail code 15. No row judges these corners, so use them to see how far each figure
-moves beyond the corners of section 3. docs/datasheet/corners.py writes the table, with the worst
-corner of each figure, from runs/corners/corners.csv into
-[datasheet/corners.md](datasheet/corners.md), made on the drawn macro at commit 0ea5c87
-(2026-12-26): both band edges keep their 20 MHz margins at all sixteen, the largest step is
-43.96 MHz (ff, 1.62 V, 85 C, passives high) and the largest drift 0.069 MHz.
+band 15 and tail code 15. No row judges these corners, so use them to see how far each figure moves
+beyond the corners of section 3. docs/datasheet/corners.py writes the table, with the worst corner
+of each figure, from runs/corners/corners.csv into [datasheet/corners.md](datasheet/corners.md),
+made at commit 0ea5c87 (2026-12-26) with pewlc_det and pewlc_cmp as schematics and the top cell's
+wiring extracted apart from its leaves. Under those conditions both band edges keep their 20 MHz
+margins at all sixteen, the largest step is 43.96 MHz (ff, 1.62 V, 85 C, passives high) and the
+largest drift 0.069 MHz.
 
 ## 6. Error budgets
 
@@ -216,16 +217,19 @@ figures are given beside them.
 
 The full tables are in [datasheet/budget.md](datasheet/budget.md). In short:
 
-- **Coverage.** At tt, band 0 is 40.8 MHz above 2.60 GHz and band 15 77.9 MHz below 2.30 GHz.
-  One cause at a time from tt, the largest moves are the passives (MIM, junction and gate oxide:
-  -6.7 / +6.9 MHz at band 0, -53.5 / +53.1 MHz at band 15, as the MIM share of the tank grows
-  with the band code), then the supply (+18.9 / -13.2 MHz at band 0, +13.5 / -10.7 MHz at band
-  15: the fixed capacitance follows the output common mode); the transistors' own corner and the
-  temperature move either end by 2.4 MHz or less. The adverse shifts add to 23.0 MHz at band 0
-  and 69.5 MHz at band 15, inside both margins. On the drawn macro the worst measured combinations
-  of the sign-off run are 2.6264 GHz at band 0 (ff_caphigh) and 2.2747 GHz at band 15
-  (ss_hot_caplow): 26.4 and 25.3 MHz of margin to the specification, 6.4 and 5.3 MHz beyond the
-  20 MHz that the project keeps; the sixteen corners agree (section 5.4).
+- **Coverage.** At tt, band 0 is 40.8 MHz above 2.60 GHz and band 15 77.9 MHz below 2.30 GHz. One
+  cause at a time from tt, the largest moves are the passives (MIM, junction and gate oxide: -6.7 /
+  +6.9 MHz at band 0, -53.5 / +53.1 MHz at band 15, as the MIM share of the tank grows with the band
+  code), then the supply (+18.9 / -13.2 MHz at band 0, +13.5 / -10.7 MHz at band 15: the fixed
+  capacitance follows the output common mode); the transistors' own corner and the temperature move
+  either end by 2.4 MHz or less. The adverse shifts add to 23.0 MHz at band 0 and 69.5 MHz at band
+  15, inside both margins. With pewlc_det and pewlc_cmp as schematics and the top cell's wiring
+  extracted apart from its leaves, the worst measured combinations of the sign-off run are 2.6264
+  GHz at band 0 (ff_caphigh) and 2.2747 GHz at band 15 (ss_hot_caplow): 26.4 and 25.3 MHz of margin
+  to the specification, 6.4 and 5.3 MHz beyond the 20 MHz that the project keeps; the sixteen
+  corners agree (section 5.4). The whole drawn macro, with its drawn detector and its wiring
+  extracted flat, runs band 0 lower than these figures and keeps less than 20 MHz of margin at 1.98
+  V, 85 C with slow or fast transistors and the passives high; band 0 still holds 2.60 GHz there.
 - **Extraction** moved band 0 by -293 MHz and band 15 by -166 MHz at tt (extracted against
   schematic); the band was re-centred for the extracted blocks, so this is in the nominal. The top
   cell's own wiring (65.1 and 65.7 fF on OUTP and OUTN, build/top/wiring.txt) and 20 fF a side
@@ -335,10 +339,10 @@ Its tests: tests/test_model.py (known answers in ngspice) and the model bench at
 - The macro's box is 57,763 um2 against a budget of 0.04 mm2, and the trunks' wiring is 65.1 and
   65.7 fF against 60 fF a side (design notes 36 and 38; signoff/pending). The trunks meet their
   0.1 ohm and are equal within 1 %.
-- pewlc_det and pewlc_cmp are drawn and signed off in their own configurations but are simulated
-  as schematics in the whole-circuit rows; the drawn detector loads the tank with about 12 fF more
-  than its schematic (design notes 29). The CML divider is not drawn: 20 fF a side stands at its
-  taps in the benches.
-- The band-0 margin: 26.4 MHz (1.0 %) at the worst crossing (ff_caphigh) on "c"; on the layouts
-  before the top cell the pair's gate poly took 10 to 11 MHz of it at tail code 8.
+- pewlc_det and pewlc_cmp are drawn and signed off in their own configurations but are simulated as
+  schematics in the whole-circuit rows; the drawn detector loads the tank with about 12 fF more than
+  its schematic (design notes 29). The CML divider is not drawn: 20 fF a side stands at its taps in
+  the benches. The band-0 margin is 26.4 MHz (1.0 %) at the worst crossing (ff_caphigh) on "c", with
+  pewlc_det and pewlc_cmp as schematics and the top cell's wiring extracted apart from its leaves;
+  on the layouts before the top cell the pair's gate poly took 10 to 11 MHz of it at tail code 8.
 - Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; see the README.

@@ -15,8 +15,9 @@ signoff/pewlc_crossings.toml, which CI runs.
 
     signoff run signoff/pewlc_crossings.toml     (make test runs it)
 
-On the drawn macro (the pair, DAC and bank extracted and merged, design notes 19, inside the top
-cell's wiring, design notes 35), after the band was re-centred for it (design notes 37): the CI run
+On the drawn macro, with pewlc_det and pewlc_cmp as schematics and the top cell's wiring extracted
+apart from its leaves (the pair, DAC and bank extracted and merged, design notes 19; the wiring,
+design notes 35), after the band was re-centred for it (design notes 37): the CI run
 in a fresh clone at commit 730720d, 2026-12-26:
 
 | | ss_caplow | ff_caphigh | ff_hot_lowv | ss_hot_caplow | ss_hot_caphigh | ss_hot_highv_caphigh | ff_cold_lowv_caphigh | ff_hot_lowv_caphigh |
