@@ -1,113 +1,133 @@
-pewlc trip bench: detector and comparator trip point, binary search on the differential swing
-* Plain ngspice deck run by signoff (it supplies models, temperature, seed, vdd and the cells).
-* DUT: pewlc_det + pewlc_cmp, NBIAS from pewlc_dac (IBIAS 50 uA from the bench; every DAC bit off).
-* The tank is a 2.45 GHz differential sine source behind 150 ohm a side (300 ohm differential, the
-* tank's impedance at resonance). VREFP/VREFN: bench sources through 1 kohm with 10 pF filters.
-* STROBE: bench pulse, 100 ps edges, through 100 ohm. Q loaded by 5 fF (the FSM input bridge and wire).
-* One run = one mismatch sample: a 9-step binary search on the amplitude by alterparam + reset.
-* Each step: op (identical DC in every step: the thresholds printed below come from it), then a
-* 63 ns transient: settle 50 ns, strobe 50-55 ns, Q read at 56 ns (held while STROBE is low),
-* RF removed at 57.142857 ns (140 periods, exact cancel) to measure the droop of DET.
-* Figures (schematic): trip_mv, the trip error: trip point referred to the differential peak swing at
-* OUTP-OUTN minus the design threshold 1100 mV (signoff's 3sigma statistic judges mean - 3 sigma and
-* mean + 3 sigma against the row's 80 mV); trip_abs_mv, the trip point itself; trip_vth_drift_uv,
-* trip_kick_det_mv, trip_kick_rep_mv, trip_ripple_mv, trip_droop_mv_ns, trip_ratio_a, trip_det_v,
-* trip_rep_v.
-
-.param ad = 1.1
-.param vcm = 0.9
-.param fr = 2.45e9
-.param toff = {140/fr}
-
-* supply, IBIAS and the references VREFP, VREFN (0.410 V apart, R2): the benches' common fixture
+* trip: the detector and comparator's trip point on the tank's own swing
+.include macro.spice
+.param vdd=1.8
 .include fixture.spice
-VSS vss 0 0
 
-* bias: IBIAS 50 uA (fixture) into the DAC's reference diode; DAC bits off (EN low), TAIL at VDD
-XDAC vdd ibias nbias vss vss vss vss vss vdd vss pewlc_dac
+* enable at 2 ns through 100 ohm
+ben en0 0 v = {vdd}*0.5*(1+tanh((time-2.05n)/30p))
+ren en0 en 100
 
-* the tank: two sine sources a side, the second cancels the first from toff on
-VP1 sp1 0 dc {vcm} sin({vcm} {ad/2} {fr} 0 0 0)
-VP2 sp sp1 dc 0 sin(0 {-ad/2} {fr} {toff} 0 0)
-VN1 sn1 0 dc {vcm} sin({vcm} {-ad/2} {fr} 0 0 0)
-VN2 sn sn1 dc 0 sin(0 {ad/2} {fr} {toff} 0 0)
-RSP sp outp 150
-RSN sn outn 150
+* tail code 12 and band code 15, static, through 100 ohm
+vhi hi0 0 {vdd}
+rt3 hi0 t3 100
+rt2 hi0 t2 100
+rt1 t1 0 100
+rt0 t0 0 100
+rb3 hi0 b3 100
+rb2 hi0 b2 100
+rb1 hi0 b1 100
+rb0 hi0 b0 100
 
-* strobe
-VST st0 0 pulse(0 {vdd} 50n 100p 100p 4.9n 1u)
-RST st0 strobe 100
+* strobe: 3 ns high every 6 ns from 196 ns, through 100 ohm
+vst st0 0 pulse(0 {vdd} 196n 100p 100p 2.9n 6n)
+rst st0 strobe 100
 
-XDET outp outn vrefp vrefn nbias det rep vdd vss pewlc_det
-XCMP det rep strobe q vdd vss pewlc_cmp
-CQ q 0 5f
+* IBIAS ramp: gramp adds 10 uA a volt of nramp, charged by iramp once alter starts it
+iramp 0 nramp dc 0
+cramp nramp 0 1p
+rramp nramp 0 1g
+gramp vdd ibias nramp 0 10u
 
-.save v(det) v(rep) v(q) v(outp) v(outn) v(xdet.gp) v(xdet.gn)
+xdut vdd 0 outp outn ibias vrefp vrefn en b3 b2 b1 b0 t3 t2 t1 t0 strobe cmpq pewlc
+xcoil outp outn pewlc_coil
+.save v(outp) v(outn) v(cmpq) v(xdut.det) v(xdut.rep) v(vsup)
 
 .control
 set num_threads=1
-let lo = 0.70
-let hi = 1.50
-let k = 0
-let nstep = 9
-while k < nstep
-  let mid = (lo + hi) / 2
-  alterparam ad = $&mid
-  reset
-  op
-  let vf = @m.xdet.xmr1.msky130_fd_pr__nfet_01v8[vth]
-  let vc = @m.xcmp.xm1.msky130_fd_pr__pfet_01v8[vth]
-  set vfs = "$&vf"
-  set vcs = "$&vc"
-  if k = 0
-    set vf0s = "$&vf"
-    set vc0s = "$&vc"
+
+* hold A: tail code 12 at 50 uA, settled by 120 ns
+stop when time > 120n
+tran 10p 316n 0 20p
+let vd = v(outp) - v(outn)
+let dr = v(xdut.det) - v(xdut.rep)
+meas tran vsupply find v(vsup) at=119n
+let half = vsupply / 2
+meas tran smax max vd from=110n to=120n
+meas tran smin min vd from=110n to=120n
+meas tran drv avg dr from=110n to=120n
+let swing_a = (smax - smin) / 2
+let dr_a = drv
+
+* hold B: IBIAS set where DET - REP should settle at -40 mV (about 6 mV a microampere), at least
+* 2 uA from hold A, settled by 190 ns
+let ib = 50u - (dr_a + 40m) / 6k
+if ib < 50u
+  if ib > 48u
+    let ib = 48u
   end
-  tran 10p 63n
-  meas tran qv find v(q) at=56n
-  let dd = v(det) - v(rep)
-  meas tran dq find dd at=49.9n
-  echo "step $&k amp $&mid q $&qv det-rep $&dq vth $vfs $vcs"
-  if qv > 0.8
-    let hi = mid
+else
+  if ib < 52u
+    let ib = 52u
+  end
+end
+alter ibias dc = $&ib
+delete all
+stop when time > 190n
+resume
+let vd = v(outp) - v(outn)
+let dr = v(xdut.det) - v(xdut.rep)
+meas tran smax max vd from=180n to=190n
+meas tran smin min vd from=180n to=190n
+meas tran drv avg dr from=180n to=190n
+let swing_b = (smax - smin) / 2
+let dr_b = drv
+let ia_ua = 50
+let ib_ua = ib * 1e6
+let mva = 1000 * dr_a
+let mvb = 1000 * dr_b
+echo "hold A ibias_ua $&ia_ua swing_v $&swing_a det_rep_mv $&mva"
+echo "hold B ibias_ua $&ib_ua swing_v $&swing_b det_rep_mv $&mvb"
+
+* ramp: IBIAS rises from hold B so that DET - REP would climb 90 mV in 120 ns on the settled line
+let per_amp = (dr_a - dr_b) / (50u - ib)
+let rise_ua = 1e6 * 90m / per_amp
+let iramp_a = 1p * 0.1 * rise_ua / 120n
+alter iramp dc = $&iramp_a
+delete all
+resume
+
+* bracket the comparator's threshold by DET - REP at each strobe's rise
+let dlo = -1
+let dhi = 1
+let k = 0
+let nstrobe = 20
+let dr = v(xdut.det) - v(xdut.rep)
+while k < nstrobe
+  let trise = 196n + 6n * k
+  let tend = trise + 0.44n
+  let tq = trise + 5.9n
+  meas tran drk avg dr from=$&trise to=$&tend
+  meas tran qv find v(cmpq) at=$&tq
+  let det_rep_mv = drk * 1e3
+  echo "strobe $&k det_rep_mv $&det_rep_mv q $&qv"
+  if qv > half
+    if drk < dhi
+      let dhi = drk
+    end
   else
-    let lo = mid
+    if drk > dlo
+      let dlo = drk
+    end
   end
   let k = k + 1
 end
-let vd = v(outp) - v(outn)
-let vg = v(xdet.gp) - v(xdet.gn)
-meas tran pk rms vd from=29.591836n to=49.591836n
-meas tran gpk rms vg from=29.591836n to=49.591836n
-let ratio = pk * sqrt(2) / mid
-let trip_abs_mv = 1000 * ratio * (lo + hi) / 2
-let trip_mv = trip_abs_mv - 1100
-let trip_ratio_a = gpk / pk
-let trip_vth_drift_uv = 1e6 * (abs($vfs - $vf0s) + abs($vcs - $vc0s))
-meas tran db avg v(det) from=48.7755n to=49.5918n
-meas tran da avg v(det) from=50.6n to=51.4163n
-meas tran rb avg v(rep) from=48.7755n to=49.5918n
-meas tran ra avg v(rep) from=50.6n to=51.4163n
-meas tran dmax max v(det) from=48.7755n to=49.5918n
-meas tran dmin min v(det) from=48.7755n to=49.5918n
-meas tran d1 find v(det) at=58.2n
-meas tran d2 find v(det) at=61.2n
-let trip_kick_det_mv = 1000 * (da - db)
-let trip_kick_rep_mv = 1000 * (ra - rb)
-let trip_ripple_mv = 1000 * (dmax - dmin)
-let trip_droop_mv_ns = 1000 * (d1 - d2) / 3
-let trip_det_v = db
-let trip_rep_v = rb
-echo "trip_mv = $&trip_mv"
-echo "trip_abs_mv = $&trip_abs_mv"
-echo "trip_vth_drift_uv = $&trip_vth_drift_uv"
-echo "trip_kick_det_mv = $&trip_kick_det_mv"
-echo "trip_kick_rep_mv = $&trip_kick_rep_mv"
-echo "trip_ripple_mv = $&trip_ripple_mv"
-echo "trip_droop_mv_ns = $&trip_droop_mv_ns"
-echo "trip_ratio_a = $&trip_ratio_a"
-echo "trip_det_v = $&trip_det_v"
-echo "trip_rep_v = $&trip_rep_v"
-echo "vth first and last: follower MR1 $vf0s $vfs, comparator M1 $vc0s $vcs"
+
+* read the trip point off the settled line of holds A and B at the comparator's threshold
+let slope = (dr_a - dr_b) / (swing_a - swing_b)
+if dhi < 1
+  if dlo > -1
+    let threshold = (dlo + dhi) / 2
+    let trip_abs_mv = 1000 * (swing_b + (threshold - dr_b) / slope)
+    let trip_mv = trip_abs_mv - 1100
+    let trip_cmp_mv = 1000 * threshold
+    let trip_res_mv = 1000 * abs(dhi - dlo) / slope
+    let trip_slope = slope
+    echo "trip_mv = $&trip_mv"
+    echo "trip_abs_mv = $&trip_abs_mv"
+    echo "trip_cmp_mv = $&trip_cmp_mv"
+    echo "trip_res_mv = $&trip_res_mv"
+    echo "trip_slope = $&trip_slope"
+  end
+end
 .endc
 .end
