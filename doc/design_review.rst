@@ -27,14 +27,15 @@ at its end); "the sign-off run" is ``bash .ci/run`` in a fresh clone, whose tabl
    * - R2
      - the threshold is 2[(VREFP - VREFN) + dc]/a, not 2(VREFP - VREFN): 1.34 V at tt
      - high
-     - VREFP - VREFN = 0.410 V, set from the trip bench's mean at tt for 1.10 V (0.415 V before the
-       DAC's reference changed, design notes 34)
-     - trip bench at the three corners without mismatch: spread -28.8 / +22.2 mV
+     - VREFP - VREFN = 0.492 V, set from the trip bench's 30-sample mean at tt for 1.10 V, the
+       bench driven by the tank itself (design notes 34 and 40)
+     - trip bench at the three corners without mismatch (runs/budget/trip.csv) and row
+       trip_3sigma_corners
    * - R3
      - REP had no hold capacitor, so kickback biased every decision
      - high
-     - REP is a full replica of DET (same hold, same sink)
-     - trip bench prints the kick on DET and REP at the strobe (2 mV or less)
+     - REP replicates DET's followers and hold; its sink carries four times DET's (design notes 40)
+     - the record bench trip_sine prints the kick on DET and REP at the strobe (2 mV or less)
    * - R4
      - trip budget referred offsets by 2, not 2n/a: trip_3sigma near 80 mV
      - high
@@ -224,3 +225,9 @@ at its end); "the sign-off run" is ``bash .ci/run`` in a fresh clone, whose tabl
      - medium
      - each claim narrowed to its conditions
      - README; datasheet sections 1, 5.4, 6, 10
+   * - M2
+     - trip error 91.6 mV at ff_hot when the tank drives the detector: class-C offset drifts with
+       temperature, the waveform adds, CI judged tt only
+     - high
+     - replica sink four times DET's, sinks L 1, VREFP re-centred
+     - row trip_3sigma_corners (design notes 40)

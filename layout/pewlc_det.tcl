@@ -124,38 +124,52 @@ foreach s {-1 1} {
 }
 
 # place sinks
-# Fingers D MSD1 MSR1 D, strips DET DET VSS REP REP: each dummy is shorted on its own side's
-# node, so DET and REP carry the same load.
+# Fingers D R R R R S S R R R R D (S is MSD1, R MSR1), strips s0..s12: DET on s6, REP on s2 s4
+# s8 s10, VSS on the rest. MSD1 and MSR1 share one centroid; the dummies' gates are on VSS.
 set ys -0.5
-place XSNK sky130_fd_pr__nfet_01v8 [list w 4 l 0.5 nf 4 guard 1 topc 1 botc 0 viagb 100] 0 $ys ;# one DAC unit, about 17 uA
-proc tx {j} { global fp; return [expr {($j - 2) * $fp}] }
+set sp 1.29   ;# finger pitch at L 1
+place XSNK sky130_fd_pr__nfet_01v8 [list w 3 l 1 nf 12 guard 1 topc 1 botc 0 viagb 100] 0 $ys ;# MSD1 2 x 3, MSR1 8 x 3, L 1
+proc tx {j} { global sp; return [expr {($j - 6) * $sp}] }
+proc gx {i} { global sp; return [expr {($i - 5.5) * $sp}] }
 set ysb [expr {$ys + 0.8}]
-foreach j {0 1} { viaM 1 [tx $j] $ysb }
-RM m2 [expr {-$xtr - 0.2}] [expr {$ysb - 0.2}] [expr {[tx 1] + 0.2}] [expr {$ysb + 0.2}]
-# tie dummies to their strips
-foreach s {-1 1} {
-    set xs [expr {$s * [tx 4]}]
-    R m1 [expr {$xs - 0.115}] [expr {$ys + 1.745}] [expr {$xs + 0.115}] [expr {$ys + 2.235}]
-    R m1 $xs [expr {$ys + 2.005}] [expr {$s * ([tx 4] - $fp / 2.0)}] [expr {$ys + 2.235}]
+set ysr [expr {$ys - 0.6}]
+set ygp [expr {$ys + 1.62}]
+# strap DET and REP strips
+via 1 [tx 6] $ysb
+foreach j {2 4 8 10} { via 1 [tx $j] $ysr }
+R m2 [expr {-$xtr - 0.2}] [expr {$ysb - 0.2}] [expr {[tx 6] + 0.2}] [expr {$ysb + 0.2}]
+R m2 [expr {[tx 2] - 0.2}] [expr {$ysr - 0.2}] [expr {$xtr + 0.2}] [expr {$ysr + 0.2}]
+# tie VSS strips to the ring
+foreach j {0 1 3 5 7 9 11 12} {
+    R m1 [expr {[tx $j] - 0.115}] [expr {$ys - 2.13}] [expr {[tx $j] + 0.115}] [expr {$ys - 1.6}]
 }
-# take NBIAS down the axis
-R m1 [expr {-$fp / 2.0 - 0.23}] [expr {$ys + 2.005}] [expr {$fp / 2.0 + 0.23}] [expr {$ys + 2.235}]
+# tie dummy gates to the outer strips
+foreach s {-1 1} {
+    set xs [expr {$s * [tx 12]}]
+    R m1 [expr {$xs - 0.115}] [expr {$ys + 1.245}] [expr {$xs + 0.115}] [expr {$ys + 1.735}]
+    R m1 $xs [expr {$ys + 1.505}] [expr {$s * [gx 11]}] [expr {$ys + 1.735}]
+}
+# join the gates and take NBIAS down the axis
+R m1 [expr {[gx 1] - 0.48}] [expr {$ys + 1.505}] [expr {[gx 10] + 0.48}] [expr {$ys + 1.735}]
 set ybot -10.8
-via 1 0 [expr {$ys + 2.12}]
-via 2 0 [expr {$ys + 2.12}]
-R m3 -0.2 $ybot 0.2 [expr {$ys + 2.12}]
-# tie VSS strip to the ring
-R m1 -0.115 [expr {$ys + $dc - 2.0}] 0.115 [expr {$ys - 2.6}]
+via 1 0 $ygp
+via 2 0 $ygp
+R m3 -0.2 $ybot 0.2 $ygp
+# join the follower ring to the sinks' ring
+# (li between the sinks' top side and the followers' bottom side)
+RM li -3.585 [expr {$ys + 2.045}] -3.415 [expr {$yf - 2.545}]
 
 # draw DET and REP trunks
-RM m3 [expr {-$xtr - 0.2}] $ysb [expr {-$xtr + 0.2}] $yDET
+R m3 [expr {-$xtr - 0.2}] $ysb [expr {-$xtr + 0.2}] $yDET
+R m3 [expr {$xtr - 0.2}] $ysr [expr {$xtr + 0.2}] $yDET
 via 2 -$xtr $yDET
 via 2 $xtr $yREP
-viaM 2 -$xtr $ysb
+via 2 -$xtr $ysb
+via 2 $xtr $ysr
 
 # place bias resistors
 # RB3 RB1 on the left, RB2 RB4 mirrored on the right; gate ends at the top.
-set xrb 8.5
+set xrb 10.6
 set rp 0.83
 place XRBL sky130_fd_pr__res_high_po_0p35 [list l 15 nx 2 viagb 100] -$xrb 0 ;# about 13 kohm, 11 ns with CC
 place XRBR sky130_fd_pr__res_high_po_0p35 [list l 15 nx 2 viagb 100] $xrb 0 h
@@ -201,17 +215,15 @@ R m3 [expr {$xvdd - 0.3}] [expr {$yVDD - 0.3}] [expr {$xvdd + 0.3}] [expr {$yVDD
 R m4 [expr {$xvdd - 0.5}] $ybot [expr {$xvdd + 0.5}] [expr {$yVDD + 0.2}]
 
 # draw VSS rail
-# (m1 and m2 along the bottom over the resistors' rings, up to both hold columns; the two
-# transistor rings join it on m1)
+# (m1 and m2 along the bottom over the resistors' rings, up to both hold columns; the sinks'
+# ring joins it on m1)
 set yrl [expr {$ybot + 0.45}]
 R m1 [expr {$xc0 + $hx - 0.6}] $ybot [expr {-$xc0 - $hx + 0.6}] [expr {$ybot + 0.9}]
 R m2 [expr {$xc0 + $hx - 0.6}] $ybot [expr {-$xc0 - $hx + 0.6}] [expr {$ybot + 0.9}]
 foreach x {-20.0 -13.0 -6.0 6.0 13.0 20.0} { via 1 $x $yrl 0.8 0.5 }
 RM m3 [expr {$xc0 + $hx - 0.2}] $ybot [expr {$xc0 + $hx + 1.0}] [expr {-$hy + 0.5}]
 viaM 2 [expr {$xc0 + $hx + 0.4}] $yrl 0.6 0.5
-RM m1 -3.65 [expr {$ys - 2.745}] -3.35 [expr {$yf - 2.6}]
-R m1 -3.65 [expr {$ys - 2.745}] 3.65 [expr {$ys - 2.515}]
-RM m1 -3.65 $ybot -3.35 [expr {$ys - 2.6}]
+RM m1 -3.65 $ybot -3.35 [expr {$ys - 2.13}]
 
 # take DET and REP to their plates
 set yl 3.5

@@ -15,7 +15,7 @@ C {opin.sym} -400 -480 0 0 {name=p6 lab=REP}
 C {iopin.sym} -400 -460 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -440 0 0 {name=p8 lab=VSS}
 T {#1 DET: followers MF1 MF2, gates AC-coupled to OUTP OUTN by CC1 CC2 and biased at VREFN by RB1 RB2; sources on hold CHD with sink MSD.} -400 -800 0 0 0.25 0.25 {}
-T {#2 REP: full replica. Followers MR1 MR2, gates at VREFP through RB3 RB4 with CC3 CC4 to VSS, hold CHR, sink MSR: same devices, same node impedance, so comparator kickback stays common mode.} -400 -830 0 0 0.25 0.25 {}
+T {#2 REP: replica. Followers MR1 MR2, gates at VREFP through RB3 RB4 with CC3 CC4 to VSS, hold CHR: the same devices and hold as DET, so comparator kickback stays common mode. Its sink MSR1 carries four times MSD1's current.} -400 -830 0 0 0.25 0.25 {}
 T {#3 DET above REP means a*Vpk above (VREFP - VREFN) + dc: threshold 2 x ((VREFP - VREFN) + dc) / a, differential peak.} -400 -860 0 0 0.25 0.25 {}
 T {#4 Every matched device is its own instance (no m): each draws its own mismatch. NBIAS feeds gates only.} -400 -890 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MF1 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -86,15 +86,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CHR model=cap_mim_m3_1 W=20 
 C {lab_pin.sym} 200 370 0 0 {name=l39 lab=REP}
 C {lab_pin.sym} 200 430 0 0 {name=l40 lab=VSS}
 T {CHR: replica hold, same as CHD (R3)} 140 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MSD1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MSD1 L=1 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l41 lab=DET}
 C {lab_pin.sym} 380 400 0 0 {name=l42 lab=NBIAS}
 C {lab_pin.sym} 420 430 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 420 400 0 0 {name=l44 lab=VSS}
-T {MSD1: sink: one finger of a DAC unit (W 4 L 0.5) on NBIAS, about 18.3 uA since the DAC's reference narrowed: droop 6 to 7.5 mV/ns (det_droop), ripple about 1.4 mV} 340 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MSR1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MSD1: sink W 6 L 1, two fingers of 3, on NBIAS: about 20 uA, droop about 8 mV/ns (det_droop); L 1 for its current's matching (Vth sigma 1.5 mV, 2.8 mV at W 4 L 0.5)} 340 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MSR1 L=1 W=24 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l45 lab=REP}
 C {lab_pin.sym} 580 400 0 0 {name=l46 lab=NBIAS}
 C {lab_pin.sym} 620 430 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 620 400 0 0 {name=l48 lab=VSS}
-T {MSR1: sink: one finger of a DAC unit (W 4 L 0.5) on NBIAS, about 18.3 uA since the DAC's reference narrowed: droop 6 to 7.5 mV/ns (det_droop), ripple about 1.4 mV} 540 445 0 0 0.15 0.15 {}
+T {MSR1: replica sink, eight fingers of MSD1's (W 24 L 1), about 80 uA: the replica follower runs at about the class-C follower's peak current density, so the class-C offset's drift over corners cancels (trip spread over corners about a third)} 540 445 0 0 0.15 0.15 {}

@@ -66,7 +66,7 @@ build/layout/pewlc.lef; schematic spice/pewlc.spice):
 | VDD, VSS | supply | the outer (VDD) and inner (VSS) m4 rings | 1.62 to 1.98 V |
 | OUTP, OUTN | analog out | m5 pins on the pair's trunks, between its transistors and the band bank | the tank nodes and the coil's terminals; bring the coil's leads to them on m5; any load adds to the tank (about 1.8 pF differential at band 0) |
 | IBIAS | current in | top edge, m5 | 50 uA from the reference block (into the DAC's diode) |
-| VREFP, VREFN | analog in | top edge, m3 | the detector's references, VREFP - VREFN = 0.410 V (1.050 and 0.640 V) for a 1.10 V threshold; from a reference through about 1 kohm with 10 pF |
+| VREFP, VREFN | analog in | top edge, m3 | the detector's references, VREFP - VREFN = 0.492 V (1.132 and 0.640 V) for a 1.10 V threshold; from a reference through about 1 kohm with 10 pF |
 | EN | logic in | right edge, m3 | enables the tail DAC (low: every bit off, no oscillation) and, at pewlc_cal, starts a calibration on each rise |
 | B3..B0 | logic in | right edge, m3, along the bank's bottom | band code; a high bit adds capacitance, so band 0 is the highest frequency |
 | T3..T0 | logic in | right edge, m3 | tail code, from pewlc_cal |
@@ -94,7 +94,7 @@ Logic inputs have on-cell inverters; drive them with a logic gate (the benches u
 | temperature | -40 | 27 | 85 | C |
 | coil (off chip) | | 2 nH, Q 10 at 2.45 GHz (Rs 3.08 ohm) | | |
 | IBIAS | | 50 | | uA |
-| VREFP - VREFN | | 0.410 | | V |
+| VREFP - VREFN | | 0.492 | | V |
 | calibration clock | | 50 | | MHz |
 
 The corners of every result: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high),

@@ -815,6 +815,56 @@ Magic's LEF, and the row macro_gneg on the flat extraction). Failures met while 
   signoff/pewlc.toml. Any of these gives a failed row or a failed target, after the record is
   written.
 
+## 40. The trip error exceeded 80 mV at ff_hot on the tank's own waveform
+
+- Seen: driven by the tank itself (the macro at band 15, codes held one trial each), the schematic
+  detector and comparator tripped at 1.138 V of differential peak swing at ff_hot against 1.123 V
+  on a pure 2.45 GHz sine, and 30 fixed-seed samples gave 3 sigma of about 44 mV there: 82 mV of
+  untrimmed error against at most 80. The trip bench drove a sine behind 150 ohm a side and CI
+  judged the row at tt alone, so neither the waveform nor the corner showed. With the trip bench
+  driven by the macro (benches/trip.sp) and the row trip_3sigma_corners at every corner, 30
+  samples a corner (schematic, 2026-12-27): tt mean +2.8, 3 sigma 42.5 mV (+45.3); ss_cold mean
+  -32.0, 3 sigma 36.7 mV (-68.7); ff_hot mean +29.9, 3 sigma 61.7 mV (+91.6).
+- Cause, the systematic part: the class-C follower settles where its peak current, not its mean,
+  matches the sink, and its offset against the DC replica, 0.5 nUt ln(2 pi Vpk / nUt) in weak
+  inversion, grows with temperature (the sine bench: -30.3 mV at ss_cold, +20.7 at ff_hot against
+  tt). The tank's waveform moves the trip again, because the followers take each side's
+  single-ended peak and the common-mode harmonics sit at the differential peak: +5 mV at tt, -7 mV
+  at ss_cold and +13 mV at ff_hot against the sine (no mismatch, base design, the trip bench with a
+  ramp of 1 mV a strobe).
+- Cause, the random part, from the trip's change with a 10 or 20 mV gate offset on each device
+  (the sine bench at ff_hot, base design) times the kit's Vth sigma: the comparator's latch PMOS
+  M3/M4 (W 2 L 0.15, 10.7 mV) 87 mV^2 of swing, its input pair 59, the detector's sinks (W 4 L 0.5,
+  2.8 mV) 55, the reset switches MR1/MR2 (W 0.65 L 0.15, 32 mV) 46, the latch NMOS 20, the
+  followers 18. At ss_cold the latch's share is small (11 mV^2): the input pair's gain before the
+  latch engages is about its gm/Id times the latch PMOS's threshold, highest there.
+- Fix: the replica's sink MSR1 carries four times the DET sink's current (eight fingers against
+  two, W 3 L 1 each), so the replica follower runs at about the class-C follower's peak current
+  density and the two offsets drift alike; both sinks go from L 0.5 to L 1 (Vth sigma 1.5 mV against
+  2.8, their share at ff_hot from 55 to about 10 mV^2). VREFP is set again from the trip bench's
+  30-sample mean at tt: 1.132 V (VREFP - VREFN 0.492 V). The sinks' row in layout/pewlc_det.tcl is
+  twelve fingers, D R R R R S S R R R R D, with MSD1 at its centre, and the bias resistors move out
+  to make room (DRC and LVS met, droop 7.5 to 8.0 mV/ns and coupling ratio 0.958 to 0.967,
+  extracted detector alone).
+- Result, 30 samples a corner on the tank (schematic detector and comparator, 2026-12-27): tt mean
+  0.0, 3 sigma 41.9 mV (-41.8 to +41.9); ss_cold mean -16.3, 3 sigma 43.0 mV (-59.3 to +26.6);
+  ff_hot mean +3.9, 3 sigma 58.5 mV (-54.6 to +62.4). Without mismatch the sine bench reads
+  1096.3 / 1089.2 / 1097.0 mV at tt / ss_cold / ff_hot, a spread of 7.8 mV against 51 before.
+- Tried and not taken, each from the sensitivity runs and benches/cmp_decide.sp at ss_cold on the
+  schematic (2.10 ns before; the extracted comparator takes about twice the schematic's time
+  against the 5 ns row): the latch and reset devices enlarged (M3/M4 W 4 L 0.3, M5/M6 W 2 L 0.3,
+  MR1/MR2 W 1 L 0.5), 3.90 ns; the input pair doubled (W 32, dummies W 28), comparator variance at
+  ff_hot from 212 to 76 mV^2 at an unchanged 2.10 ns, but the kickback moved from about -1 / +1 mV
+  to -2.4 / +1.5 mV over the corners with the best dummy width, beyond the 2 mV budget; the latch
+  PMOS alone at W 3 L 0.2, no gain (its sensitivity rose as its sigma fell). The reset switches at
+  W 0.65 L 0.35 (variance 46 to 9 mV^2 at ff_hot, decision time unchanged) are the next lever if the
+  ff_hot spread needs one; the comparator is not changed here.
+- A faster trip bench was tried first, a binary search on IBIAS with a decision every 15 to 30 ns:
+  NBIAS (20 kohm and 1 pF in the DAC) and the tank's amplitude settle over tens of nanoseconds after
+  each step, so DET - REP drifted between steps and the decisions went wrong. The bench now reads
+  the detector's line from two settled holds and brackets the comparator's threshold by DET - REP
+  at each strobe of a slow ramp, which no such lag can bias.
+
 ## Review findings: the evidence
 
 The review table is doc/design_review.rst. What follows is the evidence behind each finding that

@@ -6,15 +6,18 @@ signoff). Nothing here is extracted; nothing is a model.
 ## The circuits
 
 **pewlc_det** (xschem/pewlc_det.sch). Ports OUTP OUTN VREFP VREFN NBIAS DET REP VDD VSS.
-- DET: followers MF1, MF2 (nfet_01v8 W 8 L 0.5, one instance each, two fingers since the layout, design notes 29), gates AC-coupled to OUTP/OUTN by
-  CC1/CC2 (cap_mim_m3_1 20 x 20 um, about 0.8 pF) and biased at VREFN by RB1/RB2 (res_high_po W 0.35
-  L 15, about 13 kohm: bias time constant about 11 ns, 20 or less). Sources on the hold capacitor CHD
-  (3 units of 20 x 20 um, about 2.4 pF) with the sink MSD1 (one finger of a DAC unit, nfet_01v8 W 4 L 0.5 on NBIAS,
-  about 17 uA, 18.3 uA since the DAC's reference narrowed, design notes 28).
-- REP: a full replica: MR1, MR2 with gates at VREFP through RB3/RB4 and CC3/CC4 to VSS, hold CHR and sink
-  MSR1 equal to DET's (R3).
-- Threshold, differential peak: 2 [(VREFP - VREFN) + dc] / a. Measured a = 0.984 (tt), 0.986 (ss_cold),
-  0.981 (ff_hot); dc = 127 mV at tt (from the calibrated trip below).
+- DET: followers MF1, MF2 (nfet_01v8 W 8 L 0.5, one instance each, two fingers since the layout,
+  design notes 29), gates AC-coupled to OUTP/OUTN by CC1/CC2 (cap_mim_m3_1 20 x 20 um, about 0.8 pF)
+  and biased at VREFN by RB1/RB2 (res_high_po W 0.35 L 15, about 13 kohm: bias time constant about
+  11 ns, 20 or less). Sources on the hold capacitor CHD (3 units of 20 x 20 um, about 2.4 pF) with
+  the sink MSD1 (nfet_01v8 W 6 L 1, two fingers, on NBIAS, about 20 uA).
+- REP: MR1, MR2 with gates at VREFP through RB3/RB4 and CC3/CC4 to VSS, and the hold CHR, the same
+  as DET's (R3). Its sink MSR1 (W 24 L 1, eight fingers of MSD1's) carries four times MSD1's current,
+  so the replica runs at about the class-C follower's peak current density and the class-C offset
+  drifts with it over the corners (design notes 40).
+- Threshold, differential peak: 2 [(VREFP - VREFN) + dc] / a. Measured a = 0.983 (tt), 0.985
+  (ss_cold), 0.980 (ff_hot); dc about 49 mV at tt (from the calibrated trip below; 127 mV with the
+  replica's sink equal to DET's).
 - The kit's MIM side is at most 20 um (KLayout deck rule capm.6), hence units of 20 x 20.
 
 **pewlc_cmp** (xschem/pewlc_cmp.sch). Ports INP INN STROBE Q VDD VSS.
@@ -38,80 +41,74 @@ signoff). Nothing here is extracted; nothing is a model.
 - Every MOSFET carries the kit symbols' ad/as/pd/ps expressions. Only nfet_01v8, pfet_01v8,
   cap_mim_m3_1 and res_high_po are used.
 
-## The bench (benches/trip.sp)
+## The trip bench (benches/trip.sp)
 
-pewlc_det + pewlc_cmp + pewlc_dac (IBIAS 50 uA from the bench, every bit off, EN low). The tank is a
-2.45 GHz differential sine behind 150 ohm a side (300 ohm differential). VREFP/VREFN from bench sources
-through 1 kohm and 10 pF. STROBE: pulse, 100 ps edges, through 100 ohm; Q loaded by 5 fF.
-One run = one mismatch sample: a 9-step binary search on the source amplitude (0.7 to 1.5 V, final
-interval 1.6 mV of swing) by alterparam + reset. Each step: op, then 63 ns transient (settle 50 ns,
-strobe 50 to 55 ns, Q read at 56 ns, the RF cancelled exactly at 140 periods for the droop). The
-swing is measured at OUTP-OUTN (rms x sqrt 2 over 49 periods), not at the source. About 35 s a run.
+The macro drives the detector: pewlc_xcp, pewlc_dac and pewlc_bank from their merged extractions in
+the top cell's wiring, the detector and comparator from their schematics, the coil, 20 fF a side at
+the divider's taps, the benches' fixture (IBIAS, VREFP and VREFN through their source impedances).
+Band code 15, tail code 12, EN high from 2 ns. One run is one mismatch sample, about 60 s of one
+core at 20 ps largest step:
 
-**References: VREFP = 1.050 V, VREFN = 0.640 V (VREFP - VREFN = 0.410 V)** since the DAC's reference
-changed (design notes 34); first chosen as VREFN = 0.635 V (0.415 V), set from the
-30-sample mean at tt (1096.1 mV with VREFN = 0.637 V; 2/a = 2.03 mV of swing per mV of reference).
+1. Hold A, IBIAS 50 uA to 120 ns: the swing, (max - min)/2 of V(OUTP) - V(OUTN), and DET - REP
+   averaged over the last 10 ns.
+2. Hold B to 190 ns, IBIAS set where DET - REP should reach -40 mV (about 6 mV a microampere), at
+   least 2 uA away from hold A. NBIAS (20 kohm, 1 pF in the DAC) and the tank's amplitude take tens
+   of nanoseconds to settle after an IBIAS step, which is why the holds are long.
+3. A ramp of IBIAS that would carry DET - REP 90 mV up in 120 ns, with a 3 ns strobe every 6 ns.
+   Each decision brackets the comparator's threshold by DET - REP averaged over 0.44 ns from its
+   strobe's rise; the lag of DET behind the ramp does not bias it.
+4. The trip point is the swing at the middle of that bracket on the line through holds A and B.
 
-Printed figures:
-- `trip_mv`: the trip **error**, trip point minus the design threshold 1100 mV, in mV of differential
-  peak swing. signoff's statistic "3sigma" judges mean - 3 sigma and mean + 3 sigma each against the
-  row's max of 80 (signoff/checks/spec.py; a value under a lone max only by its sign fails), so a
-  printed trip point of about 1100 can never pass: the first 30-sample run, which printed the trip
-  point itself, was judged 1131.3 mV against 80.
-- `trip_abs_mv`: the trip point itself.
-- `trip_vth_drift_uv`: |vth(last step) - vth(first step)| of the REP follower MR1 plus that of the
-  comparator input M1, both from the op of each step (same DC in every step). 0 in every run: the
-  mismatch draw is kept across alterparam and reset. Across samples it differs (MR1 0.6962 V in
-  sample 1, 0.6990 V in sample 2), so mismatch is on.
-- `trip_kick_det_mv`, `trip_kick_rep_mv`: average of DET (REP) over two RF periods after the strobe
-  (50.6 to 51.4 ns) minus over two periods before it (48.8 to 49.6 ns); the averages cancel the ripple.
-- `trip_ripple_mv`: DET max - min over two RF periods before the strobe, at the final step.
-- `trip_droop_mv_ns`: DET slope 1 to 4 ns after the RF is removed.
-- `trip_ratio_a`, `trip_det_v`, `trip_rep_v`.
+Printed: `trip_mv` (the trip point less the design threshold of 1100 mV, judged by trip_3sigma at
+tt and trip_3sigma_corners at every corner, 3 sigma about the mean of 30 samples), `trip_abs_mv`,
+`trip_cmp_mv` (the comparator's threshold in DET - REP), `trip_res_mv` (the bracket's width in swing,
+about 12 mV, so each sample's trip point is known to about +-6 mV), `trip_slope` (DET - REP against
+the swing, 0.33 to 0.36).
 
-## Results (schematic)
+**References: VREFP = 1.132 V, VREFN = 0.640 V (VREFP - VREFN = 0.492 V)**, set from the 30-sample
+mean at tt on this bench (2.22 mV of swing a millivolt of VREFP).
 
-Nominal runs, no mismatch (commands from the project root):
+benches/trip_sine.sp (the record bench trip_sine of runs/records/pewlc_records.toml) keeps the
+earlier bench: the detector and comparator alone, a 2.45 GHz differential sine behind 150 ohm a
+side, a 9-step binary search on the amplitude. It prints the kick on DET and REP at the strobe,
+the ripple, the droop and a, and set beside benches/trip.sp it gives the share of the tank's
+waveform in the trip point.
 
-    signoff sim signoff/pewlc.toml trip --corner tt --samples 0 -j 1
-    signoff sim signoff/pewlc.toml trip --corner ss_cold --samples 0 -j 1 --out build/signoff/trip_ss_cold
-    signoff sim signoff/pewlc.toml trip --corner ff_hot --samples 0 -j 1 --out build/signoff/trip_ff_hot
+## Results (schematic detector and comparator)
+
+30 fixed-seed samples a corner on benches/trip.sp (`signoff sim signoff/pewlc.toml trip --corner
+tt,ss_cold,ff_hot --samples 30`, 2026-12-27):
+
+| corner | mean, mV | 3 sigma, mV | mean - 3 sigma .. mean + 3 sigma, mV |
+|---|---|---|---|
+| tt 1.8 V 27 C | 0.0 | 41.9 | -41.8 .. +41.9 |
+| ss_cold 1.62 V -40 C | -16.3 | 43.0 | -59.3 .. +26.6 |
+| ff_hot 1.98 V 85 C | +3.9 | 58.5 | -54.6 .. +62.4 |
+
+Without mismatch, benches/trip_sine.sp (`signoff sim runs/records/pewlc_records.toml trip_sine
+--corner tt,ss_cold,ff_hot --samples 0`, 2026-12-27):
 
 | corner | trip point mV | vs tt mV | kick DET / REP mV | ripple mV | droop mV/ns | a | DET, REP V |
 |---|---|---|---|---|---|---|---|
-| tt 1.8 V 27 C | 1102.6 | 0 | -0.01 / -0.16 | 1.41 | 6.3 | 0.984 | 0.343 |
-| ss_cold 1.62 V -40 C | 1073.8 | -28.8 | -1.06 / -1.07 | 1.23 | 5.4 | 0.986 | 0.292 |
-| ff_hot 1.98 V 85 C | 1124.8 | +22.2 | 0.82 / 1.13 | 1.59 | 7.3 | 0.981 | 0.384 |
+| tt | 1096.3 | 0 | 0.08 / 0.70 | 1.53 | 8.0 | 0.983 | 0.321 |
+| ss_cold | 1089.2 | -7.1 | -0.97 / -0.35 | 1.42 | 7.8 | 0.985 | 0.271 |
+| ff_hot | 1097.0 | +0.7 | 0.77 / 1.99 | 1.66 | 8.6 | 0.980 | 0.361 |
 
-Systematic spread -28.8 / +22.2 mV about tt: inside +-35 mV (R2). Kickback 2 mV or less, ripple 5 mV
-or less, droop 3 mV/ns or more at all three.
-
-Mismatch at tt, 30 fixed-seed samples:
-
-    signoff sim signoff/pewlc.toml trip --corner tt --samples 30 -j 3
-
-- with VREFN = 0.637 V (the run that set the reference; trip_mv then printed the trip point):
-  mean 1096.1 mV, sigma 11.8 mV, **3 sigma 35.3 mV** (range 1068.5 to 1116.5 mV); kick DET -0.33..0.11
-  mV, REP -0.24..0.17 mV; ripple 1.37..1.48 mV; droop 5.9..6.8 mV/ns; vth drift 0 in all 30.
-- with VREFN = 0.635 V and trip_mv as the error (the design as it stands):
-  `signoff sim signoff/pewlc.toml trip --corner tt --samples 30 -j 3 --out build/signoff/trip_mc30b`
-  gives trip point mean 1100.5 mV, sigma 11.7 mV, **3 sigma 35.0 mV**; the row trip_3sigma is met on
-  the schematic: mean - 3 sigma = -34.5 mV, mean + 3 sigma = 35.5 mV, against at most 80. Range
-  1073.1 to 1121.1 mV; kick DET -0.24..0.13 mV, REP -0.27..0.10 mV; ripple 1.37..1.48 mV; droop
-  5.9..6.8 mV/ns; a 0.9834..0.9836; vth drift 0 in all 30. About 28 s of one core a sample.
-
-200 samples: not run (time). It takes about 200 x 35 s of one core.
+Kickback 2 mV or less, ripple 5 mV or less, droop 3 mV/ns or more at all three. With the replica's
+sink equal to DET's the same bench spread -30.3 / +20.7 mV about tt. Which devices the spread at
+ff_hot comes from, and the comparator sizes tried, are in docs/design-notes.md (note 40).
 
 Comparator alone (benches/trip_cmp.sp, a record deck, the bench trip_cmp of
 runs/records/pewlc_records.toml; run here with plain ngspice on the deck that signoff writes for the corner, cells
 from build/xschem/pewlc_cmp.spice): decision time from the strobe's 50% to Q's 50% at 1 mV overdrive,
-both polarities, inputs through 1 kohm onto 2.4 pF, common mode 0 to 0.9 V in 50 mV steps:
+both polarities, inputs through 1 kohm onto 2.4 pF, common mode 0 to 0.9 V in 50 mV steps; the spare
+column takes DET and REP from trip_sine above:
 
 | corner | worst decision at DET/REP level | range deciding within 5 ns | spare above / below DET, REP |
 |---|---|---|---|
-| ss_cold | 1.70 ns at 0.30 V | 0 to 0.45 V (0.50 V fails) | 0.16 / 0.29 V |
-| tt | 0.92 ns at 0.35 V | 0 to 0.80 V | 0.46 / 0.34 V |
-| ff_hot | 0.67 ns at 0.40 V | 0 to 0.90 V (whole grid) | 0.52 / 0.38 V |
+| ss_cold | 1.70 ns at 0.30 V | 0 to 0.45 V (0.50 V fails) | 0.18 / 0.27 V |
+| tt | 0.92 ns at 0.35 V | 0 to 0.80 V | 0.48 / 0.32 V |
+| ff_hot | 0.67 ns at 0.40 V | 0 to 0.90 V (whole grid) | 0.54 / 0.36 V |
 
 The design failures met on these two blocks are in docs/design-notes.md (section 10).
 
@@ -131,7 +128,8 @@ The design failures met on these two blocks are in docs/design-notes.md (section
 - benches/trip_cmp.sp is a record bench with no row (runs/records/pewlc_records.toml, outside CI). It
   prints cmp_range_lo_v and cmp_range_hi_v only; a decision-time figure at the operating level is
   in its log as "vcm V tdec_ns T".
-- The real strobe is not locked to the RF phase: DET ripple (1.2 to 1.6 mV) adds up to about +-3 mV of
-  swing-referred scatter that this bench, with its locked phase, does not show.
+- The real strobe is not locked to the RF phase, and neither is the trip bench's: DET ripple (1.4 to
+  1.7 mV) adds up to about +-3 mV of swing-referred scatter, which is in its samples. The sine
+  record, with its locked phase, does not show it.
 - Wire loads: none added in these cells; the detector's load on the tank is the series of CC and the
   follower gate, about 20 to 30 fF a side.
