@@ -9,7 +9,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all whole top netlists layout layout-png extracted standin rtl model test pytest signoff tools size sizer-bench sweep records model-cal budget fault-model datasheet-png clean rc corners
+.PHONY: all whole top netlists layout layout-png extracted standin rtl model test pytest signoff tools size sizer-bench sweep records model-cal budget budget-trip fault-model datasheet-png clean rc corners
 comma := ,
 
 all: whole
@@ -186,6 +186,12 @@ budget: netlists layout extracted top model
 	-signoff sim signoff/pewlc.toml band --corner tt --schematic --out build/budget/schematic -j $(JOBS)
 	-signoff sim signoff/pewlc.toml trip --corner tt,ss_cold,ff_hot --samples 0 --out build/budget/trip -j $(JOBS)
 	$(PYTHON) runs/budget/record.py build/budget runs/budget
+
+# The trip part of the budget alone: the trip bench without mismatch at the three corners into
+# runs/budget/trip.csv; band.csv is left as it was.
+budget-trip: netlists layout extracted top model
+	-signoff sim signoff/pewlc.toml trip --corner tt,ss_cold,ff_hot --samples 0 --out build/budget/trip -j $(JOBS)
+	$(PYTHON) runs/budget/record.py build/budget runs/budget --trip-only
 
 # The model bench at tt on a copy of the tracked files with the model-moving fault applied
 # (tests/faults/bank_bit1_one_unit.patch): the model's figures that the fault moves (docs/design-notes.md, review evidence).
